@@ -6,8 +6,11 @@ NETS     := $(CELLS:%=build/sch/%.spice)
 XHOME    ?= $(or $(HOME),/tmp)
 
 .PHONY: all netlists clean
-all: netlists
+all: netlists cosim
 netlists: $(NETS)
+
+# the CLK1-domain logic and its d_cosim top (targets cosim, logic-test, cosim-selftest)
+include mk/logic.mk
 
 build/sch/%.spice: cells/%.sch
 	@mkdir -p build/sch $(XHOME)/.xschem
@@ -17,3 +20,18 @@ build/sch/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# ---- set-up, tests and sign-off (the README's two commands: make signoff, make test)
+VENV := build/venv
+$(VENV)/.ok:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest==9.2.0
+	touch $@
+
+.PHONY: test signoff
+test: $(VENV)/.ok
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: all
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done

@@ -1,0 +1,67 @@
+* gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power
+* CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D,
+* stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second.
+* IB_DL from an ideal source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two
+* inverter inputs (the PFD and the oscillator).
+.option method=gear reltol=1e-4
+vdd VDDA 0 {vdd}
+vss VSSA 0 0
+ib VDDA IB_DL {20u*vdd/1.2}
+vc1 c1s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
+rc1 c1s CLK1 200
+vc2 c2s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
+rc2 c2s CLK2 200
+vpd PD 0 0
+vcals CALS 0 0
+vcpath CPATH 0 0
+vosc OSC_IN 0 0
+* thermometer Q: Qk goes high at the start of code k (t = 8k ns + 2.5 ns)
+vq1 Q1 0 pwl(0 0 10.5n 0 10.58n {vdd})
+vq2 Q2 0 pwl(0 0 18.5n 0 18.58n {vdd})
+vq3 Q3 0 pwl(0 0 26.5n 0 26.58n {vdd})
+vq4 Q4 0 pwl(0 0 34.5n 0 34.58n {vdd})
+vq5 Q5 0 pwl(0 0 42.5n 0 42.58n {vdd})
+vq6 Q6 0 pwl(0 0 50.5n 0 50.58n {vdd})
+vq7 Q7 0 pwl(0 0 58.5n 0 58.58n {vdd})
+vcs CSEL 0 0
+xdut VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 gt_dline
+* loads: two inverter inputs on each output (PFD and oscillator)
+xla1p la1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xla1n la1 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xla2p la2 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xla2n la2 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xlb1p lb1 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xlb1n lb1 B7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xlb2p lb2 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xlb2n lb2 B7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xcwa A7 0 cparasitic c=2f
+xcwb B7 0 cparasitic c=2f
+.tran 2p 65n
+.control
+run
+let vh = v(VDDA)[0]/2
+let vdv = v(VDDA)[0]
+let k = 0
+while k < 8
+  let ca = 2*k + 2
+  meas tran ta when v(A7)=$&vh rise=$&ca
+  meas tran tb when v(B7)=$&vh rise=$&ca
+  meas tran t1 when v(CLK1)=$&vh rise=$&ca
+  let dd = (ta - tb)*1e12
+  let lat = (tb - t1)*1e12
+  echo "delta$&k""_ps = $&dd"
+  if k = 0
+    echo "latb0_ps = $&lat"
+  end
+  let k = k + 1
+end
+meas tran ia avg i(vdd) from=9n to=57n
+let pw = -ia*vdv*1e6
+echo "power_uw = $&pw"
+meas tran tf1 when v(CLK1)=$&vh fall=3
+meas tran tf2 when v(A7)=$&vh fall=3
+meas tran tr2 when v(A7)=$&vh rise=3
+let hi = (tf2-tr2)*1e9
+echo "a7_high_ns = $&hi"
+.endc
+.end

@@ -1,0 +1,33 @@
+# Logic of the CLK1 domain (rtl/gt_conv.sv), its Icarus bench and its d_cosim harness.
+# Included by the top Makefile. Targets:
+#   cosim           build/cosim/gt_conv_cosim.vvp, the top that d_cosim runs (ivlng)
+#   logic-test      the self-checking Icarus bench tests/test_conv.sv
+#   cosim-selftest  benches/cosim/cosim_selftest.sp in ngspice (tools/gtsim, tt), then the
+#                   frame file checked: 5 words of RAW 240, WORD 343200 with the loaded d_k
+IVERILOG   ?= iverilog
+IVFLAGS    := -g2012 -Wall
+CONV_RTL   := rtl/gt_conv.sv
+COSIM_VVP  := build/cosim/gt_conv_cosim.vvp
+PYTHON_LOGIC ?= python3
+
+.PHONY: cosim logic-test cosim-selftest
+
+cosim: $(COSIM_VVP)
+
+# -s names the root: ivlng connects the d_cosim vectors to the first top module's ports.
+$(COSIM_VVP): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -o $@ $^
+
+build/cosim/test_conv.vvp: $(CONV_RTL) tests/test_conv.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s test_conv -o $@ $^
+
+logic-test: build/cosim/test_conv.vvp
+	vvp -n $< | tee build/cosim/test_conv.log
+	@grep -q '^test_conv failures = 0$$' build/cosim/test_conv.log
+
+cosim-selftest: $(COSIM_VVP)
+	tools/gtsim tt benches/cosim/cosim_selftest.sp
+	$(PYTHON_LOGIC) -m gtmeas.tdc check build/dev/cosim_selftest.tt/gt_frames.txt \
+	  --raw 240 --word 343200 --frames 5 --dk 2400,2450,2500,2550,2600,2650,2700

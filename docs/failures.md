@@ -13,3 +13,22 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   branch current (MS1) against a weak sink of about 1 uA (MS2) holds SUB at VDDA once the loop
   runs, which turns the injecting PMOS (MS4) fully off. Same bench after the fix: start_ns
   = 68 ns at tt, 55 ns at slow_cold, 26 ns at fast_hot.
+
+## d_cosim harness: plusargs with '='
+- Seen: cosim self-test deck, first try: ngspice stopped with "Undefined parameter" on
+  sim_args = ["... +frames=gt_frames.txt"].
+- Cause: ngspice reads `a=b` inside the string as a parameter assignment.
+- Fix: the plusargs of benches/cosim/gt_conv_cosim.sv use ':' (`+dk1:2464`).
+
+## d_cosim harness: two Icarus instances in one ngspice run
+- Seen: a second d_cosim instance (or a second tran) in one ngspice process crashed it
+  ("This VVP simulation has already run and can not be reused").
+- Cause: the ivlng interface keeps one VVP simulation per process.
+- Fix: one d_cosim instance and one transient per ngspice process; the tdc bench runs its three
+  skews as three processes.
+
+## Logic bench: stale reads and no reset edge
+- Seen: tests/test_conv.sv first read outputs on the CLK1 falling edge that updates them and got
+  the old values; with RST_N set in its declaration the outputs stayed X until the first clock.
+- Cause: a race between the bench's read and the logic's update on one edge; no edge at time 0.
+- Fix: the bench reads 10 ps after the edge, and drives RST_N from x to 0 in an initial block.
