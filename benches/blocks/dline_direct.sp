@@ -36,29 +36,51 @@ xlb2p lb2 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xlb2n lb2 B7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xcwa A7 0 cparasitic c=2f
 xcwb B7 0 cparasitic c=2f
-.tran 2p 65n
+.tran 10p 65n
 .control
 run
 let vh = v(VDDA)[0]/2
 let vdv = v(VDDA)[0]
-let k = 0
-while k < 8
-  let ca = 2*k + 2
-  meas tran ta when v(A7)=$&vh rise=$&ca
-  meas tran tb when v(B7)=$&vh rise=$&ca
-  meas tran t1 when v(CLK1)=$&vh rise=$&ca
-  let dd = (ta - tb)*1e12
-  let lat = (tb - t1)*1e12
-  echo "delta$&k""_ps = $&dd"
-  if k = 0
-    echo "latb0_ps = $&lat"
-  end
-  let k = k + 1
-end
+meas tran ta0 when v(A7)=$&vh rise=2
+meas tran tb0 when v(B7)=$&vh rise=2
+let delta0_ps = (ta0 - tb0)*1e12
+echo "delta0_ps = $&delta0_ps"
+meas tran ta1 when v(A7)=$&vh rise=4
+meas tran tb1 when v(B7)=$&vh rise=4
+let delta1_ps = (ta1 - tb1)*1e12
+echo "delta1_ps = $&delta1_ps"
+meas tran ta2 when v(A7)=$&vh rise=6
+meas tran tb2 when v(B7)=$&vh rise=6
+let delta2_ps = (ta2 - tb2)*1e12
+echo "delta2_ps = $&delta2_ps"
+meas tran ta3 when v(A7)=$&vh rise=8
+meas tran tb3 when v(B7)=$&vh rise=8
+let delta3_ps = (ta3 - tb3)*1e12
+echo "delta3_ps = $&delta3_ps"
+meas tran ta4 when v(A7)=$&vh rise=10
+meas tran tb4 when v(B7)=$&vh rise=10
+let delta4_ps = (ta4 - tb4)*1e12
+echo "delta4_ps = $&delta4_ps"
+meas tran ta5 when v(A7)=$&vh rise=12
+meas tran tb5 when v(B7)=$&vh rise=12
+let delta5_ps = (ta5 - tb5)*1e12
+echo "delta5_ps = $&delta5_ps"
+meas tran ta6 when v(A7)=$&vh rise=14
+meas tran tb6 when v(B7)=$&vh rise=14
+let delta6_ps = (ta6 - tb6)*1e12
+echo "delta6_ps = $&delta6_ps"
+meas tran ta7 when v(A7)=$&vh rise=16
+meas tran tb7 when v(B7)=$&vh rise=16
+let delta7_ps = (ta7 - tb7)*1e12
+echo "delta7_ps = $&delta7_ps"
+meas tran t1 when v(CLK1)=$&vh rise=2
+let lat_ps = (tb0 - t1)*1e12
+echo "latency_b7_code0_ps = $&lat_ps"
+let sum_ps = (ta7 - tb7 - ta0 + tb0)/2*1e12
+echo "sum_ps = $&sum_ps"
 meas tran ia avg i(vdd) from=9n to=57n
 let pw = -ia*vdv*1e6
 echo "power_uw = $&pw"
-meas tran tf1 when v(CLK1)=$&vh fall=3
 meas tran tf2 when v(A7)=$&vh fall=3
 meas tran tr2 when v(A7)=$&vh rise=3
 let hi = (tf2-tr2)*1e9

@@ -1,17 +1,23 @@
-* gt_flash block bench: ladder taps, decision time for a 1 mV input (both signs), power, PD current
-* VINT = tap K + 1 mV and - 1 mV on alternate cycles (K set by `set k` in the control block), CKC at 250 MHz with
-* 80 ps edges through 200 ohm; each Q loaded with a select-driver-sized inverter.
+* gt_flash block bench: every comparator k = 1..7 at +-2 mV and +-1 mV, decision time, kickback, power, PD
+* For each k, VINT = Tk + d (T4 = VREF), driven through 2 kohm as the integrator OTA's output would be.
+* d per 4 ns cycle n: -10 mV (n = 0, sets Qk = 0), then +2 -2 +2 -2 +1 -1 +1 -1 mV (n = 1..8), so Qk must
+* toggle every cycle. CKC: 80 ps edges through 200 ohm, high 2.6 ns of each 4 ns, rising at 1 + 4n ns;
+* VINT steps 1 ns before CKC rises. Qk is read at 4n + 3.9 ns (CKC low: the SR latch must hold it).
+* Each Q is loaded with a select-driver-sized inverter (about 3 fF).
+* Printed per k: ok_k (correct decisions of 8), t2_k / t1_k (worst time in ps from CKC at VDDA/2 to Qk
+* settled at 90 % of its swing, +-2 mV / +-1 mV cycles), kick_k (peak VINT excursion in mV from its
+* source value, during the cycles); then power, ladder current (from one unit rppd at the same corner),
+* LSB, VREF / VDDA and the PD supply current.
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends
 vdda vdda 0 {vdd}
 vpd pd 0 0
-* VINT: a DC part (set from the taps after an op) plus a +-1 mV square wave, low impedance source
 vb vb 0 {0.5*vdd}
-vp vint_s vb pulse(-1m 1m 0.2n 50p 50p 3.95n 8n)
-rvint vint_s vint 200
-* CKC: 80 ps edges through 200 ohm, high 2.6 ns of each 4 ns
+vp vint_s vb pwl(0 -10m 3.95n -10m 4n 2m 7.95n 2m 8n -2m 11.95n -2m 12n 2m 15.95n 2m 16n -2m
++ 19.95n -2m 20n 1m 23.95n 1m 24n -1m 27.95n -1m 28n 1m 31.95n 1m 32n -1m)
+rvint vint_s vint 2k
 vck ck_s 0 pulse(0 {vdd} 1n 80p 80p 2.6n 4n)
 rck ck_s ckc 200
 xf vdda 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
@@ -22,43 +28,112 @@ xl4 q4 vdda 0 qload
 xl5 q5 vdda 0 qload
 xl6 q6 vdda 0 qload
 xl7 q7 vdda 0 qload
+* one ladder unit (1u x 5u rppd) at 40 mV, to turn LSB into ladder current
+vru ru 0 40m
+xru ru 0 0 rppd w=1u l=5u m=1 b=0
 .option method=gear reltol=1e-4
-.save v(vdda) v(vint) v(ckc) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdda)
-+ v(xf.t1) v(xf.t2) v(xf.t3) v(xf.t5) v(xf.t6) v(xf.t7) v(xf.ltop)
+.save v(vdda) v(vint) v(vint_s) v(ckc) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdda) i(vru)
++ v(xf.t1) v(xf.t2) v(xf.t3) v(xf.t5) v(xf.t6) v(xf.t7)
 .control
-set k = 1
 op
 let vdd_v = v(vdda)
 let lsb_mv = (v(xf.t7) - v(xf.t1)) / 6 * 1000
 let vref_frac = v(vref) / vdd_v
+let r_unit = 0.04 / abs(i(vru))
+let i_ladder_ua = lsb_mv * 1e-3 / r_unit * 1e6
 echo "lsb_mv = $&lsb_mv"
 echo "vref_frac = $&vref_frac"
-let taps = vector(7)
-let taps[0] = v(xf.t1)
-let taps[1] = v(xf.t2)
-let taps[2] = v(xf.t3)
-let taps[3] = v(vref)
-let taps[4] = v(xf.t5)
-let taps[5] = v(xf.t6)
-let taps[6] = v(xf.t7)
-let tk = v(xf.t$k)
-set tkv = "$&tk"
-alter vb dc = $tkv
-tran 2p 26n
-let half = v(vdda)[0] / 2
-let qk = v(q$k)
-* CKC rises at 1, 5, 9, ... ns; VINT is above tap K in the cycles at 1, 9, 17 ns
-meas tran t_r trig v(ckc) val=half rise=3 targ qk val=half rise=2
-meas tran t_f trig v(ckc) val=half rise=4 targ qk val=half fall=2
-let dec_rise_ps = t_r * 1e12
-let dec_fall_ps = t_f * 1e12
-echo "dec_rise_ps = $&dec_rise_ps"
-echo "dec_fall_ps = $&dec_fall_ps"
-meas tran iavg avg i(vdda) from=9n to=25n
-let p_uw = -iavg * v(vdda)[0] * 1e6
-echo "flash_power_uw = $&p_uw"
-meas tran ilad avg i(vdda) from=2.2n to=4.8n
-let i_idle_ua = -ilad * 1e6
-echo "i_idle_ua = $&i_idle_ua"
+echo "i_ladder_ua = $&i_ladder_ua"
+* plain variables carry values across the tran plots
+set vddv = "$&vdd_v"
+let x = v(xf.t1)
+set tap1 = "$&x"
+let x = v(xf.t2)
+set tap2 = "$&x"
+let x = v(xf.t3)
+set tap3 = "$&x"
+let x = v(vref)
+set tap4 = "$&x"
+let x = v(xf.t5)
+set tap5 = "$&x"
+let x = v(xf.t6)
+set tap6 = "$&x"
+let x = v(xf.t7)
+set tap7 = "$&x"
+set okall = 0
+set t2all = 0
+set t1all = 0
+set kickall = 0
+set pwr = 0
+foreach k 1 2 3 4 5 6 7
+  alter vb dc = $tap{$k}
+  tran 2p 36n
+  let tk = $tap{$k}
+  let vd = $vddv
+  let hi = 0.9 * vd
+  let lo = 0.1 * vd
+  let half = 0.5 * vd
+  let ok = 0
+  let t2 = 0
+  let t1 = 0
+  let n = 1
+  while n <= 8
+    let ts = 4n * n + 3.9n
+    meas tran qs find v(q$k) at=$&ts
+    let want = n - 2 * floor(n / 2)
+    let got = qs > half
+    if got = want
+      let ok = ok + 1
+    end
+    let tc0 = 4n * n + 0.9n
+    meas tran tck when v(ckc)=$&half rise=1 from=$&tc0
+    let tq = 4n * n + 4n
+    if want > 0
+      meas tran tq when v(q$k)=$&hi rise=1 from=$&tc0
+    else
+      meas tran tq when v(q$k)=$&lo fall=1 from=$&tc0
+    end
+    let dt = (tq - tck) * 1e12
+    if n <= 4
+      if dt > t2
+        let t2 = dt
+      end
+    else
+      if dt > t1
+        let t1 = dt
+      end
+    end
+    let n = n + 1
+  end
+  meas tran kmax max v(vint) from=4n to=36n
+  meas tran kmin min v(vint) from=4n to=36n
+  let ka = abs(kmax - tk - 2m) * 1000
+  let kb = abs(kmin - tk + 2m) * 1000
+  let kick = (ka > kb) * ka + (ka <= kb) * kb
+  meas tran iavg avg i(vdda) from=4n to=36n
+  let p = $pwr + (-iavg * vd * 1e6) / 7
+  set pwr = "$&p"
+  echo "ok_$k = $&ok"
+  echo "t2_$k = $&t2"
+  echo "t1_$k = $&t1"
+  echo "kick_$k = $&kick"
+  let x = $okall + ok
+  set okall = "$&x"
+  let x = ($t2all > t2) * $t2all + ($t2all <= t2) * t2
+  set t2all = "$&x"
+  let x = ($t1all > t1) * $t1all + ($t1all <= t1) * t1
+  set t1all = "$&x"
+  let x = ($kickall > kick) * $kickall + ($kickall <= kick) * kick
+  set kickall = "$&x"
+end
+echo "ok_total_of_56 = $okall"
+echo "t2_worst_ps = $t2all"
+echo "t1_worst_ps = $t1all"
+echo "kick_worst_mv = $kickall"
+echo "flash_power_uw = $pwr"
+alter vpd dc = $vddv
+op
+let pd_na = -i(vdda) * 1e9
+echo "pd_na = $&pd_na"
 .endc
 .end

@@ -1,0 +1,64 @@
+* gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7)
+* A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7.
+* INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the
+* both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns).
+* The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so
+* the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA are ideal 10 uA sources.
+vdda vdda 0 {vdd}
+vddf vddf 0 {vdd}
+vpd pd 0 0
+vcals cals 0 0
+vrst rst_s 0 pwl(0 {vdd} 10.9n {vdd} 10.98n 0)
+rrst rst_s intrst 200
+va a_s 0 pulse(0 {vdd} 1n 80p 80p 2.92n 4n)
+vb b_s 0 pulse(0 {vdd} 1.1n 80p 80p 2.92n 4n)
+ra a_s a7 200
+rb b_s b7 200
+icp vdda ibcp {10u*vdd/1.2}
+iota vdda ibota {10u*vdd/1.2}
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
+.subckt qload a vdda vssa
+XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends
+xl1 q1 vddf 0 qload
+xl2 q2 vddf 0 qload
+xl3 q3 vddf 0 qload
+xl4 q4 vddf 0 qload
+xl5 q5 vddf 0 qload
+xl6 q6 vddf 0 qload
+xl7 q7 vddf 0 qload
+.ic v(xdut.dn)={vdd} v(xdut.qbb)=0 v(xdut.hq)={vdd}
+.option method=gear reltol=1e-4
+.save v(a7) v(b7) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
+.tran 2p 40n
+.control
+run
+let half = 0.5 * v(a7)[length(v(a7)) - 1] + 0.3
+* pulse widths of UP and DN in the cycles after release (A7 rises at 13, 17, 21 ns)
+meas tran up1 trig v(xdut.up) val=0.6 rise=1 from=12n targ v(xdut.up) val=0.6 fall=1 from=12n
+meas tran dn1 trig v(xdut.dn) val=0.6 rise=1 from=12n targ v(xdut.dn) val=0.6 fall=1 from=12n
+meas tran up3 trig v(xdut.up) val=0.6 rise=1 from=20n targ v(xdut.up) val=0.6 fall=1 from=20n
+meas tran dn3 trig v(xdut.dn) val=0.6 rise=1 from=20n targ v(xdut.dn) val=0.6 fall=1 from=20n
+let up_minus_dn_ps = (up3 - dn3) * 1e12
+let first_up_minus_dn_ps = (up1 - dn1) * 1e12
+let reset_ps = dn3 * 1e12
+echo "first_up_minus_dn_ps = $&first_up_minus_dn_ps"
+echo "up_minus_dn_ps = $&up_minus_dn_ps"
+echo "reset_ps = $&reset_ps"
+* VINT steps up each cycle: UP charge drawn from VG
+meas tran vint12 find v(vint) at=12.9n
+meas tran vint32 find v(vint) at=32.9n
+let dvint_mv_per_cycle = (vint32 - vint12) / 5 * 1000
+echo "dvint_mv_per_cycle = $&dvint_mv_per_cycle"
+* CKC delay from the later input (B7) to CKC
+meas tran ckc_ps trig v(b7) val=0.6 rise=5 targ v(ckc) val=0.6 rise=5
+let ckc_delay_ps = ckc_ps * 1e12
+echo "ckc_delay_ps = $&ckc_delay_ps"
+meas tran iavg avg i(vdda) from=13n to=37n
+let pfdcp_power_uw = -iavg * 1e6 * 1.2
+echo "pfdcp_power_uw = $&pfdcp_power_uw"
+wrdata pfdcp_wake.txt v(a7) v(b7) v(xdut.up) v(xdut.dn) v(vint) v(ckc) v(xdut.vg) v(vref) v(xdut.dump)
+.endc
+.end

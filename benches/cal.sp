@@ -1,0 +1,71 @@
+* cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods
+* 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges
+*    through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles;
+*    Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting.
+* 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1),
+*    CSEL = cells 1..D in path a; CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns.
+* The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a
+* bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures.
+* gt_bias is not in the project yet: IB_DL comes from an ideal 20 uA source scaled with VDDA/1.2
+* (gt_bias sources IB_DL proportional to VDDA/R); switch to gt_bias when build/sch/gt_bias.spice exists.
+.option method=gear reltol=1e-4
+vdd VDDA 0 {vdd}
+vss VSSA 0 0
+ib VDDA IB_DL {20u*vdd/1.2}
+vc1 c1s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
+rc1 c1s CLK1 200
+vc2 c2s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
+rc2 c2s CLK2 200
+vpd PD 0 0
+vq1 Q1 0 pwl(0 0 11.6n 0 11.68n {vdd})
+vq2 Q2 0 pwl(0 0 19.6n 0 19.68n {vdd})
+vq3 Q3 0 pwl(0 0 27.6n 0 27.68n {vdd})
+vq4 Q4 0 pwl(0 0 35.6n 0 35.68n {vdd})
+vq5 Q5 0 pwl(0 0 43.6n 0 43.68n {vdd})
+vq6 Q6 0 pwl(0 0 51.6n 0 51.68n {vdd})
+vq7 Q7 0 pwl(0 0 59.6n 0 59.68n {vdd})
+vcals CALS 0 pwl(0 0 68n 0 68.08n {vdd})
+vcpath CPATH 0 pwl(0 0 244n 0 244.08n {vdd})
+vcsel1 CSEL1 0 pwl(0 0 90n 0 90.08n {vdd} 244n {vdd} 244.08n 0 266n 0 266.08n {vdd})
+vcsel2 CSEL2 0 pwl(0 0 112n 0 112.08n {vdd} 244n {vdd} 244.08n 0 288n 0 288.08n {vdd})
+vcsel3 CSEL3 0 pwl(0 0 134n 0 134.08n {vdd} 244n {vdd} 244.08n 0 310n 0 310.08n {vdd})
+vcsel4 CSEL4 0 pwl(0 0 156n 0 156.08n {vdd} 244n {vdd} 244.08n 0 332n 0 332.08n {vdd})
+vcsel5 CSEL5 0 pwl(0 0 178n 0 178.08n {vdd} 244n {vdd} 244.08n 0 354n 0 354.08n {vdd})
+vcsel6 CSEL6 0 pwl(0 0 200n 0 200.08n {vdd} 244n {vdd} 244.08n 0 376n 0 376.08n {vdd})
+vcsel7 CSEL7 0 pwl(0 0 222n 0 222.08n {vdd} 244n {vdd} 244.08n 0 398n 0 398.08n {vdd})
+vosc_en OSC_EN 0 pwl(0 0 69n 0 69.08n {vdd} 89.5n {vdd} 89.58n 0 91n 0 91.08n {vdd} 
++ 111.5n {vdd} 111.58n 0 113n 0 113.08n {vdd} 133.5n {vdd} 133.58n 0 135n 0 135.08n {vdd} 
++ 155.5n {vdd} 155.58n 0 157n 0 157.08n {vdd} 177.5n {vdd} 177.58n 0 179n 0 179.08n {vdd} 
++ 199.5n {vdd} 199.58n 0 201n 0 201.08n {vdd} 221.5n {vdd} 221.58n 0 223n 0 223.08n {vdd} 
++ 243.5n {vdd} 243.58n 0 245n 0 245.08n {vdd} 265.5n {vdd} 265.58n 0 267n 0 267.08n {vdd} 
++ 287.5n {vdd} 287.58n 0 289n 0 289.08n {vdd} 309.5n {vdd} 309.58n 0 311n 0 311.08n {vdd} 
++ 331.5n {vdd} 331.58n 0 333n 0 333.08n {vdd} 353.5n {vdd} 353.58n 0 355n 0 355.08n {vdd} 
++ 375.5n {vdd} 375.58n 0 377n 0 377.08n {vdd} 397.5n {vdd} 397.58n 0 399n 0 399.08n {vdd} 
++ 419.5n {vdd} 419.58n 0)
+vtag tag 0 pwl(0 0 11.6n 0 11.61n 1 19.6n 1 19.61n 2 27.6n 2 27.61n 3 35.6n 3 35.61n 4 43.6n 4 
++ 43.61n 5 51.6n 5 51.61n 6 59.6n 6 59.61n 7 68n 7 68.01n 8 90n 8 90.01n 9 112n 9 112.01n 10 
++ 134n 10 134.01n 11 156n 11 156.01n 12 178n 12 178.01n 13 200n 13 200.01n 14 222n 14 
++ 222.01n 15 244n 15 244.01n 16 266n 16 266.01n 17 288n 17 288.01n 18 310n 18 310.01n 19 
++ 332n 19 332.01n 20 354n 20 354.01n 21 376n 21 376.01n 22 398n 22 398.01n 23)
+xdl VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL1 CSEL2 CSEL3 CSEL4 CSEL5 CSEL6
++ CSEL7 IB_DL A7 B7 gt_dline
+xosc VDDA VSSA PD OSC_EN CPATH A7 B7 OSC_IN OSC_DIV gt_osc
+* the PFD's inputs on A7 and B7 (one inverter input each; the oscillator is the second)
+xla1p la1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xla1n la1 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xlb1p lb1 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xlb1n lb1 B7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* the logic's input on OSC_DIV
+xldp ld OSC_DIV VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xldn ld OSC_DIV 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xcwa A7 0 cparasitic c=2f
+xcwb B7 0 cparasitic c=2f
+.save v(VDDA) v(A7) v(B7) v(CLK1) v(tag) v(OSC_EN)
+.tran 10p 420n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata cal.txt v(VDDA) v(A7) v(B7) v(CLK1) v(tag) v(OSC_EN)
+.endc
+.end

@@ -1,0 +1,146 @@
+"""Tests of gtmeas.cal.
+
+tests/cases/cal_synth/cal.txt is a synthetic run (20 ps linear edges, VDDA 1.2 V) written with
+Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps, Pb(D) = 1000 + 60 (7 - D) ps, each loop pulse
+starting 0.3 ns after OSC_EN rises; so sum_ps = 350, every code step is 1/7 of the span, and each
+d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44).
+"""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gtmeas import cal
+
+CASES = Path(__file__).parent / "cases"
+SYNTH = CASES / "cal_synth"
+T = 10e-9 / (16 * 2 ** 14)          # one count of R, in seconds
+
+
+def per(counts):
+    """Periods whose counts are exactly these integers (half a count above, so floor is exact)."""
+    return [(r + 0.5) * T for r in counts]
+
+
+def test_count_of_a_period():
+    # 16 * 2^14 * 1 ns / 10 ns = 26214.4
+    assert cal.count(1e-9) == 26214
+    assert cal.count(2e-9) == 52428
+
+
+def test_figures_known_answer():
+    delta = [k * 100e-12 for k in range(8)]                 # equal steps, span 700 ps
+    ra = [100000 + 60 * k for k in range(8)]
+    rb = [100000 + 40 * (7 - k) for k in range(8)]          # d_k = 60 + 40 = 100 each
+    fig = dict(cal.figures(delta, per(ra), per(rb)))
+    assert fig["sum_ps"] == pytest.approx(350.0)            # half the span, not the span
+    for k in range(1, 8):
+        assert fig["share%d_err_pct" % k] == pytest.approx(0.0, abs=1e-9)
+        assert fig["d%d" % k] == 100
+
+
+def test_figures_one_cell_long():
+    # cell 3 counts 102 instead of 100: share 102/702 against 1/7
+    delta = [k * 100e-12 for k in range(8)]
+    ra = [100000 + 60 * k + (2 if k >= 3 else 0) for k in range(8)]
+    rb = [100000 + 40 * (7 - k) for k in range(8)]
+    fig = dict(cal.figures(delta, per(ra), per(rb)))
+    assert fig["share3_err_pct"] == pytest.approx(100 * (102 / 702 * 7 - 1), abs=1e-9)   # +1.709
+    assert fig["share1_err_pct"] == pytest.approx(100 * (100 / 702 * 7 - 1), abs=1e-9)   # -0.285
+    assert fig["share3_err_pct"] > 1.7 and fig["share1_err_pct"] < -0.28
+
+
+def test_figures_uneven_direct_steps():
+    # direct steps 80..140 ps; counts in proportion: every error zero, unlike equal shares
+    steps = [80, 90, 100, 110, 120, 130, 140]
+    delta = [0.0]
+    for s in steps:
+        delta.append(delta[-1] + s * 1e-12)
+    ra = [200000]
+    for s in steps:
+        ra.append(ra[-1] + 10 * s)                           # all of d_k from path a
+    rb = [150000] * 8
+    fig = dict(cal.figures(delta, per(ra), per(rb)))
+    assert fig["sum_ps"] == pytest.approx(385.0)
+    for k in range(1, 8):
+        assert fig["share%d_err_pct" % k] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_figures_swapped_paths_raise():
+    delta = [-k * 100e-12 for k in range(8)]                # A7 and B7 swapped: span negative
+    with pytest.raises(cal.CalError):
+        cal.figures(delta, per([1000 + k for k in range(8)]), per([1000 - k for k in range(8)]))
+
+
+def test_figures_swapped_osc_paths_raise():
+    delta = [k * 100e-12 for k in range(8)]
+    ra = [100000 - 60 * k for k in range(8)]                # Pa falling with D: sign error upstream
+    rb = [100000 + 40 * k for k in range(8)]
+    with pytest.raises(cal.CalError):
+        cal.figures(delta, per(ra), per(rb))
+
+
+def test_crossings_rising_and_falling():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    x = [0.0, 1.0, 1.0, 0.0, 0.0]
+    assert cal.crossings(t, x, 0.25, True) == [pytest.approx(0.25)]
+    assert cal.crossings(t, x, 0.25, False) == [pytest.approx(2.75)]
+    assert cal.crossings(t, x, 0.25, True, t0=0.5) == []
+
+
+def test_measure_synthetic_run():
+    delta, per_, laps = cal.measure(cal.read_wrdata(str(SYNTH / "cal.txt")))
+    for d in range(8):
+        assert delta[d] == pytest.approx((100 * d - 30) * 1e-12, abs=1e-15)
+        assert per_[8 + d] == pytest.approx((1000 + 40 * d) * 1e-12, abs=1e-15)
+        assert per_[16 + d] == pytest.approx((1000 + 60 * (7 - d)) * 1e-12, abs=1e-15)
+    assert laps[8] == 20          # pulses at 0.3 + n ns, n = 0..19, inside the 20 ns window
+    assert laps[16] == 14         # Pb(0) = 1.42 ns: 0.3 + 1.42 n < 20, n = 0..13
+
+
+def test_run_prints_figures(capsys):
+    cal.run(str(SYNTH))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(out["sum_ps"]) == pytest.approx(350.0)
+    assert float(out["pa7_ps"]) == pytest.approx(1280.0)
+    assert float(out["pb0_ps"]) == pytest.approx(1420.0)
+    for k in range(1, 8):
+        assert abs(float(out["share%d_err_pct" % k])) < 0.05      # count rounding only
+
+
+def test_missing_run_fails(tmp_path):
+    assert cal.main([str(tmp_path)]) == 1
+    with pytest.raises(cal.CalError):
+        cal.run(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    text = (SYNTH / "cal.txt").read_text().splitlines()
+    text[100] = text[100].replace("1.2000", "1.2x00")
+    (tmp_path / "cal.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(cal.CalError):
+        cal.run(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    lines = (SYNTH / "cal.txt").read_text().splitlines()
+    cut = [" ".join(l.split()[:-1]) for l in lines]          # drop v(osc_en)
+    (tmp_path / "cal.txt").write_text("\n".join(cut) + "\n")
+    with pytest.raises(cal.CalError):
+        cal.run(str(tmp_path))
+
+
+def test_stopped_oscillator_fails(tmp_path, capsys):
+    # Pb(3) never oscillates: the loop node stays low in tag 19; laps print 0 and the run fails
+    lines = (SYNTH / "cal.txt").read_text().splitlines()
+    out = [lines[0]]
+    for l in lines[1:]:
+        f = l.split()
+        if int(round(float(f[5]))) == 19:
+            f[3] = "0.000000"
+        out.append(" ".join(f))
+    (tmp_path / "cal.txt").write_text("\n".join(out) + "\n")
+    assert cal.main([str(tmp_path)]) == 1
+    assert "laps_pb3 = 0" in capsys.readouterr().out
