@@ -6,12 +6,14 @@
 *    CSEL = cells 1..D in path a; CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns.
 * The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a
 * bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures.
-* gt_bias is not in the project yet: IB_DL comes from an ideal 20 uA source scaled with VDDA/1.2
-* (gt_bias sources IB_DL proportional to VDDA/R); switch to gt_bias when build/sch/gt_bias.spice exists.
+* IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the
+* real loads.
 .option method=gear reltol=1e-4
 vdd VDDA 0 {vdd}
 vss VSSA 0 0
-ib VDDA IB_DL {20u*vdd/1.2}
+xbias VDDA VSSA PD IB_DL IB_CP IB_OTA gt_bias
+xlcp IB_CP IB_CP 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xlota IB_OTA IB_OTA 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vc1 c1s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
 rc1 c1s CLK1 200
 vc2 c2s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)

@@ -2,8 +2,8 @@
 """stab: loop gain and phase margin of each feedback amplifier, by loop-breaking .ac (signoff command bench).
 
 Loops: the integrator OTA in gt_pfdcp, broken at the gate of XMOTA_INN (the virtual-ground input),
-at VINT = VREF - 4.5 LSB, VREF and VREF + 4.5 LSB (LSB = VDDA/30), held there at DC by a low-passed servo
-that is inert above 1 kHz; and the V/R converter in gt_bias, broken at the gate
+at VINT = VREF - 4.5 LSB, VREF and VREF + 4.5 LSB (LSB = VDDA/30), held there at DC by a 1e9 H
+inductor from VINT - k LSB to VG that is inert above 1 kHz; and the V/R converter in gt_bias, broken at the gate
 of XMVR_P. Prints pm_deg once per amplifier (its worst operating point) and named extras.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD.
@@ -19,8 +19,8 @@ from gtmeas.stab import StabError, run_loop, subckts, worst  # noqa: E402
 
 
 
-def int_bench(vdd, k_lsb, have_flash):
-    """Deck lines for the integrator loop at VINT = VREF + k_lsb LSB (CALS = 1: PFD held in reset, CKC off)."""
+def int_bench(vdd, have_flash):
+    """Deck lines for the integrator loop (CALS = 1: PFD held in reset, CKC off); servo_lines sets VINT."""
     lines = [
         f"vdda vdda 0 {vdd}",
         "vpd pd 0 0", "vcals cals 0 {vdd}".replace("{vdd}", str(vdd)), "vrst intrst 0 0", "va7 a7 0 0", "vb7 b7 0 0",
@@ -34,29 +34,21 @@ def int_bench(vdd, k_lsb, have_flash):
         # equivalent of the flash: VREF from a 10 kohm source, VINT loaded by the seven inputs
         lines += [f"vref_s vref_s 0 {0.6 * vdd}", "rref vref_s vref 10k",
                   "xcl vint 0 cap_cmim w=5u l=5u m=1"]
-    # start Newton near the wanted point: the servo loop has other, railed solutions
-    vt = 0.6 * vdd + k_lsb * vdd / 30.0
-    vr = 0.6 * vdd
-    lines.append(f".nodeset v(vint)={vt:.4f} v(xdut.vg)={vr:.4f} v(xdut.stab_x)={vr:.4f} v(xdut.stab_f)=0"
-                 f" v(xdut.dump)={vr:.4f} v(xdut.ps)={vr:.4f} v(xdut.ns)={vr:.4f} v(xdut.ox)={vdd - 0.45:.4f}"
-                 f" v(xdut.om)={vdd - 0.45:.4f} v(xdut.otl)={vr - 0.45:.4f}")
     return lines
 
 
 def servo_lines(k_lsb, vdd):
     """Inside the copied subckt: holds VINT at VREF + k LSB at DC only.
 
-    The error VINT - (VREF + k LSB) is low-passed (1e6 ohm, 1 F: pole at 0.16 uHz) and fed as a
-    current into VG. The filter comes after the difference, so no AC on VINT or VREF reaches VG:
-    above 1 kHz the servo's transadmittance is under 2e-13 S, against Cint's 1.3e-9 S."""
+    A 1e9 H inductor ties VG to VINT - k LSB at DC, so at DC the OTA is a follower with an offset
+    (VG = VINT - k LSB, OTA forces VG = VREF: VINT = VREF + k LSB), a unique operating point with
+    no railed solution. At 1 kHz the inductor is 6e12 ohm against Cint's 1.6e9 ohm: above the
+    sweep's start it carries no AC, and the loop measured is the integrator's alone."""
     off = k_lsb * vdd / 30.0
     return [
-        "ESTAB_T stab_t0 VSSA VREF VSSA 1",
-        f"VSTAB_T stab_t stab_t0 DC {off:.6g}",
-        "ESTAB_F stab_f1 VSSA VINT stab_t 1",
-        "RSTAB_F stab_f1 stab_f 1e6",
-        "CSTAB_F stab_f VSSA 1",
-        "GSTAB VSSA VG stab_f VSSA 1e-3",
+        "ESTAB_F stab_f1 VSSA VINT VSSA 1",
+        f"VSTAB_T stab_f1 stab_f DC {off:.6g}",
+        "LSTAB stab_f VG 1e9",
     ]
 
 
@@ -87,7 +79,7 @@ def main():
             margins = []
             for tag, k in (("lo", -4.5), ("mid", 0.0), ("hi", 4.5)):
                 pm, fc = run_loop(f"int_{tag}", header, netlist_text, "gt_pfdcp", "XMOTA_INN",
-                                  int_bench(vdd, k, have_flash), servo_lines(k, vdd), folder)
+                                  int_bench(vdd, have_flash), servo_lines(k, vdd), folder)
                 print(f"pm_int_{tag}_deg = {pm:.2f}")
                 print(f"fc_int_{tag}_mhz = {fc / 1e6:.1f}")
                 margins.append(pm)

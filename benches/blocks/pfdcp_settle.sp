@@ -2,7 +2,7 @@
 * A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns):
 * A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN).
 * INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own
-* supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA are ideal 10 uA sources.
+* supply, and IB_CP and IB_OTA (ideal 10 uA sources) are fed from another, so the supply current read here is gt_pfdcp's alone.
 * Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the
 * CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side);
 * ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
@@ -16,8 +16,9 @@ va a_s 0 pwl(0 0 1.0000n 0 1.0800n {vdd} 4.0000n {vdd} 4.0800n 0 5.0000n 0 5.080
 vb b_s 0 pwl(0 0 1.1000n 0 1.1800n {vdd} 4.1000n {vdd} 4.1800n 0 5.1000n 0 5.1800n {vdd} 8.1000n {vdd} 8.1800n 0 9.1000n 0 9.1800n {vdd} 12.1000n {vdd} 12.1800n 0 13.1000n 0 13.1800n {vdd} 16.1000n {vdd} 16.1800n 0 17.1000n 0 17.1800n {vdd} 20.1000n {vdd} 20.1800n 0 21.0000n 0 21.0800n {vdd} 24.0000n {vdd} 24.0800n 0 25.0000n 0 25.0800n {vdd} 28.0000n {vdd} 28.0800n 0 29.0000n 0 29.0800n {vdd} 32.0000n {vdd} 32.0800n 0 33.0000n 0 33.0800n {vdd} 36.0000n {vdd} 36.0800n 0 37.0000n 0 37.0800n {vdd} 40.0000n {vdd} 40.0800n 0 41.0000n 0 41.0800n {vdd} 44.0000n {vdd} 44.0800n 0 45.0000n 0 45.0800n {vdd} 48.0000n {vdd} 48.0800n 0 49.0000n 0 49.0800n {vdd} 52.0000n {vdd} 52.0800n 0 53.0000n 0 53.0800n {vdd} 56.0000n {vdd} 56.0800n 0)
 ra a_s a7 200
 rb b_s b7 200
-icp vdda ibcp {10u*vdd/1.2}
-iota vdda ibota {10u*vdd/1.2}
+vddb vddb 0 {vdd}
+icp vddb ibcp {10u*vdd/1.2}
+iota vddb ibota {10u*vdd/1.2}
 xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
@@ -32,7 +33,7 @@ xl5 q5 vddf 0 qload
 xl6 q6 vddf 0 qload
 xl7 q7 vddf 0 qload
 .option method=gear reltol=1e-4
-.save v(a7) v(b7) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda)
+.save v(vdda) v(a7) v(b7) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda)
 .tran 2p 57n
 .control
 run
@@ -71,7 +72,7 @@ meas tran vrefe find v(vref) at=56.9n
 let dump_dev_mv = (dumpe - vrefe) * 1000
 echo "dump_dev_mv = $&dump_dev_mv"
 meas tran iavg avg i(vdda) from=9n to=49n
-let pfdcp_power_uw = -iavg * 1e6 * {vdd}
+let pfdcp_power_uw = -iavg * v(vdda)[0] * 1e6
 echo "pfdcp_power_uw = $&pfdcp_power_uw"
 wrdata pfdcp_settle.txt v(a7) v(b7) v(xdut.up) v(xdut.dn) v(vint) v(ckc) v(xdut.vg) v(vref) v(xdut.dump)
 .endc

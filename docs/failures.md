@@ -32,3 +32,36 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   the old values; with RST_N set in its declaration the outputs stayed X until the first clock.
 - Cause: a race between the bench's read and the logic's update on one edge; no edge at time 0.
 - Fix: the bench reads 10 ps after the edge, and drives RST_N from x to 0 in an initial block.
+
+## gt_pfdcp: integrator OTA too weak for the pump current
+- Seen: pfdcp block bench at tt, first cut: the OTA's virtual ground VG dipped about 240 mV
+  during each 80 uA pump pulse, pushing the pump's sink out of saturation; OTA phase margin
+  about 40 deg; 437 uW against 350.
+- Cause: a class-A OTA sized for 80 uA pulses through Cint within a cycle's settling window.
+- Fix: Icp and Cint halved together (40 uA, about 100 fF; loop gain unchanged, about 0.94), a
+  two-stage NMOS-input OTA with a 60 uA class-A output stage and Miller compensation with a
+  rppd zero resistor. Block bench pfdcp_settle at tt: VG within -81/+47 mV, 327 uW; stab bench:
+  PM 63..72 deg at tt, slow_cold and fast_hot.
+
+## gt_pfdcp: a positive loop through the flash at the integrator's mid point
+- Seen: stab bench at VINT = VREF: loop gain peaking and a phase flip at 5..20 MHz.
+- Cause: VINT couples into VREF through the flash comparators' inputs, the ladder's impedance
+  lets VREF move, and VREF drives the OTA's + input: a second, positive loop.
+- Fix: an RC filter (26 kOhm rppd, 1 pF cap_cmim) between VREF and the OTA's + input; it also
+  keeps comparator kickback off the integrator's reference.
+
+## stab bench: railed operating point
+- Seen: stab bench, first cut: the DC solution had VG above VDDA, with loop gain 6e-7.
+- Cause: with the loop cut, VG was held only by a current servo, which has a latched solution
+  where the PMOS reset switch conducts.
+- Fix: a 1e9 H inductor from VINT - k LSB to VG makes the OTA a follower at DC, with one
+  operating point, and is open at the loop's frequencies.
+
+## gt_flash: kickback onto VINT and latch headroom
+- Seen: flash block bench at tt, first cut: StrongARMs straight on VINT decided wrong even at
+  +20 mV; with PMOS diode preamp loads the latch input common mode sat near 0.5 V at slow_cold
+  and the latch hardly evaluated.
+- Cause: seven StrongARM tails kick the shared VINT far harder than each decoupled tap; diode
+  loads leave too little headroom at 1.08 V.
+- Fix: a static preamp per comparator, so the kickback lands on its two matched outputs, with
+  rppd loads keeping the latch common mode about 0.2 V below VDDA.
