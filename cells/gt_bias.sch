@@ -126,45 +126,51 @@ C {lab_pin.sym} 640 900 0 1 {name=l74 lab=VDDA}
 T {OTA - input (VSET)} 560 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 900 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 870 0 1 {name=l75 lab=NA}
-C {lab_pin.sym} 1060 930 0 1 {name=l76 lab=VSSA}
+C {lab_pin.sym} 1060 930 0 1 {name=l76 lab=NS}
 C {lab_pin.sym} 1020 900 0 0 {name=l77 lab=NA}
 C {lab_pin.sym} 1060 900 0 1 {name=l78 lab=VSSA}
 T {OTA mirror load diode} 980 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 900 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 870 0 1 {name=l79 lab=VG}
-C {lab_pin.sym} 1480 930 0 1 {name=l80 lab=VSSA}
+C {lab_pin.sym} 1480 930 0 1 {name=l80 lab=NS}
 C {lab_pin.sym} 1440 900 0 0 {name=l81 lab=NA}
 C {lab_pin.sym} 1480 900 0 1 {name=l82 lab=VSSA}
 T {OTA mirror load output} 1400 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 900 0 0 {name=MVR_P l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 870 0 1 {name=l83 lab=VDDA}
-C {lab_pin.sym} 1900 930 0 1 {name=l84 lab=VR}
-C {lab_pin.sym} 1860 900 0 0 {name=l85 lab=VG}
-C {lab_pin.sym} 1900 900 0 1 {name=l86 lab=VDDA}
-T {V/R output: 10 uA = VSET/R into XRVR} 1820 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2300 900 0 0 {name=RVR w=1e-6 l=154e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 870 0 1 {name=l87 lab=VR}
-C {lab_pin.sym} 2300 930 0 1 {name=l88 lab=VSSA}
-T {40 kOhm: 0.4 V / 10 uA; tau of the cells tracks this R} 2240 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l89 lab=VG}
-C {lab_pin.sym} 200 1230 0 1 {name=l90 lab=VDDA}
-T {dominant pole at VG for the V/R loop} 140 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=l91 lab=VDDA}
-C {lab_pin.sym} 640 1230 0 1 {name=l92 lab=VG}
-C {lab_pin.sym} 600 1200 0 0 {name=l93 lab=PDB}
-C {lab_pin.sym} 640 1200 0 1 {name=l94 lab=VDDA}
-T {PD: V/R gates to VDDA} 560 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MDL l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 870 0 1 {name=l83 lab=NS}
+C {lab_pin.sym} 1900 930 0 1 {name=l84 lab=VSSA}
+C {lab_pin.sym} 1860 900 0 0 {name=l85 lab=PDB}
+C {lab_pin.sym} 1900 900 0 1 {name=l86 lab=VSSA}
+T {PD footer: in PD the pair gates sit at 0 V and conduct from the clamped VG; this cuts that path} 1820 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 900 0 0 {name=MVR_P l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 870 0 1 {name=l87 lab=VDDA}
+C {lab_pin.sym} 2320 930 0 1 {name=l88 lab=VR}
+C {lab_pin.sym} 2280 900 0 0 {name=l89 lab=VG}
+C {lab_pin.sym} 2320 900 0 1 {name=l90 lab=VDDA}
+T {V/R output: 10 uA = VSET/R into XRVR} 2240 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RVR w=1e-6 l=154e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1170 0 1 {name=l91 lab=VR}
+C {lab_pin.sym} 200 1230 0 1 {name=l92 lab=VSSA}
+T {40 kOhm: 0.4 V / 10 uA; tau of the cells tracks this R} 140 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 620 1200 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l93 lab=VG}
+C {lab_pin.sym} 620 1230 0 1 {name=l94 lab=VDDA}
+T {dominant pole at VG for the V/R loop} 560 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=l95 lab=VDDA}
-C {lab_pin.sym} 1060 1230 0 1 {name=l96 lab=IB_DL}
-C {lab_pin.sym} 1020 1200 0 0 {name=l97 lab=VG}
+C {lab_pin.sym} 1060 1230 0 1 {name=l96 lab=VG}
+C {lab_pin.sym} 1020 1200 0 0 {name=l97 lab=PDB}
 C {lab_pin.sym} 1060 1200 0 1 {name=l98 lab=VDDA}
-T {IB_DL = 2 x 10 uA, tracks VDDA/R} 980 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1200 0 0 {name=MCP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PD: V/R gates to VDDA} 980 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1200 0 0 {name=MDL l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 1 {name=l99 lab=VDDA}
-C {lab_pin.sym} 1480 1230 0 1 {name=l100 lab=IB_CP}
+C {lab_pin.sym} 1480 1230 0 1 {name=l100 lab=IB_DL}
 C {lab_pin.sym} 1440 1200 0 0 {name=l101 lab=VG}
 C {lab_pin.sym} 1480 1200 0 1 {name=l102 lab=VDDA}
-T {IB_CP = 10 uA, tracks VDDA/R} 1400 1260 0 0 0.15 0.15 {}
+T {IB_DL = 2 x 10 uA, tracks VDDA/R} 1400 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 0 0 {name=MCP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 1170 0 1 {name=l103 lab=VDDA}
+C {lab_pin.sym} 1900 1230 0 1 {name=l104 lab=IB_CP}
+C {lab_pin.sym} 1860 1200 0 0 {name=l105 lab=VG}
+C {lab_pin.sym} 1900 1200 0 1 {name=l106 lab=VDDA}
+T {IB_CP = 10 uA, tracks VDDA/R} 1820 1260 0 0 0.15 0.15 {}

@@ -65,3 +65,11 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   loads leave too little headroom at 1.08 V.
 - Fix: a static preamp per comparator, so the kickback lands on its two matched outputs, with
   rppd loads keeping the latch common mode about 0.2 V below VDDA.
+
+## gt_bias: 98 uA in power-down through the V/R OTA
+- Seen: gt_bias alone in PD at fast_hot (design run, tools/gtsim): 98 uA from VDDA.
+- Cause: in PD the V/R output gate VG is clamped to VDDA while the OTA's PMOS pair has both
+  gates at 0 V (VSET and VR fall to ground): the pair conducts backwards from the clamped VG,
+  through the tail node, into the NMOS mirror diode, whose mirror then fights the clamp.
+- Fix: an NMOS footer (MNF, gate PDB) under the OTA's NMOS mirror cuts the path. Same run after
+  the fix: 93 nA (budget 10 nA: still open, see signoff/pending).
