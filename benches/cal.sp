@@ -3,12 +3,17 @@
 *    through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles;
 *    Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting.
 * 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1),
-*    CSEL = cells 1..D in path a; CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns.
+*    CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the
+*    loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low;
+*    OSC_EN high 1 to 21.5 ns.
 * The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a
-* bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures.
+* bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is
+* the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change).
 * IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the
 * real loads.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
+* KLU: with the default sparse solver the operating point of this deck fails at slow_cold
+* (NaN in the prescaler); KLU converges. This deck has no .noise analysis, which KLU breaks.
 vdd VDDA 0 {vdd}
 vss VSSA 0 0
 xbias VDDA VSSA PD IB_DL IB_CP IB_OTA gt_bias
@@ -28,13 +33,13 @@ vq6 Q6 0 pwl(0 0 51.6n 0 51.68n {vdd})
 vq7 Q7 0 pwl(0 0 59.6n 0 59.68n {vdd})
 vcals CALS 0 pwl(0 0 68n 0 68.08n {vdd})
 vcpath CPATH 0 pwl(0 0 244n 0 244.08n {vdd})
-vcsel1 CSEL1 0 pwl(0 0 90n 0 90.08n {vdd} 244n {vdd} 244.08n 0 266n 0 266.08n {vdd})
-vcsel2 CSEL2 0 pwl(0 0 112n 0 112.08n {vdd} 244n {vdd} 244.08n 0 288n 0 288.08n {vdd})
-vcsel3 CSEL3 0 pwl(0 0 134n 0 134.08n {vdd} 244n {vdd} 244.08n 0 310n 0 310.08n {vdd})
-vcsel4 CSEL4 0 pwl(0 0 156n 0 156.08n {vdd} 244n {vdd} 244.08n 0 332n 0 332.08n {vdd})
-vcsel5 CSEL5 0 pwl(0 0 178n 0 178.08n {vdd} 244n {vdd} 244.08n 0 354n 0 354.08n {vdd})
-vcsel6 CSEL6 0 pwl(0 0 200n 0 200.08n {vdd} 244n {vdd} 244.08n 0 376n 0 376.08n {vdd})
-vcsel7 CSEL7 0 pwl(0 0 222n 0 222.08n {vdd} 244n {vdd} 244.08n 0 398n 0 398.08n {vdd})
+vcsel1 CSEL1 0 pwl(0 0 90n 0 90.08n {vdd} 398n {vdd} 398.08n 0)
+vcsel2 CSEL2 0 pwl(0 0 112n 0 112.08n {vdd} 376n {vdd} 376.08n 0)
+vcsel3 CSEL3 0 pwl(0 0 134n 0 134.08n {vdd} 354n {vdd} 354.08n 0)
+vcsel4 CSEL4 0 pwl(0 0 156n 0 156.08n {vdd} 332n {vdd} 332.08n 0)
+vcsel5 CSEL5 0 pwl(0 0 178n 0 178.08n {vdd} 310n {vdd} 310.08n 0)
+vcsel6 CSEL6 0 pwl(0 0 200n 0 200.08n {vdd} 288n {vdd} 288.08n 0)
+vcsel7 CSEL7 0 pwl(0 0 222n 0 222.08n {vdd} 266n {vdd} 266.08n 0)
 vosc_en OSC_EN 0 pwl(0 0 69n 0 69.08n {vdd} 89.5n {vdd} 89.58n 0 91n 0 91.08n {vdd} 
 + 111.5n {vdd} 111.58n 0 113n 0 113.08n {vdd} 133.5n {vdd} 133.58n 0 135n 0 135.08n {vdd} 
 + 155.5n {vdd} 155.58n 0 157n 0 157.08n {vdd} 177.5n {vdd} 177.58n 0 179n 0 179.08n {vdd} 
@@ -44,11 +49,11 @@ vosc_en OSC_EN 0 pwl(0 0 69n 0 69.08n {vdd} 89.5n {vdd} 89.58n 0 91n 0 91.08n {v
 + 331.5n {vdd} 331.58n 0 333n 0 333.08n {vdd} 353.5n {vdd} 353.58n 0 355n 0 355.08n {vdd} 
 + 375.5n {vdd} 375.58n 0 377n 0 377.08n {vdd} 397.5n {vdd} 397.58n 0 399n 0 399.08n {vdd} 
 + 419.5n {vdd} 419.58n 0)
-vtag tag 0 pwl(0 0 11.6n 0 11.61n 1 19.6n 1 19.61n 2 27.6n 2 27.61n 3 35.6n 3 35.61n 4 43.6n 4 
-+ 43.61n 5 51.6n 5 51.61n 6 59.6n 6 59.61n 7 68n 7 68.01n 8 90n 8 90.01n 9 112n 9 112.01n 10 
-+ 134n 10 134.01n 11 156n 11 156.01n 12 178n 12 178.01n 13 200n 13 200.01n 14 222n 14 
-+ 222.01n 15 244n 15 244.01n 16 266n 16 266.01n 17 288n 17 288.01n 18 310n 18 310.01n 19 
-+ 332n 19 332.01n 20 354n 20 354.01n 21 376n 21 376.01n 22 398n 22 398.01n 23)
+vtag tag 0 pwl(0 0 11.6n 0 11.61n 1 19.6n 1 19.61n 2 27.6n 2 27.61n 3 35.6n 3 35.61n 4 43.6n 4
++ 43.61n 5 51.6n 5 51.61n 6 59.6n 6 59.61n 7 68n 7 68.01n 8 90n 8 90.01n 9 112n 9 112.01n 10 134n
++ 10 134.01n 11 156n 11 156.01n 12 178n 12 178.01n 13 200n 13 200.01n 14 222n 14 222.01n 15 244n
++ 15 244.01n 23 266n 23 266.01n 22 288n 22 288.01n 21 310n 21 310.01n 20 332n 20 332.01n 19 354n
++ 19 354.01n 18 376n 18 376.01n 17 398n 17 398.01n 16)
 xdl VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL1 CSEL2 CSEL3 CSEL4 CSEL5 CSEL6
 + CSEL7 IB_DL A7 B7 gt_dline
 xosc VDDA VSSA PD OSC_EN CPATH A7 B7 OSC_IN OSC_DIV gt_osc

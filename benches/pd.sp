@@ -26,7 +26,7 @@ xcq5 q5 0 cparasitic c=2f
 xcq6 q6 0 cparasitic c=2f
 xcq7 q7 0 cparasitic c=2f
 xcod oscdiv 0 cparasitic c=2f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 20p 300n
 .save i(vdda)
 .control

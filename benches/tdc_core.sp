@@ -8,6 +8,9 @@
 * core.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
+* KLU: the default sparse solver fails the operating point of the core at slow_cold (NaN in
+* the prescaler); KLU converges. No .noise analysis here, which KLU breaks.
+.option klu
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@

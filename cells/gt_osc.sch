@@ -131,14 +131,14 @@ C {lab_pin.sym} 2360 210 0 1 {name=l85 lab=nbs_m}
 C {lab_pin.sym} 2360 270 0 1 {name=l86 lab=VSSA}
 C {lab_pin.sym} 2320 240 0 0 {name=l87 lab=bb_n}
 C {lab_pin.sym} 2360 240 0 1 {name=l88 lab=VSSA}
-T {c = inverted, delayed b (sets the pulse width, ~0.25 ns at tt); one-shot start pulse on en rising} 0 380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=IC1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c = inverted, delayed b (sets the pulse width, ~0.15 ns at tt); one-shot start pulse on en rising} 0 380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=IC1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l89 lab=VDDA}
 C {lab_pin.sym} 20 510 0 1 {name=l90 lab=cd1}
 C {lab_pin.sym} -20 480 0 0 {name=l91 lab=b}
 C {lab_pin.sym} 20 480 0 1 {name=l92 lab=VDDA}
 T {pulse-width delay, odd count inverts} -40 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=IC1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=IC1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l93 lab=cd1}
 C {lab_pin.sym} 280 510 0 1 {name=l94 lab=VSSA}
 C {lab_pin.sym} 240 480 0 0 {name=l95 lab=b}
@@ -147,13 +147,13 @@ C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=CCD1 model=cap_cmim w=1.14e-6 l=1.1
 C {lab_pin.sym} 520 450 0 1 {name=l97 lab=cd1}
 C {lab_pin.sym} 520 510 0 1 {name=l98 lab=VSSA}
 T {delay load} 480 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=IC2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=IC2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l99 lab=VDDA}
 C {lab_pin.sym} 800 510 0 1 {name=l100 lab=cd2}
 C {lab_pin.sym} 760 480 0 0 {name=l101 lab=cd1}
 C {lab_pin.sym} 800 480 0 1 {name=l102 lab=VDDA}
 T {pulse-width delay, odd count inverts} 740 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=IC2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=IC2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l103 lab=cd2}
 C {lab_pin.sym} 1060 510 0 1 {name=l104 lab=VSSA}
 C {lab_pin.sym} 1020 480 0 0 {name=l105 lab=cd1}
@@ -162,13 +162,13 @@ C {sg13g2_pr/cap_cmim.sym} 1300 480 0 0 {name=CCD2 model=cap_cmim w=1.14e-6 l=1.
 C {lab_pin.sym} 1300 450 0 1 {name=l107 lab=cd2}
 C {lab_pin.sym} 1300 510 0 1 {name=l108 lab=VSSA}
 T {delay load} 1260 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 480 0 0 {name=IC3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 480 0 0 {name=IC3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 450 0 1 {name=l109 lab=VDDA}
 C {lab_pin.sym} 1580 510 0 1 {name=l110 lab=cd3}
 C {lab_pin.sym} 1540 480 0 0 {name=l111 lab=cd2}
 C {lab_pin.sym} 1580 480 0 1 {name=l112 lab=VDDA}
 T {pulse-width delay, odd count inverts} 1520 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 480 0 0 {name=IC3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 480 0 0 {name=IC3N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 450 0 1 {name=l113 lab=cd3}
 C {lab_pin.sym} 1840 510 0 1 {name=l114 lab=VSSA}
 C {lab_pin.sym} 1800 480 0 0 {name=l115 lab=cd2}
@@ -177,13 +177,13 @@ C {sg13g2_pr/cap_cmim.sym} 2080 480 0 0 {name=CCD3 model=cap_cmim w=1.14e-6 l=1.
 C {lab_pin.sym} 2080 450 0 1 {name=l117 lab=cd3}
 C {lab_pin.sym} 2080 510 0 1 {name=l118 lab=VSSA}
 T {delay load} 2040 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 480 0 0 {name=IC4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 480 0 0 {name=IC4P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 450 0 1 {name=l119 lab=VDDA}
 C {lab_pin.sym} 2360 510 0 1 {name=l120 lab=cd4}
 C {lab_pin.sym} 2320 480 0 0 {name=l121 lab=cd3}
 C {lab_pin.sym} 2360 480 0 1 {name=l122 lab=VDDA}
 T {pulse-width delay, odd count inverts} 2300 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=IC4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 480 0 0 {name=IC4N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 450 0 1 {name=l123 lab=cd4}
 C {lab_pin.sym} 2620 510 0 1 {name=l124 lab=VSSA}
 C {lab_pin.sym} 2580 480 0 0 {name=l125 lab=cd3}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 280 1170 0 1 {name=l217 lab=ndd_m}
 C {lab_pin.sym} 280 1230 0 1 {name=l218 lab=VSSA}
 C {lab_pin.sym} 240 1200 0 0 {name=l219 lab=x2}
 C {lab_pin.sym} 280 1200 0 1 {name=l220 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MW1P l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MW1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 1 {name=l221 lab=VDDA}
 C {lab_pin.sym} 540 1230 0 1 {name=l222 lab=dd1}
 C {lab_pin.sym} 500 1200 0 0 {name=l223 lab=d}
@@ -330,10 +330,10 @@ C {lab_pin.sym} 800 1230 0 1 {name=l226 lab=VSSA}
 C {lab_pin.sym} 760 1200 0 0 {name=l227 lab=d}
 C {lab_pin.sym} 800 1200 0 1 {name=l228 lab=VSSA}
 T {strong pull-down: dd1 follows the rising edge of d at once} 740 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CWD1 model=cap_cmim w=2.5e-6 l=2.5e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CWD1 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=l229 lab=dd1}
 C {lab_pin.sym} 1040 1230 0 1 {name=l230 lab=VSSA}
-T {widening capacitor: falling edge of OSC_IN held ~0.6 ns at tt} 1000 1250 0 0 0.15 0.15 {}
+T {widening capacitor: falling edge of OSC_IN held ~0.15 ns at tt: shorter than the fastest loop (all cells out of the path), so each lap gives a fresh rising edge} 1000 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=IDNP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 1 {name=l231 lab=VDDA}
 C {lab_pin.sym} 1320 1230 0 1 {name=l232 lab=d_n}

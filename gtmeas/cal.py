@@ -6,7 +6,10 @@ columns v(vdda), v(a7), v(b7), v(clk1), v(tag), v(osc_en). The tag voltage is th
 (through path b), D = 0..7.
 
   Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 rising edge of direct setting D
-  P(s)     = mean loop period over PERIODS laps after DISCARD laps from OSC_EN rising
+  P(s)     = mean loop period over the last PERIODS laps before OSC_EN falls (settled: a select
+             change kicks the starve bias, which settles over a few ns), at least DISCARD laps
+             after OSC_EN rises; a loop whose last edge is more than STOP_LAPS periods before
+             OSC_EN falls has stopped
   R(P)     = floor(16 * 2^14 * P / 10 ns)           (count with REFCLK 100 MHz over 2^14 prescaled periods)
   d_k      = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)]
   shareK_err_pct = 100 * ((d_k / sum d) / ((Delta(k) - Delta(k-1)) / (Delta(7) - Delta(0))) - 1)
@@ -22,7 +25,8 @@ TREF = 10e-9          # REFCLK period
 NPRE = 16             # prescaler ratio
 NWIN = 2 ** 14        # prescaled periods per count window
 DISCARD = 2           # laps discarded after OSC_EN rises
-PERIODS = 5           # periods averaged
+PERIODS = 5           # periods averaged, the last ones before OSC_EN falls
+STOP_LAPS = 3         # no loop edge in this many periods before OSC_EN falls: the loop stopped
 MIN_PERIODS = 3       # fewer measurable periods than this is a failure
 LAP_WINDOW = 20e-9    # laps are counted in this window from OSC_EN rising
 COLUMNS = ('v(vdda)', 'v(a7)', 'v(b7)', 'v(clk1)', 'v(tag)', 'v(osc_en)')
@@ -125,14 +129,17 @@ def measure(cols):
         en = crossings(t, cols['v(osc_en)'], vh, True, s0, s1)
         if not en:
             raise CalError('oscillator setting %d: OSC_EN never rises' % s)
+        off = crossings(t, cols['v(osc_en)'], vh, False, en[0], s1)
+        t_off = off[0] if off else s1
         node = 'v(a7)' if s < 16 else 'v(b7)'
-        edges = crossings(t, cols[node], vh, True, en[0], s1)
+        edges = crossings(t, cols[node], vh, True, en[0], t_off)
         laps[s] = len([e for e in edges if e < en[0] + LAP_WINDOW])
-        use = edges[DISCARD:DISCARD + PERIODS + 1]
+        use = edges[DISCARD:][-(PERIODS + 1):]
         if len(use) - 1 < MIN_PERIODS:
             per[s] = None
-        else:
-            per[s] = (use[-1] - use[0]) / (len(use) - 1)
+            continue
+        p = (use[-1] - use[0]) / (len(use) - 1)
+        per[s] = None if t_off - use[-1] > STOP_LAPS * p else p
     return delta, per, laps
 
 

@@ -144,3 +144,68 @@ def test_stopped_oscillator_fails(tmp_path, capsys):
     (tmp_path / "cal.txt").write_text("\n".join(out) + "\n")
     assert cal.main([str(tmp_path)]) == 1
     assert "laps_pb3 = 0" in capsys.readouterr().out
+
+
+def pulse_cols(osc_edges):
+    """In-memory run: 24 settings of 22 ns each; direct settings D have CLK1 at +1 ns, A7 at
+    +1.1 ns + 50 D ps, B7 at +1.1 ns; oscillator setting s has OSC_EN high from +1 ns to +21 ns
+    and 10 ps wide loop pulses (20 ps edges) at the times osc_edges(s) gives, relative to OSC_EN."""
+    ev = []                                   # (time, column, value) steps with 20 ps ramps
+
+    def pulse(col, t0, width=100e-12):
+        ev.append((t0 - 10e-12, col, 0.0)); ev.append((t0 + 10e-12, col, 1.2))
+        ev.append((t0 + width - 10e-12, col, 1.2)); ev.append((t0 + width + 10e-12, col, 0.0))
+
+    for s in range(24):
+        base = 22e-9 * s
+        ev.append((base + 1e-12, 'v(tag)', float(s)))
+        if s < 8:
+            pulse('v(clk1)', base + 1e-9, 1e-9)
+            pulse('v(a7)', base + 1.1e-9 + 50e-12 * s, 1e-9)
+            pulse('v(b7)', base + 1.1e-9, 1e-9)
+        else:
+            ev.append((base + 0.99e-9, 'v(osc_en)', 0.0)); ev.append((base + 1.01e-9, 'v(osc_en)', 1.2))
+            ev.append((base + 20.99e-9, 'v(osc_en)', 1.2)); ev.append((base + 21.01e-9, 'v(osc_en)', 0.0))
+            node = 'v(a7)' if s < 16 else 'v(b7)'
+            for e in osc_edges(s):
+                pulse(node, base + 1e-9 + e)
+    names = ['v(vdda)', 'v(a7)', 'v(b7)', 'v(clk1)', 'v(tag)', 'v(osc_en)']
+    cur = {n: 0.0 for n in names}
+    cur['v(vdda)'] = 1.2
+    cols = {n: [] for n in ['time'] + names}
+    cols['time'].append(0.0)
+    for n in names:
+        cols[n].append(cur[n])
+    for t, n, v in sorted(ev):
+        for m in names:                       # hold every column to t, then step this one
+            cols[m].append(cur[m])
+        cols['time'].append(t)
+        cur[n] = v
+        cols['time'].append(t + 1e-15)
+        for m in names:
+            cols[m].append(cur[m])
+    return cols
+
+
+def test_period_is_the_settled_end_of_the_window():
+    # Pa(0): the first 6 laps run at 1.2 ns, then 1.0 ns to the end; other settings 1.1 ns
+    def edges(s):
+        if s == 8:
+            e = [0.3e-9 + 1.2e-9 * n for n in range(7)]
+            return e + [e[-1] + 1.0e-9 * n for n in range(1, 13)]
+        return [0.3e-9 + 1.1e-9 * n for n in range(17)]
+    delta, per_, laps = cal.measure(pulse_cols(edges))
+    assert per_[8] == pytest.approx(1.0e-9, abs=1e-15)      # not 1.2 ns, not a mix
+    assert per_[9] == pytest.approx(1.1e-9, abs=1e-15)
+    assert delta[3] == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_loop_that_dies_in_the_window_is_stopped():
+    # Pb(2) runs 8 laps of 1.1 ns and stops 10 ns before OSC_EN falls; Pb(3) runs to the end
+    def edges(s):
+        n = 8 if s == 18 else 17
+        return [0.3e-9 + 1.1e-9 * k for k in range(n)]
+    delta, per_, laps = cal.measure(pulse_cols(edges))
+    assert per_[18] is None
+    assert laps[18] == 8
+    assert per_[19] == pytest.approx(1.1e-9, abs=1e-15)

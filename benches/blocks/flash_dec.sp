@@ -7,7 +7,8 @@
 * Printed per k: ok_k (correct decisions of 8), t2_k / t1_k (worst time in ps from CKC at VDDA/2 to Qk
 * settled at 90 % of its swing, +-2 mV / +-1 mV cycles), kick_k (peak VINT excursion in mV from its
 * source value, during the cycles); then power, ladder current (from one unit rppd at the same corner),
-* LSB, VREF / VDDA and the PD supply current.
+* LSB and VREF / VDDA. The PD current is in flash_pd.sp (an op here can land on the SR latches'
+* metastable point and read their shoot-through).
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -46,29 +47,23 @@ echo "vref_frac = $&vref_frac"
 echo "i_ladder_ua = $&i_ladder_ua"
 * plain variables carry values across the tran plots
 set vddv = "$&vdd_v"
-let x = v(xf.t1)
-set tap1 = "$&x"
-let x = v(xf.t2)
-set tap2 = "$&x"
-let x = v(xf.t3)
-set tap3 = "$&x"
-let x = v(vref)
-set tap4 = "$&x"
-let x = v(xf.t5)
-set tap5 = "$&x"
-let x = v(xf.t6)
-set tap6 = "$&x"
-let x = v(xf.t7)
-set tap7 = "$&x"
+let t1v = v(xf.t1)
+let t2v = v(xf.t2)
+let t3v = v(xf.t3)
+let t4v = v(vref)
+let t5v = v(xf.t5)
+let t6v = v(xf.t6)
+let t7v = v(xf.t7)
+set taps = ( "$&t1v" "$&t2v" "$&t3v" "$&t4v" "$&t5v" "$&t6v" "$&t7v" )
 set okall = 0
 set t2all = 0
 set t1all = 0
 set kickall = 0
 set pwr = 0
 foreach k 1 2 3 4 5 6 7
-  alter vb dc = $tap{$k}
+  alter vb dc = $taps[$k]
   tran 2p 36n
-  let tk = $tap{$k}
+  let tk = $taps[$k]
   let vd = $vddv
   let hi = 0.9 * vd
   let lo = 0.1 * vd
@@ -77,29 +72,29 @@ foreach k 1 2 3 4 5 6 7
   let t2 = 0
   let t1 = 0
   let n = 1
-  while n <= 8
+  while n le 8
     let ts = 4n * n + 3.9n
     meas tran qs find v(q$k) at=$&ts
     let want = n - 2 * floor(n / 2)
-    let got = qs > half
-    if got = want
+    let got = qs gt half
+    if got eq want
       let ok = ok + 1
     end
     let tc0 = 4n * n + 0.9n
     meas tran tck when v(ckc)=$&half rise=1 from=$&tc0
     let tq = 4n * n + 4n
-    if want > 0
+    if want gt 0
       meas tran tq when v(q$k)=$&hi rise=1 from=$&tc0
     else
       meas tran tq when v(q$k)=$&lo fall=1 from=$&tc0
     end
     let dt = (tq - tck) * 1e12
-    if n <= 4
-      if dt > t2
+    if n le 4
+      if dt gt t2
         let t2 = dt
       end
     else
-      if dt > t1
+      if dt gt t1
         let t1 = dt
       end
     end
@@ -109,7 +104,7 @@ foreach k 1 2 3 4 5 6 7
   meas tran kmin min v(vint) from=4n to=36n
   let ka = abs(kmax - tk - 2m) * 1000
   let kb = abs(kmin - tk + 2m) * 1000
-  let kick = (ka > kb) * ka + (ka <= kb) * kb
+  let kick = (ka gt kb) * ka + (ka le kb) * kb
   meas tran iavg avg i(vdda) from=4n to=36n
   let p = $pwr + (-iavg * vd * 1e6) / 7
   set pwr = "$&p"
@@ -119,11 +114,11 @@ foreach k 1 2 3 4 5 6 7
   echo "kick_$k = $&kick"
   let x = $okall + ok
   set okall = "$&x"
-  let x = ($t2all > t2) * $t2all + ($t2all <= t2) * t2
+  let x = ($t2all gt t2) * $t2all + ($t2all le t2) * t2
   set t2all = "$&x"
-  let x = ($t1all > t1) * $t1all + ($t1all <= t1) * t1
+  let x = ($t1all gt t1) * $t1all + ($t1all le t1) * t1
   set t1all = "$&x"
-  let x = ($kickall > kick) * $kickall + ($kickall <= kick) * kick
+  let x = ($kickall gt kick) * $kickall + ($kickall le kick) * kick
   set kickall = "$&x"
 end
 echo "ok_total_of_56 = $okall"
@@ -131,9 +126,5 @@ echo "t2_worst_ps = $t2all"
 echo "t1_worst_ps = $t1all"
 echo "kick_worst_mv = $kickall"
 echo "flash_power_uw = $pwr"
-alter vpd dc = $vddv
-op
-let pd_na = -i(vdda) * 1e9
-echo "pd_na = $&pd_na"
 .endc
 .end

@@ -1,0 +1,71 @@
+* gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew
+* A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high).
+* Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew.
+* Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the
+* later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off,
+* ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst
+* of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP, IB_OTA: ideal 10 uA * VDDA/1.2.
+vdda vdda 0 {vdd}
+vddf vddf 0 {vdd}
+vpd pd 0 0
+vcals cals 0 0
+vrst rst_s 0 pwl(0 {vdd} 1.45n {vdd} 1.53n 0)
+rrst rst_s intrst 200
+va a_s 0 pwl(0 {vdd} 0.1n {vdd} 0.18n 0 1.0n 0 1.08n {vdd} 4n {vdd} 4.08n 0 5n 0 5.08n {vdd} 8n {vdd} 8.08n 0 9.1n 0 9.18n {vdd} 12n {vdd} 12.08n 0 13n 0 13.08n {vdd} 16n {vdd} 16.08n 0)
+vb b_s 0 pwl(0 {vdd} 0.1n {vdd} 0.18n 0 1.0n 0 1.08n {vdd} 4n {vdd} 4.08n 0 5.1n 0 5.18n {vdd} 8n {vdd} 8.08n 0 9n 0 9.08n {vdd} 12n {vdd} 12.08n 0 13n 0 13.08n {vdd} 16n {vdd} 16.08n 0)
+ra a_s a7 200
+rb b_s b7 200
+vddb vddb 0 {vdd}
+icp vddb ibcp {10u*vdd/1.2}
+iota vddb ibota {10u*vdd/1.2}
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
+.subckt qload a vdda vssa
+XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends
+xl1 q1 vddf 0 qload
+xl2 q2 vddf 0 qload
+xl3 q3 vddf 0 qload
+xl4 q4 vddf 0 qload
+xl5 q5 vddf 0 qload
+xl6 q6 vddf 0 qload
+xl7 q7 vddf 0 qload
+.option method=gear reltol=1e-4
+.tran 1p 16.5n
+.control
+run
+let h = 0.5 * v(vdda)[0]
+meas tran up_d trig v(a7) val=h rise=1 from=4.5n targ v(xdut.up) val=h rise=1 from=4.5n
+meas tran dn_d trig v(b7) val=h rise=1 from=8.5n targ v(xdut.dn) val=h rise=1 from=8.5n
+* cycle 2: later edge B7; reset = DN pulse; cycle 3: later edge A7; cycle 4: later of the two
+meas tran r2 trig v(xdut.dn) val=h rise=1 from=4.5n targ v(xdut.dn) val=h fall=1 from=4.5n
+meas tran r3 trig v(xdut.up) val=h rise=1 from=8.5n targ v(xdut.up) val=h fall=1 from=8.5n
+meas tran d2 trig v(b7) val=h rise=1 from=4.5n targ v(xdut.up) val=h fall=1 from=4.5n
+meas tran d2b trig v(b7) val=h rise=1 from=4.5n targ v(xdut.dn) val=h fall=1 from=4.5n
+meas tran d3 trig v(a7) val=h rise=1 from=8.5n targ v(xdut.up) val=h fall=1 from=8.5n
+meas tran d3b trig v(a7) val=h rise=1 from=8.5n targ v(xdut.dn) val=h fall=1 from=8.5n
+meas tran d4 trig v(b7) val=h rise=1 from=12.5n targ v(xdut.up) val=h fall=1 from=12.5n
+meas tran d4b trig v(b7) val=h rise=1 from=12.5n targ v(xdut.dn) val=h fall=1 from=12.5n
+meas tran c2 trig v(b7) val=h rise=1 from=4.5n targ v(ckc) val=h rise=1 from=4.5n
+meas tran c3 trig v(a7) val=h rise=1 from=8.5n targ v(ckc) val=h rise=1 from=8.5n
+meas tran c4 trig v(b7) val=h rise=1 from=12.5n targ v(ckc) val=h rise=1 from=12.5n
+let up_delay_ps = up_d * 1e12
+let dn_delay_ps = dn_d * 1e12
+let reset_ps = max(r2, r3) * 1e12
+let reset_min_ps = min(r2, r3) * 1e12
+let cp_done_ps = max(max(max(d2, d2b), max(d3, d3b)), max(d4, d4b)) * 1e12
+let ckc_delay_ps = max(max(c2, c3), c4) * 1e12
+let ckc_delay_min_ps = min(min(c2, c3), c4) * 1e12
+let ckc_margin_ps = min(min(c2 - max(d2, d2b), c3 - max(d3, d3b)), c4 - max(d4, d4b)) * 1e12
+echo "up_delay_ps = $&up_delay_ps"
+echo "dn_delay_ps = $&dn_delay_ps"
+echo "reset_ps = $&reset_ps"
+echo "reset_min_ps = $&reset_min_ps"
+echo "cp_done_ps = $&cp_done_ps"
+echo "ckc_delay_ps = $&ckc_delay_ps"
+echo "ckc_delay_min_ps = $&ckc_delay_min_ps"
+echo "ckc_margin_ps = $&ckc_margin_ps"
+wrdata pfdcp_timing.txt v(a7) v(b7) v(xdut.up) v(xdut.dn) v(xdut.rst) v(ckc) v(xdut.up_sw) v(xdut.dnb_sw) v(xdut.qab) v(xdut.rstb)
+.endc
+.end
