@@ -10,12 +10,12 @@ C {ipin.sym} -200 80 0 0 {name=p3 lab=PD}
 C {opin.sym} -200 120 0 0 {name=p4 lab=IB_DL}
 C {opin.sym} -200 160 0 0 {name=p5 lab=IB_CP}
 C {opin.sym} -200 200 0 0 {name=p6 lab=IB_OTA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MI1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=PDB}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=PD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDDA}
-T {PD inverter: drives the PMOS clamps} 140 60 0 0 0.15 0.15 {}
+T {PD inverter: drives the PMOS clamps; l=0.5u, off in PD (2.5 nA at 0.13u), PDB needs no speed} 140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=PDB}
 C {lab_pin.sym} 640 30 0 1 {name=l6 lab=VSSA}
@@ -34,10 +34,10 @@ C {lab_pin.sym} 1480 30 0 1 {name=l14 lab=VS}
 C {lab_pin.sym} 1440 0 0 0 {name=l15 lab=VN}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 lab=VSSA}
 T {K = 4 copies of XMB1: sets I*R = dVgs} 1400 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=RB w=1e-6 l=70e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=RB w=1e-6 l=69.6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 -30 0 1 {name=l17 lab=VS}
-C {lab_pin.sym} 1880 30 0 1 {name=l18 lab=VSSA}
-T {rppd sets 5 uA: I ~ 1/(beta R^2)} 1820 60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1880 30 0 1 {name=l18 lab=RBF}
+T {rppd sets 5 uA: I ~ 1/(beta R^2); 0.6 % shorter than 70u for the PD footers' 0.2 kOhm in series} 1820 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MB3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 2320 30 0 1 {name=l20 lab=VP}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 640 300 0 1 {name=l30 lab=VDDA}
 T {copies the branch current: SUB high once the loop runs} 560 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MS2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 270 0 1 {name=l31 lab=SUB}
-C {lab_pin.sym} 1060 330 0 1 {name=l32 lab=VSSA}
+C {lab_pin.sym} 1060 330 0 1 {name=l32 lab=SUBF}
 C {lab_pin.sym} 1020 300 0 0 {name=l33 lab=PDB}
 C {lab_pin.sym} 1060 300 0 1 {name=l34 lab=VSSA}
 T {weak sink, about 1 uA: SUB low while no current flows} 980 360 0 0 0.15 0.15 {}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 640 630 0 1 {name=l52 lab=IB_OTA}
 C {lab_pin.sym} 600 600 0 0 {name=l53 lab=VP}
 C {lab_pin.sym} 640 600 0 1 {name=l54 lab=VDDA}
 T {IB_OTA = 2 x 5 uA} 560 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MDH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l55 lab=VDDA}
-C {lab_pin.sym} 1060 630 0 1 {name=l56 lab=DTOP}
-C {lab_pin.sym} 1020 600 0 0 {name=l57 lab=PD}
-C {lab_pin.sym} 1060 600 0 1 {name=l58 lab=VDDA}
-T {divider header, off in PD} 980 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MDF l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 570 0 1 {name=l55 lab=DBOT}
+C {lab_pin.sym} 1060 630 0 1 {name=l56 lab=DBOT2}
+C {lab_pin.sym} 1020 600 0 0 {name=l57 lab=PDB}
+C {lab_pin.sym} 1060 600 0 1 {name=l58 lab=VSSA}
+T {divider footer, off in PD: VSET then rises to VDDA and turns XMVB off, so the clamped VG no longer reaches the OTA (gate tunnelling of the pair and the mirror path); NMOS at 0.13u leaks least per siemens; upper of a stack of two (one leaked 3 nA at fast_hot); 1 kOhm together, as the old header} 980 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1460 600 0 0 {name=RD1 w=0.5e-6 l=384e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1460 570 0 1 {name=l59 lab=DTOP}
+C {lab_pin.sym} 1460 570 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 1460 630 0 1 {name=l60 lab=VSET}
 T {upper 2 units: VSET = VDDA/3, 3 uA} 1400 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1880 600 0 0 {name=RD2 w=0.5e-6 l=192e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 570 0 1 {name=l61 lab=VSET}
-C {lab_pin.sym} 1880 630 0 1 {name=l62 lab=VSSA}
+C {lab_pin.sym} 1880 630 0 1 {name=l62 lab=DBOT}
 T {lower unit of the divider} 1820 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 1 {name=l63 lab=VDDA}
@@ -136,12 +136,12 @@ C {lab_pin.sym} 1480 930 0 1 {name=l80 lab=NS}
 C {lab_pin.sym} 1440 900 0 0 {name=l81 lab=NA}
 C {lab_pin.sym} 1480 900 0 1 {name=l82 lab=VSSA}
 T {OTA mirror load output} 1400 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 870 0 1 {name=l83 lab=NS}
-C {lab_pin.sym} 1900 930 0 1 {name=l84 lab=VSSA}
+C {lab_pin.sym} 1900 930 0 1 {name=l84 lab=NSF}
 C {lab_pin.sym} 1860 900 0 0 {name=l85 lab=PDB}
 C {lab_pin.sym} 1900 900 0 1 {name=l86 lab=VSSA}
-T {PD footer: in PD the pair gates sit at 0 V and conduct from the clamped VG; this cuts that path} 1820 960 0 0 0.15 0.15 {}
+T {PD footer, upper of a stack of two: in PD the pair gates sit at 0 V and conduct from the clamped VG; one 4u footer at full VDS leaked 10 nA at fast_hot; w=1u: the 5 uA tail drops a few mV here, common to both loads} 1820 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 900 0 0 {name=MVR_P l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 870 0 1 {name=l87 lab=VDDA}
 C {lab_pin.sym} 2320 930 0 1 {name=l88 lab=VR}
@@ -174,3 +174,33 @@ C {lab_pin.sym} 1900 1230 0 1 {name=l104 lab=IB_CP}
 C {lab_pin.sym} 1860 1200 0 0 {name=l105 lab=VG}
 C {lab_pin.sym} 1900 1200 0 1 {name=l106 lab=VDDA}
 T {IB_CP = 10 uA, tracks VDDA/R} 1820 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1500 0 0 {name=MBF l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1470 0 1 {name=l107 lab=RBF}
+C {lab_pin.sym} 640 1530 0 1 {name=l108 lab=RBF2}
+C {lab_pin.sym} 600 1500 0 0 {name=l109 lab=PDB}
+C {lab_pin.sym} 640 1500 0 1 {name=l110 lab=VSSA}
+T {PD footer under XRB, upper of a stack of two: VP is clamped to VDDA in PD and XMB2 (8u/2u at VGS = 0) leaked 66 nA into XRB at fast_hot, 6 nA over one footer; the two add about 0.2 kOhm to XRB} 560 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1500 0 0 {name=MNF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1470 0 1 {name=l111 lab=NSF}
+C {lab_pin.sym} 1060 1530 0 1 {name=l112 lab=VSSA}
+C {lab_pin.sym} 1020 1500 0 0 {name=l113 lab=PDB}
+C {lab_pin.sym} 1060 1500 0 1 {name=l114 lab=VSSA}
+T {PD footer, lower of the stack with XMNF: two off in series leak far less than one} 980 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1500 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1470 0 1 {name=l115 lab=SUBF}
+C {lab_pin.sym} 1480 1530 0 1 {name=l116 lab=VSSA}
+C {lab_pin.sym} 1440 1500 0 0 {name=l117 lab=PDB}
+C {lab_pin.sym} 1480 1500 0 1 {name=l118 lab=VSSA}
+T {short NMOS in series under XMS2: long-L NMOS leaks more than short here (1.4 nA at fast_hot); the stack cuts it} 1400 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1500 0 0 {name=MBF2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 1470 0 1 {name=l119 lab=RBF2}
+C {lab_pin.sym} 1900 1530 0 1 {name=l120 lab=VSSA}
+C {lab_pin.sym} 1860 1500 0 0 {name=l121 lab=PDB}
+C {lab_pin.sym} 1900 1500 0 1 {name=l122 lab=VSSA}
+T {PD footer under XRB, lower of the stack with XMBF} 1820 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MDF2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 1 {name=l123 lab=DBOT2}
+C {lab_pin.sym} 220 1830 0 1 {name=l124 lab=VSSA}
+C {lab_pin.sym} 180 1800 0 0 {name=l125 lab=PDB}
+C {lab_pin.sym} 220 1800 0 1 {name=l126 lab=VSSA}
+T {divider footer, lower of the stack with XMDF} 140 1860 0 0 0.15 0.15 {}

@@ -1,7 +1,9 @@
 * gt_flash block bench: supply current in PD
 * Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a
 * latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD.
-* pd_na is the mean VDDA current over 36..40 ns. Q outputs loaded with a select-driver-sized inverter.
+* pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by
+* leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a
+* select-driver-sized inverter.
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -27,11 +29,11 @@ xl7 q7 vddl 0 qload
 .option method=gear reltol=1e-4
 .save v(vdda) v(pd) v(ckc) v(vint) v(vref) v(q1) v(q4) v(q7) i(vdda)
 .control
-tran 10p 40n
-meas tran ipd avg i(vdda) from=36n to=40n
+tran 10p 300n
+meas tran ipd avg i(vdda) from=200n to=300n
 let pd_na = -ipd * 1e9
 echo "pd_na = $&pd_na"
-meas tran q1pd find v(q1) at=40n
-meas tran q7pd find v(q7) at=40n
+meas tran q1pd find v(q1) at=300n
+meas tran q7pd find v(q7) at=300n
 .endc
 .end

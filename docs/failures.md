@@ -73,3 +73,89 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   through the tail node, into the NMOS mirror diode, whose mirror then fights the clamp.
 - Fix: an NMOS footer (MNF, gate PDB) under the OTA's NMOS mirror cuts the path. Same run after
   the fix: 93 nA (budget 10 nA: still open, see signoff/pending).
+
+## gt_dline: stages three times slower than planned, cell delay set by gates
+- Seen: first cut of the delay line (TG input mux, starved pair, TG output muxes, buffer per
+  stage): a stage took 107 ps and tau about 150 ps, mostly gate delay; with the bypass made a
+  copy of the cell's route, the bypass was 179 ps a stage and B7 arrived 1.89 ns after the clock.
+- Cause: an inverter in this kit drives one copy of itself in about 27 ps and three in 61 ps;
+  TG-driven path nodes had 150..200 ps edges.
+- Fix: one starved inverter pair per path in every stage, no TG in the signal path; the pair of
+  the path that SEL names is starved, the other bypasses its starve devices, so each pair is its
+  own bypass and gate delays cancel out of tau. B7 at code 0 now 1.44 ns after the clock (tt).
+
+## gt_dline: oscillator-derived shares off by 5..7 %
+- Seen: cal bench at tt, first topology: share errors +7.5, +4.3, -2.7, -4.6, -0.4, -1.9, -0.3 %.
+- Cause: the direct measurement drives both paths at once, the oscillator one; the unselected
+  path coupled into the cell through its off input TG while both edges crossed the early stages
+  together, and all starve devices shared one slowly recovering IB_DL node.
+- Fix: per-path starved pairs (no shared cell input) and per-path bias lines (rppd + cap_cmim
+  from the IB_DL diode). Cal bench at tt (ideal bias source): shares within -1.08..+0.88 %.
+
+## gt_dline: delay sum 558 ps after the topology change
+- Cause: 100 uA starve current into about 13 fF a node.
+- Fix: 7u rising-edge starve devices (140 uA); sum 324 ps at tt.
+
+## gt_osc: oscillator stopped with six or more cells in the loop, or when the loop was fast
+- Seen: cal bench at tt: settings with 6..7 starved cells stopped after one lap; settings with
+  few cells stopped after 1..2 laps.
+- Cause: both edges starved equally, the rising delay came out 15..20 ps a stage longer than the
+  falling one, so the 0.29 ns pulse died inside the chain; and OSC_IN's falling edge was held
+  0.6 ns, longer than a fast loop, so the next rising edge of d came while OSC_IN was still high.
+- Fix: falling-edge starve device weaker (6u against 7u), so the pulse widens about 7 ps a stage
+  until the inverter clips it; OSC_IN's hold cut to about 0.15 ns. All 16 settings run at all
+  three corners (cal bench laps).
+
+## gt_dline: receivers' stretch never ended
+- Cause: the IB_DL diode was resized, and the receivers' stretch devices mirror from it with
+  another L: at the new gate voltage they carried almost no current.
+- Fix: the diode kept at 1u/0.25u and the starve devices at the same L.
+
+## gtmeas.cal: a period that drifted in its window
+- Seen: Pb(0) drifted by 6 ps within its window after all seven selects flipped at once.
+- Cause: the starve bias moves with loop activity and settles over 6..9 ns.
+- Fix: the Pb settings run in the order D = 7..0 (one cell changes at a time), the period is the
+  mean of the last 5 laps before OSC_EN falls, and the bias-line resistors were shortened.
+
+## Operating point fails at slow_cold in decks with gt_osc
+- Seen: cal deck at slow_cold: "Timestep too small; initial timepoint", NaN on the prescaler's
+  dynamic nodes, whatever gmin, source stepping or nodesets were tried.
+- Cause: the default sparse solver loses the operating point of the dynamic TSPC nodes at -40 C.
+- Fix: `.option klu` in the cal, whole-core and pd decks (none has a .noise analysis, which KLU
+  breaks); the operating point then converges.
+
+## gt_flash: a stuck comparator output (hysteresis)
+- Seen: flash block bench at tt: each comparator gave the same Q every cycle for +-1 mV.
+- Cause: the NAND SR latch loaded the StrongARM's two outputs with a capacitance that depended on
+  its state, so the side that won last time kept winning.
+- Fix: equal inverters on both StrongARM outputs, with a NOR SR latch behind them; NMOS cascodes
+  on the preamp pair cut the kickback onto VINT from 31..37 mV to 5..19 mV at tt.
+
+## gt_pfdcp: slow PFD, slow CKC edge, UP/DN step mismatch
+- Seen: pfdcp timing bench at tt: UP 219 ps after its edge, reset pulse 337 ps, CKC edge about
+  400 ps; UP and DN steps +40.3 and -28.5 mV per 100 ps.
+- Cause: four gate stages to UP and five in the reset loop, all small; a 4u/2u CKC driver into
+  the flash clocks; a source/sink difference of about 1.5 uA multiplied by the long reset.
+- Fix: each flop's slave set and latch merged into one AOI21, the reset into AOI21 + inverter
+  (104 ps, 168 ps), a 12u/6u CKC driver, and a +2 % trim of the pump's source (steps +32.5 and
+  -32.0 mV at tt; slow_cold still +41.2 / -25.5 mV, open).
+
+## Power-down leakage of gt_bias and gt_flash
+- Seen: block PD benches at fast_hot (design runs): gt_bias 93 nA (budget 10), gt_flash 65 nA
+  (budget 60).
+- Cause: gt_bias: the K = 4 device (8u/2u at zero gate voltage, long-L NMOS leaks more per um
+  than short here) leaked 66 nA from the clamped VP through XRB; with VSET at 0 V in PD the V/R
+  OTA pair was on from the clamped VG. gt_flash: the preamp cascode gates sat at VDDA over
+  channels at 0 V and leaked 20 nA through the gate.
+- Fix: gt_bias: two short NMOS in series under XRB, the divider switched at its bottom by two
+  NMOS so VSET rises to VDDA in PD, the OTA footer as two 1u NMOS, the PD inverter's PMOS at
+  L = 0.5u. gt_flash: cascode gates on a switched node VCAS, clamped to VSSA in PD. Same benches
+  after: 9.6 nA and 45.5 nA. The V/R start after PD release slowed from 23 to 40 ns at tt.
+- Open: gt_pfdcp, 243 nA (155 nA through the off PMOS of its logic, 55 nA in the CKC chain); a
+  header on its logic supply sagged 49 mV under the logic's 285 uA and moved CKC by 67 ps, so it
+  was not kept.
+
+## Flash PD bench window
+- Seen: flash_pd read 74 nA over 36..40 ns and 65 nA over 200..300 ns for the same cell.
+- Cause: nodes held only by leakage had not settled at 40 ns.
+- Fix: the block bench averages over 200..300 ns, as the core pd bench does.
