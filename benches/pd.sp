@@ -5,7 +5,9 @@
 * for its output drivers. idd_na is the mean VDDA current over the last 100 ns of a 300 ns
 * transient, after the latches have settled (an operating point is not trusted for this).
 .include spice/gt_core.spice
-vdda vdda 0 {vdd}
+* No operating point (it fails at slow_cold for the whole core): the run starts from zero
+* (uic) with VDDA ramped up in 2 ns, PD high throughout.
+vdda vdda 0 pwl(0 0 2n {vdd})
 vpd pds 0 {vdd}
 rpd pds pd 200
 vc1 c1s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
@@ -26,8 +28,8 @@ xcq5 q5 0 cparasitic c=2f
 xcq6 q6 0 cparasitic c=2f
 xcq7 q7 0 cparasitic c=2f
 xcod oscdiv 0 cparasitic c=2f
-.option method=gear reltol=1e-4 klu
-.tran 20p 300n
+.option method=gear reltol=1e-4
+.tran 20p 300n uic
 .save i(vdda)
 .control
 run

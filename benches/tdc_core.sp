@@ -8,13 +8,13 @@
 * core.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
-* KLU: the default sparse solver fails the operating point of the core at slow_cold (NaN in
-* the prescaler); KLU converges. No .noise analysis here, which KLU breaks.
-.option klu
+* No operating point: at slow_cold neither solver finds the core's (NaN on the prescaler's
+* dynamic nodes and the resistors' thermal nodes), so the run starts from zero (uic) with VDDA
+* ramped up in 2 ns, as at power-up; the bias starts on its own start-up circuit.
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
-vdda vdda 0 {vdd}
+vdda vdda 0 pwl(0 0 2n {vdd})
 vpd pds 0 @PD@
 rpd pds pd 200
 vc1 c1s 0 pulse(0 {vdd} 2n 80p 80p 1.92n 4n)
@@ -31,7 +31,7 @@ xwc2 clk2 0 cparasitic c=5f
 xwod oscdiv 0 cparasitic c=2f
 .save v(clk1) v(vint) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(int_rst) i(vdda)
 .csparam vddv={vdd}
-.tran 10p @STOP@
+.tran 10p @STOP@ uic
 .control
 run
 * analog supply power while converting: mean VDDA current from the first frame to the end

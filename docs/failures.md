@@ -117,12 +117,15 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Fix: the Pb settings run in the order D = 7..0 (one cell changes at a time), the period is the
   mean of the last 5 laps before OSC_EN falls, and the bias-line resistors were shortened.
 
-## Operating point fails at slow_cold in decks with gt_osc
+## Operating point fails at slow_cold
 - Seen: cal deck at slow_cold: "Timestep too small; initial timepoint", NaN on the prescaler's
-  dynamic nodes, whatever gmin, source stepping or nodesets were tried.
-- Cause: the default sparse solver loses the operating point of the dynamic TSPC nodes at -40 C.
-- Fix: `.option klu` in the cal, whole-core and pd decks (none has a .noise analysis, which KLU
-  breaks); the operating point then converges.
+  dynamic nodes, whatever gmin, source stepping or nodesets were tried; the whole-core decks
+  (wake bench) failed the same way, with NaN on the resistors' thermal nodes as well.
+- Cause: the solver loses the operating point of the dynamic TSPC nodes at -40 C.
+- Fix: `.option klu` in the cal deck (no .noise analysis there, which KLU breaks), where the
+  operating point then converges. The whole core fails with KLU too: the whole-core and pd
+  decks start from zero (uic) with VDDA ramped up in 2 ns, as at power-up, and the bias starts
+  on its own start-up circuit.
 
 ## gt_flash: a stuck comparator output (hysteresis)
 - Seen: flash block bench at tt: each comparator gave the same Q every cycle for +-1 mV.
@@ -159,3 +162,24 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Seen: flash_pd read 74 nA over 36..40 ns and 65 nA over 200..300 ns for the same cell.
 - Cause: nodes held only by leakage had not settled at 40 ns.
 - Fix: the block bench averages over 200..300 ns, as the core pd bench does.
+
+## gt_dline: direct code steps off by up to 8 % at slow_cold
+- Cause: the receivers' stretch held the clock high 3.6 ns, leaving 0.4 ns low, so the next
+  rising edge caught the falling edge inside the path.
+- Fix: stretch capacitor 2.4 -> 1.7 um square: high phase about 2.6 ns at tt and 3.05 ns at
+  slow_cold; direct steps uniform within 0.5 %.
+
+## gt_dline: cell 1 and cell 4 shares off in oscillator mode
+- Seen: cal bench with gt_bias: share1 -1 % at tt and +3 % at slow_cold; share4 -1.0..-1.4 %.
+- Cause: cell 1 was driven by the path-input NAND, whose edge differs between the clock input
+  and the oscillator input; and the trailing falling edge of an oscillator pulse kicked the shared
+  starve line (1..2 mV) while its rising edge was a few cells ahead, which direct mode never does.
+- Fix: a fixed bypassed pair (stage 0) ahead of cell 1 on each path, and separate bias lines for
+  the falling-edge starve devices. Cal bench after: every share within 0.8 % at tt, slow_cold
+  and fast_hot, nominal and with mismatch seeds 1..3.
+
+## gt_dline: PD header on the rising-edge pull-up stopped the oscillator
+- Cause: the rising edge became slower than the falling one, so the pulse narrowed each lap (O3).
+- Fix: reverted. Open: gt_dline 360 nA and gt_osc 102 nA in PD at fast_hot; the floor is about
+  4 nA a cell pair through the starve devices, so a header or footer over the whole cell array
+  is needed, with its droop checked against the shares.
