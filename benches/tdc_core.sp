@@ -33,6 +33,8 @@ xwod oscdiv 0 cparasitic c=2f
 .csparam vddv={vdd}
 .tran 10p @STOP@ uic
 .control
+set wr_singlescale
+set wr_vecnames
 run
 * analog supply power while converting: mean VDDA current from the first frame to the end
 meas tran iavg avg i(vdda) from=@PFROM@ to=@STOP@

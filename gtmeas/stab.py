@@ -11,6 +11,7 @@ import math
 import re
 import subprocess
 from pathlib import Path
+from gtmeas.ngspice import spiceinit
 
 GATE_SIDE = "STAB_X"
 INJ = "VSTAB_INJ"
@@ -190,7 +191,9 @@ def run_loop(name, header, netlist_text, cell, device, bench, extra, folder, swe
         ".end",
     ]) + "\n"
     (run / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=1200)
+    # the kit's OSDI models through the run's own .spiceinit, as gtmeas.ngspice gives every run
+    spiceinit(run, Path.cwd())
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (run / "run.log").write_text(log)
     bad = [line for line in log.splitlines() if any(e in line.lower() for e in ERRORS) and "warning" not in line.lower()]

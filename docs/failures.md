@@ -183,3 +183,13 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Fix: reverted. Open: gt_dline 360 nA and gt_osc 102 nA in PD at fast_hot; the floor is about
   4 nA a cell pair through the starve devices, so a header or footer over the whole cell array
   is needed, with its droop checked against the shares.
+
+## gt_pfdcp: power-down leakage halved, budget still missed
+- Seen: pfdcp_pd at fast_hot: 242 nA (budget 40).
+- Cause: about 155 nA through the off PMOS of the PFD and CKC logic (38.5 nA in one 12u/0.13u
+  CKC driver), the rest in the bias mirrors and the VINT clamp path.
+- Fix: every bias-mirror NMOS (diodes included) on its own PD footer, one 1u/0.13u unit per
+  10 uA so the legs drop alike and the ratios hold; long-L or 0.2u PMOS where off in PD; the CKC
+  driver 16u/0.2u. Same bench after: 124 nA; pfdcp_timing and pfdcp_settle at tt unchanged
+  within 1 ps and 0.2 mV. A first try sized the pump's footer for 80 uA where Icp is 40 uA: its
+  leg dropped half as much and UP/DN went +41/-24 mV; the footer is now m = 4.
