@@ -17,8 +17,10 @@ Rule: gt_pfdcp holds the PFD in reset while PD, CALS or INT_RST is high, and rel
 only while A7 and B7 are both high, so the first edges it pairs after release are the next
 rising edges of both paths. Shown by the block bench benches/blocks/pfdcp_wake.sp (DN latch
 started set, INT_RST released between the A7 and B7 edges, +100 ps): UP - DN reads 99.5 ps in
-the first cycle after release (tt, schematic). The whole-core wake bench starts from PD release,
-not from a settled state, so it exercises the same path.
+the first cycle after release (tt, schematic). The case is kept as the project's own row,
+pfd_wake_pairing in signoff/gigtick.toml (first UP - DN within 90..110 ps at every corner), which
+runs that block bench under signoff; and the whole-core wake bench starts from PD release, not
+from a settled state, so it exercises the same path.
 
 2. Power-down reset the working copy of the calibration
 -------------------------------------------------------

@@ -41,7 +41,16 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematics (no block is drawn yet) and from the run named
+in the column "run": `signoff run signoff/gigtick.toml` as CI runs it, on the commit that holds
+this table (RUN_NAME). The real-number model, the calibration sequencer, the logic's flow and
+the layouts are not built yet; their rows stand in signoff/pending.
+
+| row | limit | figure | corners | from | state |
+|---|---|---|---|---|---|
+ROWS
+
+CI time (.ci/run on a fresh clone, 8 cores): CI_TIME.
 
 ## Layout of the project
 

@@ -9,6 +9,7 @@ bench's output. Each attempt names the state of the blocks it ran.
 | 1 | tt | first cuts: TG-mux delay line, class-A integrator OTA, first flash; cal run fed by an ideal 20 uA source | 2717 3004 3000 3012 3006 3001 3047 | -8.13 | +3.93 | 9.85 | 1.199 |
 | 2 | tt | as 1, with the two-stage integrator OTA, the faster PFD and the reworked flash; cal run fed by gt_bias | 2711 3005 2994 3010 3002 3001 3041 | -7.1 (first frame; the run was stopped before the zero-skew frames were all in, so the offset is one frame's) | -4.3 (same) | -6.3 (one frame) | not read |
 | 3 | tt | one starved pair per path (gt_dline), faster PFD and later CKC, hysteresis-free flash; KLU | 2367 2461 2460 2441 2459 2452 2463 | -4.09 | +3.95 | 0.31 | 1.111 |
+| 4 | tt, slow_cold, fast_hot | stage 0 and separate falling-edge bias lines in gt_dline; gt_bias and gt_flash PD fixes; core decks started from zero with a supply ramp (whole `signoff run`, 22 min on 8 cores) | tt: 2627 2578 2567 2564 2589 2565 2584 | tt -1.56; worst over corners -2.41 (fast_hot) | tt +1.02; worst +1.79 (fast_hot) | tt 1.20; -18.1 .. +25.8 over corners | 1.149 |
 
 Attempt 3, read further: at -150 ps the loop's mean code is 1.875 (RAW 90), as the direct delays
 predict (1.87); the reading -153.8 ps uses registers whose steps for cells 2..7 are about 1 %
