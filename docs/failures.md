@@ -193,3 +193,35 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   driver 16u/0.2u. Same bench after: 124 nA; pfdcp_timing and pfdcp_settle at tt unchanged
   within 1 ps and 0.2 mV. A first try sized the pump's footer for 80 uA where Icp is 40 uA: its
   leg dropped half as much and UP/DN went +41/-24 mV; the footer is now m = 4.
+
+## Power-down from a cold start: floating nodes in gt_dline and gt_flash
+- Seen: pd bench at fast_hot after the core decks moved to a cold start (uic, supply ramp):
+  4.9 uA; per block (a copy of the deck with a supply per block): gt_dline 3.97 uA, gt_flash
+  400 nA, against 360 nA and 45 nA with an operating-point start.
+- Cause: gt_dline: in PD the starve bias is clamped and the bypass footers were off (stage 0's
+  gated by pdb, stages 1..7 by selects that follow Q, which is high in PD), so every second path
+  node had no pull-down, floated near mid-rail and drove the next inverter half on. gt_flash:
+  with its latch supply header off, the latch outputs were held only by junction leakage at
+  about 0.17 V, leaving the Q drivers partly on. A real power-up would leave them so too.
+- Fix: stage 0's bypass gates on VDDA, the select drivers as NANDs with pdb so every bypass
+  footer is on in PD; in gt_flash PD clamps on the latch supply and both latch outputs. Same
+  split deck after: gt_dline 373 nA, gt_flash 72 nA; cal bench at tt and slow_cold and the flash
+  bench at tt unchanged within 0.2 ps and 3 ps.
+- Open: gt_dline's 32 cell inverters each keep an off 2 um device across the supply (about
+  200 nA); a PD switch under the cells or thinner cells is needed.
+
+## Wake at slow_cold: the loop is not on its levels within 200 ns
+- Seen: wake bench at slow_cold (whole `signoff run`): no settled code within 320 ns of PD
+  release at +150 or -150 ps.
+- Cause, found in design runs of the whole core at slow_cold, +150 ps: (1) the delay line passes
+  no edge until about 170 ns after PD release: IB_DL (16.5 uA at slow_cold) charges the four
+  per-path starve bias lines (3.3 kOhm + 20x20 um cap_cmim each) at about 5 mV/ns, so A7 stays
+  high and CKC never fires; (2) VREF reaches 2 mV only about 150 ns after release (tap
+  decoupling and the 26 kOhm + 1 pF filter to the OTA input drawing on it); (3) DUMP falls to
+  about 0.02 V while the pump bias starts; (4) after release the loop rings with a period of
+  about 6 cycles (UP loop gain near 1 at slow_cold, decisions on a VINT still 30 mV from settled).
+- Tried (on a side branch, not in this commit, because it changes the loop gain at every corner
+  and was not yet run through the skew rows and the stab bench): smaller tap and VREF decoupling,
+  a 100 kOhm + 0.25 pF filter bypassed during reset, DUMP tied to VINT during reset, Cint
+  150 fF: VINT within 3.3 mV of VREF at release and the ring decays, but the delay line's bias
+  start (1) still holds the wake past 200 ns. Open.
