@@ -225,3 +225,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   a 100 kOhm + 0.25 pF filter bypassed during reset, DUMP tied to VINT during reset, Cint
   150 fF: VINT within 3.3 mV of VREF at release and the ring decays, but the delay line's bias
   start (1) still holds the wake past 200 ns. Open.
+
+## Whole loop rings at slow_cold (limit cycle of about 6 cycles)
+- Seen: tdc bench at slow_cold (whole `signoff run`, after the PD fixes): at -150 ps the code
+  cycled 1 1 3 4 3 2 without end, at +150 ps it swung 3..7 for 40 cycles; err_p150 read
+  +11.3 ps against 6.
+- Cause: the pump's UP gain at slow_cold (+41 mV per 100 ps) gives a loop gain of about 1.26,
+  and the flash decides on a VINT still about 30 mV from settled, which adds a delay to the
+  loop: a first-order loop with one more delay is stable only below a gain of 1.
+- Fix: Cint 100 -> 150 fF: loop gain about 0.65 at tt and 0.85 on UP at slow_cold.
