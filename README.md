@@ -43,12 +43,25 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 All figures below come from the schematics (no block is drawn yet) and from the run named
 in the column "run": `signoff run signoff/gigtick.toml` as CI runs it, on the commit that holds
-this table (RUN_NAME). The real-number model, the calibration sequencer, the logic's flow and
+this table (the run was made on 8 cores in 24 minutes; docs/runs.md lists the design runs before it). The real-number model, the calibration sequencer, the logic's flow and
 the layouts are not built yet; their rows stand in signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-ROWS
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -1.16 ps | tt | schematic | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | -2.46 ps | tt | schematic | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -2.31 .. +1.27 ps | all three | schematic | met |
+| skew_p150: at +150 ps, every corner | +-6 ps | -2.46 .. +11.28 ps (slow_cold) | all three | schematic | unmet at slow_cold, pending |
+| offset: zero-skew reading (reported) | none | 2.78 ps at tt; -18.3 .. +20.6 ps | all three | schematic | reported |
+| power: VDDA power converting | <= 1.5 mW | 1.154 mW | tt | schematic | met |
+| share1..7: oscillator share / direct share - 1 | +-1 % | -1.38 .. +1.18 %, 6 of 63 values outside | all three, 3 mismatch samples | schematic | pending |
+| delay_sum: sum of the seven delays | 260..420 ps | 273.96 .. 383.8 ps | all three | schematic | met |
+| wake: PD release to first settled code | <= 200 ns | not settled within 320 ns | slow_cold | schematic | pending |
+| pd_current: VDDA current in PD, clocks running | <= 200 nA | 692 nA | fast_hot | schematic | pending |
+| bias_start: reference within 2 % after PD release | <= 200 ns | 34.8 .. 67.2 ns | all three | schematic | met |
+| stability: phase margin, V/R and integrator | >= 60 deg | 62.81 .. 69.31 deg | all three | schematic | met |
+| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
+| agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
 CI time (.ci/run on a fresh clone, 8 cores): CI_TIME.
 

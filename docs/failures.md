@@ -233,4 +233,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Cause: the pump's UP gain at slow_cold (+41 mV per 100 ps) gives a loop gain of about 1.26,
   and the flash decides on a VINT still about 30 mV from settled, which adds a delay to the
   loop: a first-order loop with one more delay is stable only below a gain of 1.
-- Fix: Cint 100 -> 150 fF: loop gain about 0.65 at tt and 0.85 on UP at slow_cold.
+- Tried: Cint 100 -> 150 fF (loop gain about 0.65 at tt, 0.85 on UP at slow_cold), in a whole
+  `signoff run`: tt improved (-0.59 / +0.18 ps) but slow_cold got worse (-8.4 / +15.5 ps) and the
+  integrator's phase margin fell to 59.75 deg at fast_hot; reverted. The codes at slow_cold show
+  the cause is not the gain alone: at +150 ps the code sits on 5 for 30 cycles where a balanced
+  pump would alternate 5 and 4 about one in seven. The pump's UP and DN currents differ by about
+  60 % at slow_cold (+41 / -26 mV per 100 ps, the PMOS source has 0.43 V of headroom at
+  VDDA - VREF), and both are on for the whole reset overlap (about 245 ps at slow_cold), so the
+  overlap injects a code-dependent charge far larger than the pulses it should balance. Open: a
+  replica-biased pump matched at every corner, and a shorter reset overlap.
