@@ -224,7 +224,13 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   and was not yet run through the skew rows and the stab bench): smaller tap and VREF decoupling,
   a 100 kOhm + 0.25 pF filter bypassed during reset, DUMP tied to VINT during reset, Cint
   150 fF: VINT within 3.3 mV of VREF at release and the ring decays, but the delay line's bias
-  start (1) still holds the wake past 200 ns. Open.
+  start (1) still holds the wake past 200 ns. Also tried on a side branch, not in this commit:
+  one-shots at PD release that precharge gt_bias's mirror gate (a diode copy into 30 kOhm) and
+  the delay line's diode node and four bias lines (a boost current and 8 extra diode copies):
+  the lines within 1 mV 60 ns after release at slow_cold (from 230 ns), cal bench unchanged
+  within 0.01 ps at slow_cold; the whole core at slow_cold then read a first settled code at
+  178 ns at +150 ps, but at -150 ps it cycled through a code outside its two levels to the end
+  of the run (the pump mismatch of the skew_p150 note). Open.
 
 ## Whole loop rings at slow_cold (limit cycle of about 6 cycles)
 - Seen: tdc bench at slow_cold (whole `signoff run`, after the PD fixes): at -150 ps the code
