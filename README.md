@@ -63,7 +63,7 @@ the layouts are not built yet; their rows stand in signoff/pending.
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
-CI time (.ci/run on a fresh clone, 8 cores): CI_TIME.
+CI time (.ci/run on a fresh clone with an empty HOME, 8 cores): 1231 s wall (20.5 min), ending in SIGNOFF OPEN (every failure on the pending list); the tests: 58 passed.
 
 ## Layout of the project
 
