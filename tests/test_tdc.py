@@ -130,3 +130,57 @@ def test_skew_runs_over_one_frame():
     # one frame can only be as bad as the worst of four, never worse
     assert abs(r1["err_m150_ps"]) <= abs(r4["err_m150_ps"]) + 1e-9
     assert abs(r1["err_p150_ps"]) <= abs(r4["err_p150_ps"]) + 1e-9
+
+
+# tdc_stepped.txt: one run, six consecutive frames starting at 201061 ps, 192 ns apart; read
+# for an offset of 5.000 ps: zero frames 3, 7, 4, 6 ps, then -147.5 ps (error -2.5 at -150) and
+# 158.0 ps (error +3.0 at +150). The steps change 1 ns before a frame's first sample.
+T1 = 201061 + 4 * 192000 - 1000
+T2 = T1 + 192000
+
+
+def steps(t1: int = T1, t2: int = T2, m: float = -150.0, p: float = 150.0):
+    return (tdc.Step("zero", 0.0, 0, t1), tdc.Step("m150", m, t1, t2),
+            tdc.Step("p150", p, t2, 2_000_000))
+
+
+def test_stepped_known_answer():
+    r = tdc.measure_stepped(case("stepped"), *steps(), dk=DK)
+    assert r["offset_ps"] == pytest.approx(5.0, abs=0.001)
+    assert r["err_m150_ps"] == pytest.approx(-2.5, abs=0.002)
+    assert r["err_p150_ps"] == pytest.approx(3.0, abs=0.002)
+
+
+def test_stepped_swapped_skews_are_not_small():
+    r = tdc.measure_stepped(case("stepped"), *steps(m=150.0, p=-150.0))
+    assert r["err_m150_ps"] == pytest.approx(-302.5, abs=0.01)
+    assert r["err_p150_ps"] == pytest.approx(303.0, abs=0.01)
+
+
+def test_stepped_frame_across_a_step_is_not_read():
+    # The first step one cycle late: frame 5 then starts before it, so no frame lies wholly
+    # within the -150 ps step.
+    with pytest.raises(tdc.FrameError, match="0 valid frames within the m150 step"):
+        tdc.measure_stepped(case("stepped"), *steps(t1=T1 + 4000))
+    # The step one cycle early: the fourth zero frame ends after it.
+    with pytest.raises(tdc.FrameError, match="3 valid frames within the zero step"):
+        tdc.measure_stepped(case("stepped"), *steps(t1=T1 - 4000))
+
+
+def test_stepped_faults_refused(tmp_path):
+    with pytest.raises(tdc.FrameError, match="differ"):
+        tdc.measure_stepped(case("stepped"), *steps(), dk=(2464,) * 7)
+    with pytest.raises(tdc.FrameError, match="skew of 1.0"):
+        z, m, p = steps()
+        tdc.measure_stepped(case("stepped"), tdc.Step("zero", 1.0, 0, T1), m, p)
+    text = case("stepped").read_text().splitlines()
+    low = tmp_path / "low.txt"                  # VALID falls after the fifth frame
+    low.write_text("\n".join(text[:8] + ["1300000 0 0 1 0 0"] + text[8:]) + "\n")
+    with pytest.raises(tdc.FrameError, match="0 valid frames within the p150 step"):
+        tdc.measure_stepped(low, *steps())
+    gap = tmp_path / "gap.txt"                  # the fifth frame missing
+    gap.write_text("\n".join(text[:7] + text[8:]) + "\n")
+    with pytest.raises(tdc.FrameError, match="did not toggle"):
+        tdc.measure_stepped(gap, *steps())
+    with pytest.raises(tdc.FrameError, match="cannot read"):
+        tdc.measure_stepped(tmp_path / "none.txt", *steps())
