@@ -248,3 +248,18 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   VDDA - VREF), and both are on for the whole reset overlap (about 245 ps at slow_cold), so the
   overlap injects a code-dependent charge far larger than the pulses it should balance. Open: a
   replica-biased pump matched at every corner, and a shorter reset overlap.
+
+## CI timed out in the tdc bench on the CI machine
+- Seen: the landing's CI run failed after 2723 s (SIGNOFF FAIL, check spec): the tdc bench was
+  stopped by its 45-minute time-out. The same commit had passed .ci/run here in 1231 s on 8
+  cores; the CI machine has 2 cores, where the tdc bench's three parallel whole-core runs (2080 ns
+  of simulation a corner) and the other corners' runs share two cores.
+- Cause: the whole core costs about 3 s of CPU for each ns of conversion (about 900 PSP devices,
+  80 time points a ns, 4 iterations each, measured here at tt with `rusage`), and the bench paid
+  the start and the wake sequence (about 220 ns) three times a corner; with gear and reltol
+  1e-4 a ns cost about 2.5 times as much again. The time-out had been set from the 8-core run.
+- Fix: one whole-core run a corner with CLK2's skew stepped between frames (0 ps for 4 frames,
+  then -150 and +150 ps for one frame each, 1417 ns in all), ngspice's default trapezoidal
+  integration at reltol 1e-3 in the core decks, and time-outs set for a 2-core machine at a
+  third of this one's speed (tdc 240 min, wake 120, cal and pd 90 a run). docs/runs.md, attempt
+  7, has the figures of the new bench.
