@@ -1,12 +1,11 @@
 * gigtick tdc core run: the whole analog core with the conversion logic co-simulated
 * Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the
-* fields SKEW0, SKEW1, SKEW2, TSW1, TSW2, STOP, PD, PFROM, PTO and SIMARGS: the .vvp and the d_k
-* registers from the calibration run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges
-* through 200 ohm; CLK2 is SKEW0 later than CLK1 at the macro pins until TSW1, then SKEW1 until
-* TSW2, then SKEW2 (tdc steps the skew between frames; wake holds one). tdc: PD low from the
-* start; wake: PD released after 20 ns. The bias starts, the logic runs its wake sequence
-* (INT_RST for 32 cycles), and frames follow back to back; the logic writes each word to
-* gt_frames.txt, and the deck writes the code and CLK1 to core.txt.
+* fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration
+* run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later
+* than CLK1 at the macro pins. tdc: PD low from the start; wake: PD released after 20 ns. The
+* bias starts, the logic runs its wake sequence (INT_RST for 32 cycles), and frames follow back
+* to back; the logic writes each word to gt_frames.txt, and the deck writes the code and CLK1 to
+* core.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
 * No operating point: at slow_cold neither solver finds the core's (NaN on the prescaler's
@@ -14,21 +13,16 @@
 * ramped up in 2 ns, as at power-up; the bias starts on its own start-up circuit.
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
-.param skew0=@SKEW0@ skew1=@SKEW1@ skew2=@SKEW2@ tsw1=@TSW1@ tsw2=@TSW2@
+.param skew=@SKEW@
 * ngspice's default integration (trapezoidal, reltol 1e-3) in these long runs: gear with
-* reltol 1e-4 takes about 2.5 times as long for the same frames (docs/runs.md, attempt 7)
+* reltol 1e-4 takes about 2.5 times as long for the same frames (docs/failures.md, CI time-out)
 .option method=trap reltol=1e-3
 vdda vdda 0 pwl(0 0 2n {vdd})
 vpd pds 0 @PD@
 rpd pds pd 200
 vc1 c1s 0 pulse(0 {vdd} 2n 80p 80p 1.92n 4n)
 rc1 c1s clk1 200
-* CLK2's three skews, one source each; the switch to the next falls 1 ns before a CLK1 rise,
-* inside the low phase of all three clocks, so no edge is cut or doubled
-vc2a c2a 0 pulse(0 {vdd} {2n+skew0} 80p 80p 1.92n 4n)
-vc2b c2b 0 pulse(0 {vdd} {2n+skew1} 80p 80p 1.92n 4n)
-vc2c c2c 0 pulse(0 {vdd} {2n+skew2} 80p 80p 1.92n 4n)
-bc2 c2s 0 v = time < {tsw1} ? v(c2a) : (time < {tsw2} ? v(c2b) : v(c2c))
+vc2 c2s 0 pulse(0 {vdd} {2n+skew} 80p 80p 1.92n 4n)
 rc2 c2s clk2 200
 xlogic clk1 pd q1 q2 q3 q4 q5 q6 q7 int_rst cals cs1 cs2 cs3 cs4 cs5 cs6 cs7 cpath osc_en
 + gt_conv_cosim
@@ -45,8 +39,8 @@ xwod oscdiv 0 cparasitic c=2f
 set wr_singlescale
 set wr_vecnames
 run
-* analog supply power while converting: mean VDDA current from PFROM to PTO
-meas tran iavg avg i(vdda) from=@PFROM@ to=@PTO@
+* analog supply power while converting: mean VDDA current from PFROM to the end
+meas tran iavg avg i(vdda) from=@PFROM@ to=@STOP@
 let power_mw = -iavg*vddv*1e3
 echo "power_mw = $&power_mw"
 wrdata core.txt v(clk1) v(vint) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(int_rst)

@@ -32,9 +32,7 @@ def main() -> int:
     out = Path(os.environ["SIGNOFF_DIR"])
     delta, dk = corerun.calibrate(ROOT, out, hdr, net)
     pd = f"pwl(0 {{vdd}} {RELEASE_NS}n {{vdd}} {RELEASE_NS + 0.08}n 0)"
-    runs = {n: {"SKEW0": f"{t}p", "SKEW1": f"{t}p", "SKEW2": f"{t}p", "TSW1": f"{STOP_NS}n",
-                "TSW2": f"{STOP_NS}n", "STOP": f"{STOP_NS}n", "PD": pd,
-                "PFROM": f"{STOP_NS - 40}n", "PTO": f"{STOP_NS}n"}
+    runs = {n: {"SKEW": f"{t}p", "STOP": f"{STOP_NS}n", "PD": pd, "PFROM": f"{STOP_NS - 40}n"}
             for n, t in RUNS.items()}
     corerun.core_runs(ROOT, out, hdr, net, dk, runs)
     worst = 0.0

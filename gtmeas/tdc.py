@@ -12,14 +12,10 @@ over a 48-cycle frame with each d_k about twice its cell delay, so
 
     skew = WORD * Tref / (2 * 16 * 2^14 * 48)
 
-The tdc bench makes one run with CLK2's skew stepped: 0 ps for the first 4 valid frames, then
--150 ps for one frame, then +150 ps for one frame (measure_stepped). It takes the zero-skew offset
-as the mean of the 4 zero frames and, at -150 and +150 ps, the error of the first frame that lies
-wholly within that step, after subtracting the offset; over more frames it reports the worst
-(largest magnitude, with its sign). A frame counts the codes of its 48 cycles, and each code
-sets the edges launched at the same CLK1 rise, so a frame lies within a step when the skew holds
-from LEAD_PS before its first sample's rise to TAIL_PS after its last one (A7, B7 and the PFD
-pulse of a cycle end within 2.5 ns of its rise). measure() reads three separate runs instead.
+The tdc bench takes the zero-skew offset as the mean of 4 settled valid frames of the 0 ps run
+and, for the runs at -150 and +150 ps, the error of their first valid frame (skew_frames = 1)
+after subtracting that offset; over more frames it reports the worst (largest magnitude, with
+its sign).
 
 Command line:
     python3 -m gtmeas.tdc measure --m150 F --zero F --p150 F [--dk d1,..,d7] [--frames 4]
@@ -40,9 +36,6 @@ NDK = 7
 WORD_MIN, WORD_MAX = -(2**23), 2**23 - 1
 RAW_MAX = 7 * 48
 SKEW_PS = 150.0
-CYCLE_PS = 4000                         # CLK1 period, 250 MHz
-FRAME_CYCLES = 48
-LEAD_PS, TAIL_PS = 500, 2500
 
 
 class FrameError(ValueError):
@@ -137,64 +130,13 @@ def settled_frames(ff: FrameFile, n: int, skip: int = 0) -> list[Frame]:
             break
     if len(got) < n:
         raise FrameError(f"{ff.path}: {len(got)} valid frames, {n} needed")
-    _check_consecutive(ff.path, got)
-    return got
-
-
-def _check_consecutive(path: str, got: list[Frame]) -> None:
-    """Refuses a missing frame: FRAME not toggling, or unequal frame spacing."""
     for a, b in zip(got, got[1:]):
         if b.frame == a.frame:
-            raise FrameError(f"{path}: FRAME did not toggle at {b.t_ps} ps: a frame is missing")
+            raise FrameError(f"{ff.path}: FRAME did not toggle at {b.t_ps} ps: a frame is missing")
     steps = [b.start_ps - a.start_ps for a, b in zip(got, got[1:])]
     if steps and (max(steps) - min(steps)) > 0.005 * max(steps):
-        raise FrameError(f"{path}: unequal frame spacing {steps} ps: a frame is missing")
-
-
-@dataclass(frozen=True)
-class Step:
-    """CLK2 held at skew_ps from from_ps to to_ps in a stepped run."""
-    name: str
-    skew_ps: float
-    from_ps: int
-    to_ps: int
-
-
-def frames_within(ff: FrameFile, step: Step, n: int) -> list[Frame]:
-    """The first n frames that lie wholly within `step`, from the frames before the first
-    VALID-low line (checked as consecutive); refuses fewer than n."""
-    lead: list[Frame] = []
-    for f in ff.lines:
-        if not f.valid:
-            break
-        lead.append(f)
-    _check_consecutive(ff.path, lead)
-    span = (FRAME_CYCLES - 1) * CYCLE_PS
-    got = [f for f in lead if f.start_ps - LEAD_PS >= step.from_ps
-           and f.start_ps + span + TAIL_PS <= step.to_ps][:n]
-    if len(got) < n:
-        raise FrameError(f"{ff.path}: {len(got)} valid frames within the {step.name} step "
-                         f"({step.from_ps}..{step.to_ps} ps), {n} needed")
+        raise FrameError(f"{ff.path}: unequal frame spacing {steps} ps: a frame is missing")
     return got
-
-
-def measure_stepped(path: str | Path, zero: Step, m150: Step, p150: Step,
-                    dk: tuple[int, ...] | None = None, frames: int = 4,
-                    skew_frames: int = 1) -> dict[str, float]:
-    """err_m150_ps, err_p150_ps and offset_ps from one run whose skew steps through `zero`,
-    `m150` and `p150` (each a Step; the applied skews are the steps' own)."""
-    if zero.skew_ps != 0.0:
-        raise FrameError(f"the zero step has a skew of {zero.skew_ps} ps")
-    ff = read_frames(path)
-    _check_dk([ff], dk)
-    zf = frames_within(ff, zero, frames)
-    offset = sum(word_ps(f.word) for f in zf) / len(zf)
-    out = {}
-    for name, step in (("err_m150_ps", m150), ("err_p150_ps", p150)):
-        out[name] = worst([word_ps(f.word) - offset - step.skew_ps
-                           for f in frames_within(ff, step, skew_frames)])
-    out["offset_ps"] = offset
-    return out
 
 
 def worst(errors: list[float]) -> float:

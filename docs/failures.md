@@ -254,12 +254,17 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   stopped by its 45-minute time-out. The same commit had passed .ci/run here in 1231 s on 8
   cores; the CI machine has 2 cores, where the tdc bench's three parallel whole-core runs (2080 ns
   of simulation a corner) and the other corners' runs share two cores.
-- Cause: the whole core costs about 3 s of CPU for each ns of conversion (about 900 PSP devices,
-  80 time points a ns, 4 iterations each, measured here at tt with `rusage`), and the bench paid
-  the start and the wake sequence (about 220 ns) three times a corner; with gear and reltol
-  1e-4 a ns cost about 2.5 times as much again. The time-out had been set from the 8-core run.
-- Fix: one whole-core run a corner with CLK2's skew stepped between frames (0 ps for 4 frames,
-  then -150 and +150 ps for one frame each, 1417 ns in all), ngspice's default trapezoidal
-  integration at reltol 1e-3 in the core decks, and time-outs set for a 2-core machine at a
-  third of this one's speed (tdc 240 min, wake 120, cal and pd 90 a run). docs/runs.md, attempt
-  7, has the figures of the new bench.
+- Cause: the whole core costs about 3 s of CPU for each ns of conversion here (about 900 PSP
+  devices, about 80 time points a ns and 4 iterations each, read from ngspice's `rusage` at tt),
+  and with gear at reltol 1e-4 about 2.5 times as much again (a tt run from the start to 180 ns:
+  about 8.5 s a ns once converting). The time-out had been set from the 8-core run.
+- Fix: ngspice's default trapezoidal integration at reltol 1e-3 in the whole-core decks (the
+  zero-skew frames at tt read 2.80 ps against 2.78 ps with gear), runs stopped just after the
+  last word they need (458, 1034 and 458 ns), and time-outs for a 2-core machine at this one's
+  speed (tdc 360 min, wake 120, cal and pd 90 a run).
+- Tried and dropped: one run a corner with CLK2's skew stepped from 0 to -150 to +150 ps between
+  frames (1417 ns in place of three runs): at tt the +150 ps frame read -8.76 ps and the -150 ps
+  frame +2.91 ps. A multi-bit first-order loop holds VINT near the threshold of the codes it
+  alternates between, so a step of the skew moves VINT's level by several LSB, and that charge
+  is missing from the first frame after the step (about 3 ps for each code of level change). A
+  stepped run needs a discarded frame after each step, which leaves little of the saving.
