@@ -42,18 +42,19 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 ## Results
 
 All figures below come from the schematics (no block is drawn yet) and from the run named
-in the column "run": `signoff run signoff/gigtick.toml` as CI runs it, on the commit that holds
-this table (the run was made on 8 cores in 24 minutes; docs/runs.md lists the design runs before it). The real-number model, the calibration sequencer, the logic's flow and
+in the column "run": `signoff run signoff/gigtick.toml` as CI runs it (.ci/run on a fresh clone with an empty HOME, on 8
+cores, in 99 minutes), on commit 2aaf69c, which differs from the one that holds this table only in
+the docs and the wording of signoff/pending; docs/runs.md lists the design runs before it. The real-number model, the calibration sequencer, the logic's flow and
 the layouts are not built yet; their rows stand in signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -1.16 ps | tt | schematic | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | -2.46 ps | tt | schematic | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -2.31 .. +1.27 ps | all three | schematic | met |
-| skew_p150: at +150 ps, every corner | +-6 ps | -2.46 .. +11.28 ps (slow_cold) | all three | schematic | unmet at slow_cold, pending |
-| offset: zero-skew reading (reported) | none | 2.78 ps at tt; -18.3 .. +20.6 ps | all three | schematic | reported |
-| power: VDDA power converting | <= 1.5 mW | 1.154 mW | tt | schematic | met |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -0.68 ps | tt | schematic | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | -0.11 ps | tt | schematic | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -3.97 (fast_hot) .. +1.19 ps | all three | schematic | met |
+| skew_p150: at +150 ps, every corner | +-6 ps | -0.11 .. +6.51 ps (slow_cold) | all three | schematic | unmet at slow_cold, pending |
+| offset: zero-skew reading (reported) | none | 2.30 ps at tt; -18.29 .. +22.96 ps | all three | schematic | reported |
+| power: VDDA power converting | <= 1.5 mW | 1.156 mW | tt | schematic | met |
 | share1..7: oscillator share / direct share - 1 | +-1 % | -1.38 .. +1.18 %, 6 of 63 values outside | all three, 3 mismatch samples | schematic | pending |
 | delay_sum: sum of the seven delays | 260..420 ps | 273.96 .. 383.8 ps | all three | schematic | met |
 | wake: PD release to first settled code | <= 200 ns | not settled within 320 ns | slow_cold | schematic | pending |
@@ -63,7 +64,7 @@ the layouts are not built yet; their rows stand in signoff/pending.
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
-CI time (.ci/run on a fresh clone with an empty HOME, 8 cores): 1231 s wall (20.5 min), ending in SIGNOFF OPEN (every failure on the pending list); the tests: 58 passed.
+CI time (.ci/run on a fresh clone with an empty HOME, 8 cores): 5929 s wall (99 min), ending in SIGNOFF OPEN (every failure on the pending list); the tests: 58 passed. The whole-core runs take about 3 s of CPU for each ns of conversion on this machine; the time-outs (tdc 360 min a corner, wake 120, cal and pd 90 a run) are set for a 2-core machine such as the CI machine, where two tdc corners (six runs) share two cores. .ci/run was not run here on 2 cores.
 
 ## Layout of the project
 

@@ -258,10 +258,11 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   devices, about 80 time points a ns and 4 iterations each, read from ngspice's `rusage` at tt),
   and with gear at reltol 1e-4 about 2.5 times as much again (a tt run from the start to 180 ns:
   about 8.5 s a ns once converting). The time-out had been set from the 8-core run.
-- Fix: ngspice's default trapezoidal integration at reltol 1e-3 in the whole-core decks (the
-  zero-skew frames at tt read 2.80 ps against 2.78 ps with gear), runs stopped just after the
-  last word they need (458, 1034 and 458 ns), and time-outs for a 2-core machine at this one's
-  speed (tdc 360 min, wake 120, cal and pd 90 a run).
+- Fix: ngspice's default trapezoidal integration at reltol 1e-3 in the whole-core decks (at tt
+  the offset reads 2.30 ps against 2.78 with gear, the skew errors -0.68 / -0.11 ps against
+  -1.16 / -2.46; docs/runs.md, attempt 8), runs stopped just after the last word they need (458,
+  1034 and 458 ns), and time-outs for a 2-core machine at this one's speed (tdc 360 min, wake
+  120, cal and pd 90 a run). .ci/run now takes 99 min on 8 cores here; it was not run on 2.
 - Tried and dropped: one run a corner with CLK2's skew stepped from 0 to -150 to +150 ps between
   frames (1417 ns in place of three runs): at tt the +150 ps frame read -8.76 ps and the -150 ps
   frame +2.91 ps. A multi-bit first-order loop holds VINT near the threshold of the codes it

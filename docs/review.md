@@ -16,4 +16,4 @@ part stands in signoff/pending.
 | L4, B2 | beta-multiplier current cannot hold the delay sum | V/R converter: IB_DL and IB_CP = (VDDA/3)/R_rppd mirrored, tau ~ R C | cal bench delay_sum at every corner | met: 274..384 ps over the corners |
 | B3 | INL budget | context-correct calibration; budgets per error | model inl row | still to come: model |
 | B4 | power-down budget has no logic line | pd row judges VDDA; clocks gated in PD; PD gate devices next to the output | pd bench; flow leakage | pd bench built, 692 nA against 200 (pending); flow still to come |
-| B5 | CI runtime | cal-type runs of a few periods each; tdc skews in parallel | CI time, README results table | the whole sign-off run takes about 24 minutes on 8 cores (README) |
+| B5 | CI runtime | cal-type runs of a few periods each; tdc skews in parallel, trapezoidal integration, runs stopped after their last word | CI time, README results table | not met: .ci/run takes 99 minutes on 8 cores here (README); the budget of 240 core-minutes is exceeded (about 3 s of CPU a ns of whole-core conversion); time-outs are set for a 2-core CI machine, and the last landing's CI there timed out in the tdc bench (docs/failures.md) |

@@ -12,6 +12,8 @@ bench's output. Each attempt names the state of the blocks it ran.
 | 4 | tt, slow_cold, fast_hot | stage 0 and separate falling-edge bias lines in gt_dline; gt_bias and gt_flash PD fixes; core decks started from zero with a supply ramp (whole `signoff run`, 22 min on 8 cores) | tt: 2627 2578 2567 2564 2589 2565 2584 | tt -1.56; worst over corners -2.41 (fast_hot) | tt +1.02; worst +1.79 (fast_hot) | tt 1.20; -18.1 .. +25.8 over corners | 1.149 |
 | 5 | tt, slow_cold, fast_hot | as 4, with PD fixes: mirror footers in gt_pfdcp, no floating node in gt_dline and gt_flash (whole `signoff run`, 24 min) | tt: as 4 within a few counts | tt -1.16; worst -2.31 | tt -2.46; slow_cold +11.28 | tt 2.78; -18.3 .. +20.6 | 1.154 |
 | 6 | tt, slow_cold, fast_hot | as 5 with Cint 150 fF (whole `signoff run`, 21 min); reverted | | tt -0.59; slow_cold -8.40 | tt +0.18; slow_cold +15.47 | tt 2.24 | 1.152 |
+| 7 | tt, slow_cold, fast_hot | as 5; the tdc bench as one run a corner with CLK2 stepped 0 ps (4 frames), -150, +150 ps (a frame each), trapezoidal integration at reltol 1e-3 (a whole .ci/run on a fresh clone, 110 min on 8 cores); dropped | tt: 2623 2579 2567 2570 2586 2566 2580; slow_cold: 2906 2893 2887 2889 2897 2872 2892; fast_hot: 2145 2086 2083 2099 2091 2084 2114 | tt +2.91; slow_cold +0.04; fast_hot +2.65 | tt -8.76; slow_cold +7.70; fast_hot -8.18 | tt 2.80; slow_cold 21.81; fast_hot -18.28 | tt 1.157 |
+| 8 | tt, slow_cold, fast_hot | as 5; the tdc bench's three runs with trapezoidal integration at reltol 1e-3, stopped after their last word (.ci/run on a fresh clone, 99 min on 8 cores) | tt: 2623 2579 2567 2570 2586 2566 2580 | tt -0.68; worst -3.97 (fast_hot) | tt -0.11; slow_cold +6.51 | tt 2.30; -18.29 .. +22.96 | 1.156 |
 
 Attempt 3, read further: at -150 ps the loop's mean code is 1.875 (RAW 90), as the direct delays
 predict (1.87); the reading -153.8 ps uses registers whose steps for cells 2..7 are about 1 %
@@ -22,7 +24,19 @@ Direct code steps with CLK2 at 0, +150 and -150 ps (design runs of the direct pa
 deck) were equal within 0.1 ps (sums 323.78, 323.88, 323.85 ps), and a code toggling every cycle
 gave the same step as a static one within 0.4 %: the delay line itself is linear in skew.
 
-Attempt 5 is the state of this commit (README results). Attempt 6 lowered the loop gain against
+Attempt 8 is the state of this commit (README results). Attempt 6 lowered the loop gain against
 a ring seen at slow_cold; it helped at tt, hurt at slow_cold and cost the integrator's phase
 margin at fast_hot (59.75 deg), so it was reverted. The slow_cold errors come from the pump's
 UP/DN mismatch at that corner (docs/failures.md).
+
+Attempt 7 cut the bench's simulation from 2080 to 1417 ns a corner for a CI machine of 2 cores
+(docs/failures.md, CI time-out). Its zero-skew frames agree with the three-run bench (offset at
+tt 2.80 ps against 2.78), but every frame after a step read about 3 ps off for each code that
+the loop's mean moved (-150 ps after 0: +2.9 ps; +150 ps after -150: -8.8 ps at tt, -8.2 at
+fast_hot): the integrator's level follows the code, and the first frame after a step loses
+that charge. The bench went back to three runs at fixed skews.
+
+Attempt 8 is attempt 5's bench with the integration of the whole-core decks changed for time
+(docs/failures.md, CI time-out). At tt the offset moved from 2.78 to 2.30 ps and the errors from
+-1.16 / -2.46 to -0.68 / -0.11 ps; at slow_cold +150 ps from +11.28 to +6.51 ps, still over
+the limit, with the zero-skew frames there spread over 18.9 .. 28.1 ps by the loop's ring.
