@@ -180,6 +180,24 @@ def measure(m150: str | Path, zero: str | Path, p150: str | Path,
     return out
 
 
+def code_spans(frames: list[Frame], edges: list[tuple[float, int]],
+               period_ps: float = 4000.0, cycles: int = 48) -> list[int]:
+    """Per frame, the spread (max - min) of the codes the logic sampled in it.
+
+    edges are (time in s of a CLK1 rise, code just before it) from the run's waveform; a
+    settled first-order loop at a steady skew uses two adjacent codes, a spread of 1."""
+    spans = []
+    for f in frames:
+        lo = f.start_ps - period_ps / 2
+        hi = f.start_ps + (cycles - 1) * period_ps + period_ps / 2
+        codes = [c for (t, c) in edges if lo <= t * 1e12 < hi]
+        if len(codes) != cycles:
+            raise FrameError(f"frame from {f.start_ps} ps: {len(codes)} sampled codes in the "
+                             f"waveform, {cycles} expected")
+        spans.append(max(codes) - min(codes))
+    return spans
+
+
 def check(path: str | Path, raw: int, word: int, frames: int,
           dk: tuple[int, ...] | None = None) -> int:
     """Harness self-test: at least `frames` words, every one equal to raw and word."""

@@ -5,9 +5,11 @@ in the header): v(clk1), v(vint), v(vref), v(q1)..v(q7), v(int_rst). The logic s
 on each CLK1 rising edge, so
 
     code[n]  = number of Q1..Q7 above VDDA/2 just before CLK1 rising edge n
-    levels   = (c, c + 1) with c = max{D : Delta(D) < T}: the two codes a settled loop
+    levels   = (c, c + 1) with c = max{D : Delta(D) < T - offset}: the two codes a settled loop
                alternates between at skew T, from the direct delays Delta(D) = t(A7) - t(B7) of
-               the cal run at the same corner (UP while Delta(code) < T raises the code)
+               the cal run at the same corner (UP while Delta(code) < T raises the code);
+               offset = -(r(+T) + r(-T)) / 2, with r the mean of Delta(code) over the last
+               codes of the runs at +T and -T
     wake     = t(edge n0) - t(PD release), n0 the first edge with INT_RST low from which
                `hold` codes in a row stay on the two levels.
 
@@ -63,6 +65,29 @@ def levels(delta_ps: list[float], skew_ps: float) -> tuple[int, int]:
     if not below or below[-1] == 7:
         raise WakeError(f"skew {skew_ps} ps is outside Delta(0..7) = {delta_ps}")
     return below[-1], below[-1] + 1
+
+
+def reading_ps(delta_ps: list[float], codes: list[int]) -> float:
+    """The loop's own reading over settled codes: the mean of Delta(code), which a settled
+    first-order loop holds at T - offset."""
+    if len(delta_ps) != 8 or not codes:
+        raise WakeError("a reading needs Delta(0..7) and at least one code")
+    if any(not 0 <= c <= 7 for c in codes):
+        raise WakeError(f"codes out of 0..7: {codes}")
+    return sum(delta_ps[c] for c in codes) / len(codes)
+
+
+def run_levels(delta_ps: list[float], skew_ps: float, tails: dict[float, list[int]]
+               ) -> tuple[int, int]:
+    """Levels at skew T, shifted by the loop's static offset as the same bench reads it.
+
+    tails maps each applied skew of the bench (+T and -T) to its last codes; the offset is
+    minus the mean of their two readings, so a loop offset common to both runs moves the
+    levels and a delay line that does not respond to the skew does not."""
+    if sorted(tails) != sorted([skew_ps, -skew_ps]) or skew_ps == 0:
+        raise WakeError(f"the offset needs runs at +T and -T, got {sorted(tails)}")
+    offset = -sum(reading_ps(delta_ps, c) for c in tails.values()) / 2
+    return levels(delta_ps, skew_ps - offset)
 
 
 def sample_codes(cols: dict[str, list[float]], vhalf: float) -> list[tuple[float, int, bool]]:

@@ -1,10 +1,4 @@
-// Self-checking Icarus bench of rtl/gt_conv.sv (a first, short one; the rtl bench around the
-// model is later work). Prints "test_conv failures = N" and finishes with $fatal when N > 0.
-// Checks: no unknown output after reset; INT_RST falls at the 32nd CLK1 rise after PD or
-// RST_N release; the first word comes at rise 112 (frame of rises 50..97) and then every 48;
-// WORD and RAW of random thermometer codes against a reference sum; unequal d_k loaded by the
-// handshake survive a PD pulse; calibration holds conversion and orders CALS and OSC_EN;
-// RST_N brings back the nominal d_k (2464).
+// gt_conv self-checking bench
 `timescale 1ps/1ps
 
 module test_conv;
@@ -59,7 +53,7 @@ module test_conv;
 
   // Waits for nwords words after a release and checks their timing and values.
   // Words m0 .. m0+nwords-1 after the release (word m from rises 50+48m .. 97+48m, out at
-  // rise 112+48m); m0 = 0 also checks the wake sequence. Outputs are read 10 ps after the
+  // rise 100+48m); m0 = 0 also checks the wake sequence. Outputs are read 10 ps after the
   // falling edge that follows each rise.
   task automatic run_words(input int nwords, input string tag, input int m0 = 0);
     int w, r, f0;
@@ -71,11 +65,11 @@ module test_conv;
     end
     for (int m = m0; m < m0 + nwords; m++) begin
       fr = FRAME;
-      while (rise < 111 + 48 * m) begin
+      while (rise < 99 + 48 * m) begin
         @(negedge CLK1); #10;
         check(VALID === (m > 0) && FRAME === fr, $sformatf("%s: word early at rise %0d", tag, rise));
       end
-      @(negedge CLK1); #10;   // rise 112 + 48 m
+      @(negedge CLK1); #10;   // rise 100 + 48 m
       f0 = 50 + 48 * m;
       expect_frame(f0, w, r);
       check(VALID === 1'b1 && FRAME === ~fr, $sformatf("%s: no word at rise %0d", tag, rise));

@@ -130,3 +130,29 @@ def test_skew_runs_over_one_frame():
     # one frame can only be as bad as the worst of four, never worse
     assert abs(r1["err_m150_ps"]) <= abs(r4["err_m150_ps"]) + 1e-9
     assert abs(r1["err_p150_ps"]) <= abs(r4["err_p150_ps"]) + 1e-9
+
+
+def _frame(start_ps: int) -> tdc.Frame:
+    return tdc.Frame(start_ps + 51 * 4000, start_ps, 1, 1, 240, 0)
+
+
+def _edges(codes, first_ps=0):
+    return [((first_ps + 4000 * n) * 1e-12, c) for n, c in enumerate(codes)]
+
+
+def test_code_spans_known_answer():
+    # two frames: 5/6 alternating (spread 1), then one excursion to 3 (spread 3)
+    codes = [5, 6] * 24 + [6, 5] * 10 + [3] + [5] * 27
+    spans = tdc.code_spans([_frame(0), _frame(48 * 4000)], _edges(codes))
+    assert spans == [1, 3]
+
+
+def test_code_spans_window_is_the_frame():
+    # codes outside the frame (before and after) do not count
+    codes = [0] * 5 + [4] * 48 + [7] * 5
+    assert tdc.code_spans([_frame(5 * 4000)], _edges(codes)) == [0]
+
+
+def test_code_spans_refuse_a_short_waveform():
+    with pytest.raises(tdc.FrameError, match="sampled codes"):
+        tdc.code_spans([_frame(0)], _edges([4] * 30))

@@ -74,3 +74,31 @@ def test_missing_and_garbled_files_fail(tmp_path):
         wake.read_core(CASES / "wake_garbled.txt")
     with pytest.raises(wake.WakeError, match="header lacks"):
         wake.read_core(CASES / "wake_noclk.txt")
+
+
+def test_run_levels_follow_the_loop_offset():
+    # a loop offset of +20 ps: at +150 the loop holds T - 20 = 130 (codes 4/5, Delta 47..141)
+    # and at -150 it holds -170 (codes 1/2); the mean reading -20 gives the offset back
+    tails = {150.0: [4, 5] * 8 + [5, 5], -150.0: [1, 2] * 8 + [2, 1]}
+    r_plus = wake.reading_ps(DELTA, tails[150.0])
+    r_minus = wake.reading_ps(DELTA, tails[-150.0])
+    assert r_plus == pytest.approx((47 * 8 + 141 * 10) / 18)
+    assert wake.run_levels(DELTA, 150.0, tails) == wake.levels(DELTA, 150.0 + (r_plus + r_minus) / 2)
+    assert wake.run_levels(DELTA, 150.0, tails) == (4, 5)
+    assert wake.run_levels(DELTA, -150.0, tails) == (1, 2)
+
+
+def test_run_levels_of_a_dead_line_stay_on_the_skew():
+    # codes that do not depend on the skew (both runs at 3/4) give offset 0: levels of +-150
+    tails = {150.0: [3, 4] * 8, -150.0: [3, 4] * 8}
+    assert wake.run_levels(DELTA, 150.0, tails) == (5, 6)
+    assert wake.run_levels(DELTA, -150.0, tails) == (1, 2)
+
+
+def test_run_levels_refuse_missing_runs_and_bad_codes():
+    with pytest.raises(wake.WakeError):
+        wake.run_levels(DELTA, 150.0, {150.0: [5, 6]})
+    with pytest.raises(wake.WakeError):
+        wake.run_levels(DELTA, 150.0, {150.0: [5, 6], -150.0: []})
+    with pytest.raises(wake.WakeError):
+        wake.run_levels(DELTA, 150.0, {150.0: [5, 9], -150.0: [1, 2]})

@@ -1,26 +1,11 @@
-// gt_conv_cosim: top module of the conversion logic as co-simulated in ngspice (d_cosim with
-// Icarus: simulation="ivlng", sim_args = [the .vvp, plusargs]). The ports are the d_cosim
-// vectors, in this order: inputs CLK1 PD Q[7] .. Q[1]; outputs INT_RST_N CALS CSEL[7] .. CSEL[1]
-// CPATH OSC_EN (a vector port maps its most significant bit first). INT_RST leaves inverted,
-// and its bridge inverts it back: d_cosim outputs start at 0 before the logic runs, so the
-// operating point sees INT_RST = 1 (the reset state), and CALS, CSEL, CPATH, OSC_EN = 0 (idle).
-//
-// At start it resets gt_conv (RST_N low for 100 ps), then loads the shadow d_k through the
-// DK_REQ/DK_ACK handshake from the plusargs +dk1:N .. +dk7:N, all seven or none (none keeps
-// the nominal 2464). ":" and not "=": ngspice reads "a=b" inside a sim_args string as a
-// parameter. The load restarts the wake sequence, about 3 CLK1 cycles after the start: release
-// PD later than that. No calibration sequencer here: CAL_REQ = 0, so CALS, CSEL, CPATH and
-// OSC_EN stay at their idle values.
-//
-// It writes the frame file (+frames:NAME, default gt_frames.txt, in the run folder):
-//   # gt_conv frames
-//   # dk d1 d2 d3 d4 d5 d6 d7          the shadow d_k after the load
-//   # t_ps start_ps valid frame raw word
-//   one line for each word (FRAME toggled) and each fall of VALID: t_ps is the CLK1 rise that
-//   put the word out, start_ps the rise of the frame's first Q sample (0 on a VALID-fall line).
+// gt_conv co-simulation top
 `timescale 1ps/1ps
 
-module gt_conv_cosim (
+// Ports are the d_cosim vectors, most significant bit first. INT_RST leaves inverted because
+// d_cosim outputs start at 0: the operating point then sees INT_RST = 1, the reset state.
+module gt_conv_cosim #(
+  parameter int WAKE_HOLD = 30
+) (
   input  logic       CLK1,
   input  logic       PD,
   input  logic [7:1] Q,
@@ -37,7 +22,7 @@ module gt_conv_cosim (
   wire signed [23:0] WORD;
   wire [8:0]         RAW;
 
-  gt_conv dut (
+  gt_conv #(.WAKE_HOLD(WAKE_HOLD)) dut (
     .CLK1, .RST_N, .PD, .Q,
     .CAL_REQ(1'b0), .CAL_ACK, .SEQ_CSEL(7'b0), .SEQ_CPATH(1'b0), .SEQ_OSC_EN(1'b0),
     .DK_REQ, .DK_IN, .DK_ACK,
@@ -75,13 +60,13 @@ module gt_conv_cosim (
   end
 
   // Frame start times: the rise that takes a frame's first sample, and that of the last
-  // finished frame (its word comes 15 cycles after its end, before the next frame ends).
+  // finished frame (its word comes 3 cycles after its end, before the next frame ends).
   time t_rise, t_start, t_done;
   logic frame_q = 1'b0, valid_q = 1'b0;
   always @(posedge CLK1) begin
     t_rise = $time;
-    if (dut.running && dut.fcnt == 6'd0)  t_start = $time;
-    if (dut.running && dut.fcnt == 6'd47) t_done  = t_start;
+    if (dut.running && dut.sample_index == 6'd0)  t_start = $time;
+    if (dut.running && dut.sample_index == 6'd47) t_done  = t_start;
   end
 
   // Outputs are read on the falling edge, after the rise's updates have settled.

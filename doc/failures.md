@@ -260,7 +260,7 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   about 8.5 s a ns once converting). The time-out had been set from the 8-core run.
 - Fix: ngspice's default trapezoidal integration at reltol 1e-3 in the whole-core decks (at tt
   the offset reads 2.30 ps against 2.78 with gear, the skew errors -0.68 / -0.11 ps against
-  -1.16 / -2.46; docs/runs.md, attempt 8), runs stopped just after the last word they need (458,
+  -1.16 / -2.46; doc/runs.md, attempt 8), runs stopped just after the last word they need (458,
   1034 and 458 ns), and time-outs for a 2-core machine at this one's speed (tdc 360 min, wake
   120, cal and pd 90 a run). .ci/run now takes 99 min on 8 cores here; it was not run on 2.
 - Tried and dropped: one run a corner with CLK2's skew stepped from 0 to -150 to +150 ps between

@@ -27,16 +27,16 @@ gave the same step as a static one within 0.4 %: the delay line itself is linear
 Attempt 8 is the state of this commit (README results). Attempt 6 lowered the loop gain against
 a ring seen at slow_cold; it helped at tt, hurt at slow_cold and cost the integrator's phase
 margin at fast_hot (59.75 deg), so it was reverted. The slow_cold errors come from the pump's
-UP/DN mismatch at that corner (docs/failures.md).
+UP/DN mismatch at that corner (doc/failures.md).
 
 Attempt 7 cut the bench's simulation from 2080 to 1417 ns a corner for a CI machine of 2 cores
-(docs/failures.md, CI time-out). Its zero-skew frames agree with the three-run bench (offset at
+(doc/failures.md, CI time-out). Its zero-skew frames agree with the three-run bench (offset at
 tt 2.80 ps against 2.78), but every frame after a step read about 3 ps off for each code that
 the loop's mean moved (-150 ps after 0: +2.9 ps; +150 ps after -150: -8.8 ps at tt, -8.2 at
 fast_hot): the integrator's level follows the code, and the first frame after a step loses
 that charge. The bench went back to three runs at fixed skews.
 
 Attempt 8 is attempt 5's bench with the integration of the whole-core decks changed for time
-(docs/failures.md, CI time-out). At tt the offset moved from 2.78 to 2.30 ps and the errors from
+(doc/failures.md, CI time-out). At tt the offset moved from 2.78 to 2.30 ps and the errors from
 -1.16 / -2.46 to -0.68 / -0.11 ps; at slow_cold +150 ps from +11.28 to +6.51 ps, still over
 the limit, with the zero-skew frames there spread over 18.9 .. 28.1 ps by the loop's ring.
