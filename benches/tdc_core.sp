@@ -1,5 +1,5 @@
 * gigtick whole-core run with the conversion logic co-simulated
-* The tdc and wake benches fill the @ fields; the logic writes its words to gt_frames.txt.
+* The tdc and wake benches fill in the fields; the logic writes its words to gt_frames.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p

@@ -1,48 +1,138 @@
-Design review cases
+Design review table
 ===================
 
-Cases raised against the plan by a second reading of the plan and the specification, each in
-brief, with what the project did about it. Where a case held for the plan, the rule it adds is
-stated here and in the block or bench that carries it.
+Every case raised in the reviews of the plan and of the first whole circuit, with its severity,
+the fix as built or the reason there is none yet, and the test or run that covers it. Cases
+O1 to B5 come from the review of the plan, 1 to 3 from its second reading, and R1 to R6 from
+the review of the first whole circuit. "Open" means the fix is not built, and the item stands
+in signoff/pending. Figures are from the schematics (no block is drawn yet).
 
-1. PFD never reset at wake-up
------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
 
-*Held for the plan.* Only CALS reset the PFD, so after PD (or a supply ramp) it could wake with
-DN set between a B7 edge and its A7 edge. At +100 ps skew, with INT_RST holding the code at 3 or
-4, each A7 edge then clears DN and the next B7 sets it again: after INT_RST the loop pairs each B7
-with the following A7, runs to code 0 and stays there, and RAW reads 0 with VALID high.
-
-Rule: gt_pfdcp holds the PFD in reset while PD, CALS or INT_RST is high, and releases the reset
-only while A7 and B7 are both high, so the first edges it pairs after release are the next
-rising edges of both paths. Shown by the block bench benches/blocks/pfdcp_wake.sp (DN latch
-started set, INT_RST released between the A7 and B7 edges, +100 ps): UP - DN reads 99.5 ps in
-the first cycle after release (tt, schematic). The case is kept as the project's own row,
-pfd_wake_pairing in signoff/gigtick.toml (first UP - DN within 90..110 ps at every corner), which
-runs that block bench under signoff; and the whole-core wake bench starts from PD release, not
-from a settled state, so it exercises the same path.
-
-2. Power-down reset the working copy of the calibration
--------------------------------------------------------
-
-*Held for the plan.* Read literally, PD reset the conversion (CLK1) domain, which holds the
-shadow copy of d_k that WORD uses; the shadow is only loaded at the end of a calibration, so
-after PD the words would use nominal delays with VALID high.
-
-Rule: PD resets neither the d_k registers nor their CLK1 shadow; only RST_N does
-(rtl/gt_conv.sv). Shown by tests/test_conv.sv (Icarus, run by pytest): unequal d_k loaded by the
-handshake are still used for WORD after a PD pulse. The full rtl bench around the model is not
-built yet and stands in signoff/pending.
-
-3. The wake row accepted a code that does not depend on the skew
-----------------------------------------------------------------
-
-*Held for the plan.* The first code after INT_RST release, latched from VREF alone, was counted
-as valid, so a charge pump or delay line that never starts would pass the wake row.
-
-Rule: the wake bench (benches/wake.py, gtmeas/wake.py) runs the whole core at +150 and -150 ps
-from PD release, and times the first code, sampled by the logic with INT_RST low, from which 16
-codes in a row stay on the two levels that a settled loop takes at that skew. The levels come
-from the direct delays of a calibration run at the same corner (c and c + 1 with
-Delta(c) < T < Delta(c + 1)); wake_ns is the later of the two runs. A run that never settles
-prints its run length after release, a lower bound, which fails the row.
+   * - case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - state
+   * - O1
+     - high
+     - The transistor loop reads T = t(CLK2) - t(CLK1), and UP (A7 leads) raises VINT and the
+       code. The real-number model is not built yet.
+     - model tests (mean code rises with T)
+     - open: model
+   * - O2
+     - high
+     - Every stage regenerates both paths, and calibration runs in thermometer settings Pa(D),
+       Pb(D) with d_k = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)].
+     - cal bench share rows, tdc skew rows
+     - nominal shares within 0.8 %, 6 of 63 mismatch values just outside 1 %
+   * - O3
+     - high
+     - One-shot start on OSC_EN rising, and a slower falling edge in the buffer chain.
+     - cal bench counts laps of all 16 settings
+     - every setting runs at every corner
+   * - O4, B1
+     - high
+     - Frames back to back, VALID from the first full frame at least 16 cycles after INT_RST
+       falls. The zero-skew offset is the mean of 2 frames (it was 4), because back-to-back
+       frames telescope their residues.
+     - tdc bench err rows, tests/test_conv.sv
+     - see README results
+   * - O5, L1
+     - high
+     - CALS applied on a falling CLK1 edge, PFD reset and CKC off under CALS, shadow copy of d_k
+       by handshake. The sequencer is not built yet.
+     - tests/test_conv.sv (calibration hold), rtl bench, handover run
+     - open: sequencer, rtl bench
+   * - L2
+     - high
+     - OSC_DIV-domain reset, watchdog, old registers kept. Not built yet.
+     - rtl bench abort cases, reset test
+     - open: sequencer
+   * - L3
+     - medium
+     - Miller integrator at VREF = 0.6 VDDA, NMOS-input OTA and StrongARMs.
+     - stab bench at VREF +- 4.5 LSB, flash decision time at slow_cold
+     - stability met; the flash takes 0.9 ns for 2 mV at slow_cold (R1)
+   * - L4, B2
+     - high
+     - V/R converter: IB_DL and IB_CP proportional to VDDA / R_rppd, so tau follows R C.
+     - cal bench delay_sum at every corner
+     - nominal met (274 .. 384 ps); samples reach 432.9 ps (R2)
+   * - B3
+     - medium
+     - Context-correct calibration, per-error budgets. The model is not built yet.
+     - model inl row
+     - open: model
+   * - B4
+     - medium
+     - The pd row judges VDDA. Clocks gated in PD, gate devices next to the outputs.
+     - pd bench, flow leakage
+     - pd_current 692 nA against 200: open
+   * - B5
+     - high
+     - Short cal-type runs, whole-core runs in parallel (see R6).
+     - CI time in the README
+     - see R6
+   * - 1
+     - high
+     - gt_pfdcp holds the PFD in reset under PD, CALS or INT_RST and releases it only while A7
+       and B7 are both high.
+     - benches/blocks/pfdcp_wake.sp, project row pfd_wake_pairing (90 .. 110 ps, every corner)
+     - met (99.10 .. 102.85 ps in the last landing's CI)
+   * - 2
+     - high
+     - PD resets neither d_k nor their CLK1 shadow. Only RST_N does.
+     - tests/test_conv.sv reads unequal d_k after a PD pulse
+     - met
+   * - 3
+     - medium
+     - The wake bench runs +150 and -150 ps from PD release and times the first code from which
+       16 codes stay on the two levels of a settled loop at that skew.
+     - benches/wake.py, gtmeas/wake.py
+     - wake row open (R4 a)
+   * - R1
+     - high
+     - The flash must decide on a VINT settled to 0.1 LSB. A select only changes the starving of
+       a stage, so Q may change until the next rising edges enter the line, and CKC can move
+       late in the cycle. The gt_pfdcp and gt_flash changes were not finished in this step.
+       The tdc bench now prints the code spread of every frame it reads (code_span).
+     - tdc bench code_span (at most 1, to become a project row with the fix), a
+       pfdcp-with-flash block bench
+     - open: design runs at -150 ps read spreads of 2 (tt) and 3 (slow_cold)
+   * - R2
+     - high
+     - A starve mirror of larger area and a stiffer IB_DL node. Not finished in this step.
+     - project row delay_sum with samples, wake row
+     - open
+   * - R3
+     - high
+     - A replica-biased pump source held at VREF, the trim removed, a shorter reset overlap. Not
+       finished in this step.
+     - gt_pfdcp gain-fit bench fed by gt_bias, UP and DN gains within 1 %
+     - open
+   * - R4
+     - medium
+     - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
+       readings of its +150 and -150 ps runs, each the mean of Delta(code) over the run's last
+       32 codes, so the levels still depend on the applied skew. (b) to (d), bias from gt_bias
+       in the block benches, 200 ohm control sources and core loads in cal.sp, the delay line's
+       own diode in the bias bench, are not finished.
+     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row
+     - (a) built; (b) to (d) open
+   * - R5
+     - medium
+     - Drop the receivers' stretch or feed it from a larger device. Not finished.
+     - cal direct part at slow_cold with samples, receivers' high time
+     - open
+   * - R6
+     - high
+     - KLU in the whole-core decks; the tdc runs start from the operating point (it converges at
+       tt, slow_cold and fast_hot) with a logic build whose wake hold is 4 cycles, the state at
+       the end of the product's 32-cycle hold; words 3 cycles after their frame (a pipelined
+       accumulate in place of a 15-cycle serial multiply); 2 zero-skew frames. Each tdc run
+       is 308 or 500 ns, from 458 and 1034 ns. The cal deck's 10 ps step cap stays.
+     - the CPU and wall time .ci/run prints, README
+     - see README

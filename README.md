@@ -72,11 +72,10 @@ CI time (.ci/run on a fresh clone with an empty HOME, 8 cores): 5929 s wall (99 
 |---|---|
 | cells/*.sch | the five leaf cells in xschem (gt_bias, gt_dline, gt_pfdcp, gt_flash, gt_osc), reasons for sizes beside the devices |
 | spice/gt_core.spice | the analog core, hand-written, with wire-load estimates between blocks |
-| rtl/gt_conv.sv | the conversion logic (CLK1 domain): wake sequence, frames, counters, RAW, WORD, VALID |
+| rtl/gt_conv.sv | the conversion logic (CLK1 domain): wake sequence, frames, pipelined accumulate, RAW, WORD, VALID |
 | benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block design benches (not in CI) |
 | gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
 | signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), pending |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
-| docs/ | failures.md (design failures, cause and fix), review.md (the plan review's findings) |
-| doc/design_review.rst | cases from a second review of the plan |
+| doc/ | user_guide.md (pins, registers, reading the word), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |
