@@ -1,14 +1,23 @@
-* gigtick whole-core run with the conversion logic co-simulated
-* The tdc and wake benches fill in the fields; the logic writes its words to gt_frames.txt.
+* gigtick tdc core run: the whole analog core with the conversion logic co-simulated
+* Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the
+* fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration
+* run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later
+* than CLK1 at the macro pins. tdc: PD low from the start; wake: PD released after 20 ns. The
+* bias starts, the logic runs its wake sequence (INT_RST for 32 cycles), and frames follow back
+* to back; the logic writes each word to gt_frames.txt, and the deck writes the code and CLK1 to
+* core.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
+* No operating point: at slow_cold neither solver finds the core's (NaN on the prescaler's
+* dynamic nodes and the resistors' thermal nodes), so the run starts from zero (uic) with VDDA
+* ramped up in 2 ns, as at power-up; the bias starts on its own start-up circuit.
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
 * ngspice's default integration (trapezoidal, reltol 1e-3) in these long runs: gear with
 * reltol 1e-4 takes about 2.5 times as long for the same frames (doc/failures.md, CI time-out)
-.option method=trap reltol=1e-3 klu
-vdda vdda 0 @SUPPLY@
+.option method=trap reltol=1e-3
+vdda vdda 0 pwl(0 0 2n {vdd})
 vpd pds 0 @PD@
 rpd pds pd 200
 vc1 c1s 0 pulse(0 {vdd} 2n 80p 80p 1.92n 4n)
@@ -25,7 +34,7 @@ xwc2 clk2 0 cparasitic c=5f
 xwod oscdiv 0 cparasitic c=2f
 .save v(clk1) v(vint) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(int_rst) i(vdda)
 .csparam vddv={vdd}
-.tran 100p @STOP@ @START@
+.tran 100p @STOP@ uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,8 +36,7 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
    * - O4, B1
      - high
      - Frames back to back, VALID from the first full frame at least 16 cycles after INT_RST
-       falls. The zero-skew offset is the mean of 2 frames (it was 4), because back-to-back
-       frames telescope their residues.
+       falls. The zero-skew offset is the mean of 4 frames.
      - tdc bench err rows, tests/test_conv.sv
      - see README results
    * - O5, L1
@@ -98,10 +97,9 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - The flash must decide on a VINT settled to 0.1 LSB. A select only changes the starving of
        a stage, so Q may change until the next rising edges enter the line, and CKC can move
        late in the cycle. The gt_pfdcp and gt_flash changes were not finished in this step.
-       The tdc bench now prints the code spread of every frame it reads (code_span).
-     - tdc bench code_span (at most 1, to become a project row with the fix), a
-       pfdcp-with-flash block bench
-     - open: design runs at -150 ps read spreads of 2 (tt) and 3 (slow_cold)
+       gtmeas.tdc can read the code spread of every frame (code_spans), not yet in the bench.
+     - a code-spread row on the tdc bench (at most 1), a pfdcp-with-flash block bench
+     - open: design runs read spreads of 2 to 4 at tt and slow_cold
    * - R2
      - high
      - A starve mirror of larger area and a stiffer IB_DL node. Not finished in this step.
@@ -129,10 +127,10 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - open
    * - R6
      - high
-     - KLU in the whole-core decks; the tdc runs start from the operating point (it converges at
-       tt, slow_cold and fast_hot) with a logic build whose wake hold is 4 cycles, the state at
-       the end of the product's 32-cycle hold; words 3 cycles after their frame (a pipelined
-       accumulate in place of a 15-cycle serial multiply); 2 zero-skew frames. Each tdc run
-       is 308 or 500 ns, from 458 and 1034 ns. The cal deck's 10 ps step cap stays.
+     - Words now leave 3 cycles after their frame (a pipelined accumulate in place of a 15-cycle
+       serial multiply), and the whole core's operating point converges with KLU at every
+       corner. A tdc bench started from it with 2 zero-skew frames cut the runs to 308 and
+       500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
+       several codes, so it waits for R1 (doc/runs.md). The cal deck's step cap stays.
      - the CPU and wall time .ci/run prints, README
-     - see README
+     - open

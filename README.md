@@ -41,11 +41,11 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 ## Results
 
-All figures below come from the schematics (no block is drawn yet) and from the run named
-in the column "run": `signoff run signoff/gigtick.toml` as CI runs it (.ci/run on a fresh clone with an empty HOME, on 8
-cores, in 99 minutes), on commit 2aaf69c, which differs from the one that holds this table only in
-the docs and the wording of signoff/pending; docs/runs.md lists the design runs before it. The real-number model, the calibration sequencer, the logic's flow and
-the layouts are not built yet; their rows stand in signoff/pending.
+All figures below come from the schematics (no block is drawn yet) and from the last whole CI
+run that finished, `signoff run signoff/gigtick.toml` as .ci/run runs it on a fresh clone with an
+empty HOME on 8 cores (99 minutes, commit 2aaf69c). The design runs since then are in
+doc/runs.md. The real-number model, the calibration sequencer, the logic's flow and the layouts
+are not built yet; their rows stand in signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ the layouts are not built yet; their rows stand in signoff/pending.
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
-CI time (.ci/run on a fresh clone with an empty HOME, 8 cores): 5929 s wall (99 min), ending in SIGNOFF OPEN (every failure on the pending list); the tests: 58 passed. The whole-core runs take about 3 s of CPU for each ns of conversion on this machine; the time-outs (tdc 360 min a corner, wake 120, cal and pd 90 a run) are set for a 2-core machine such as the CI machine, where two tdc corners (six runs) share two cores. .ci/run was not run here on 2 cores.
+CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wall (99 min), ending in SIGNOFF OPEN; its CPU time was not recorded, and .ci/run now prints the CPU time of its commands. A fresh-clone .ci/run of ce6824b, with a settled-start tdc bench since dropped, stopped with SIGNOFF FAIL after 973 s wall and 7158 s of user CPU (119 CPU-minutes) on a deck fault (doc/failures.md). The budget of 30 minutes and 150 CPU-minutes is not met (pending row ci_budget). .ci/run was not run on the final commit, nor on 2 cores.
 
 ## Layout of the project
 

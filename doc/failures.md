@@ -269,3 +269,20 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   alternates between, so a step of the skew moves VINT's level by several LSB, and that charge
   is missing from the first frame after the step (about 3 ps for each code of level change). A
   stepped run needs a discarded frame after each step, which leaves little of the saving.
+
+## tdc bench refused its own deck
+- Seen: .ci/run on a fresh clone of ce6824b: SIGNOFF FAIL after 973 s; every tdc corner stopped
+  after its cal run with "m150: a template field is left unfilled", and the wake bench likewise.
+- Cause: the new title comment of benches/tdc_core.sp named the template's fields with an "@",
+  and gtmeas.corerun refuses any deck that still holds an "@" after filling.
+- Fix: the comment no longer holds the character. The check itself stays, because an unfilled
+  field would otherwise reach ngspice as a node or a value.
+
+## tdc bench from the operating point: a met row missed
+- Seen: the tdc bench with its runs started from the operating point, a 4-cycle wake hold and 2
+  zero-skew frames (signoff sim at tt and slow_cold): tt read -150 ps +1.83 and +150 ps
+  +4.59 ps (limit 4; -0.68 and -0.11 ps with the present bench), slow_cold +0.66 and +3.88 ps.
+- Cause: the loop still spreads over 2 to 4 codes a frame (design review R1), so one frame's
+  residue and a 2-frame offset are each worth a few ps; the shorter bench reads them unaveraged.
+- Fix: the tdc bench keeps its cold-start runs and 4 zero-skew frames until R1 is mended; the
+  settled start waits for it.

@@ -40,3 +40,18 @@ Attempt 8 is attempt 5's bench with the integration of the whole-core decks chan
 (doc/failures.md, CI time-out). At tt the offset moved from 2.78 to 2.30 ps and the errors from
 -1.16 / -2.46 to -0.68 / -0.11 ps; at slow_cold +150 ps from +11.28 to +6.51 ps, still over
 the limit, with the zero-skew frames there spread over 18.9 .. 28.1 ps by the loop's ring.
+
+## Settled start, tried and dropped
+
+A tdc bench was tried that starts its three runs from the operating point, which converges for the whole
+core at tt, slow_cold and fast_hot with KLU (design runs of benches/tdc_core.sp, 30 ns each), with
+a logic build whose wake hold is 4 cycles; the first frame's samples start at 86 ns and its word
+leaves at 286 ns (design run at tt, -150 ps, nominal d_k), so the skew runs stop at 308 ns and
+the zero-skew run, with 2 frames, at 500 ns (from 458 and 1034 ns). The same design runs cost
+465 s of CPU at tt and 380 s at slow_cold for 308 ns, and read a code spread of 2 (tt) and 3
+(slow_cold) in their one frame, against the 1 of a settled loop (design review R1, still open).
+
+The whole bench in that form (signoff sim, schematic) read at tt -150 ps +1.83, +150 ps +4.59
+(limit 4), offset 1.82 ps, power 1.158 mW, code spreads 2 to 4; at slow_cold +0.66, +3.88,
+offset 21.24 ps, spreads 3 to 4. The tt row was met with the present bench, so the settled
+start was not kept (doc/failures.md).
