@@ -1,7 +1,4 @@
 * gigtick bias bench: gt_bias start-up from PD release, loaded as in the core
-* Each output feeds a diode-connected NMOS like the receiving block's input device.
-* Figures: start_ns (IB_OTA within 2 % of its settled value after PD release), the settled
-* currents, and the V/R output time to 2 %.
 vdda vdda 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.08n 0)
 rpd pdsrc pd 200

@@ -1,16 +1,4 @@
 * cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods
-* 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges
-*    through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles;
-*    Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting.
-* 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1),
-*    CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the
-*    loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low;
-*    OSC_EN high 1 to 21.5 ns.
-* The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a
-* bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is
-* the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change).
-* IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the
-* real loads.
 .option method=gear reltol=1e-4 klu
 * KLU: with the default sparse solver the operating point of this deck fails at slow_cold
 * (NaN in the prescaler); KLU converges. This deck has no .noise analysis, which KLU breaks.

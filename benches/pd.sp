@@ -1,9 +1,4 @@
 * gigtick pd bench: the whole analog core in power-down with every clock running
-* PD high from the start; CLK1 and CLK2 toggle at 250 MHz (80 ps edges through 200 ohm,
-* CLK2 100 ps late). The logic is clock-gated in PD and holds its outputs at their PD values
-* (INT_RST high, CALS, CPATH, CSEL and OSC_EN low); sources at those levels through 200 ohm stand
-* for its output drivers. idd_na is the mean VDDA current over the last 100 ns of a 300 ns
-* transient, after the latches have settled (an operating point is not trusted for this).
 .include spice/gt_core.spice
 * No operating point (it fails at slow_cold for the whole core): the run starts from zero
 * (uic) with VDDA ramped up in 2 ns, PD high throughout.

@@ -1,22 +1,12 @@
 * gigtick tdc core run: the whole analog core with the conversion logic co-simulated
-* Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the
-* fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration
-* run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later
-* than CLK1 at the macro pins. tdc: PD low from the start; wake: PD released after 20 ns. The
-* bias starts, the logic runs its wake sequence (INT_RST for 32 cycles), and frames follow back
-* to back; the logic writes each word to gt_frames.txt, and the deck writes the code and CLK1 to
-* core.txt.
 .include spice/gt_core.spice
 .include benches/cosim/gt_conv_cosim.spice
-* No operating point: at slow_cold neither solver finds the core's (NaN on the prescaler's
-* dynamic nodes and the resistors' thermal nodes), so the run starts from zero (uic) with VDDA
-* ramped up in 2 ns, as at power-up; the bias starts on its own start-up circuit.
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
-* ngspice's default integration (trapezoidal, reltol 1e-3) in these long runs: gear with
-* reltol 1e-4 takes about 2.5 times as long for the same frames (doc/failures.md, CI time-out)
+* Use trapezoidal at reltol 1e-3, because gear at 1e-4 costs 2.5 times the CPU (doc/failures.md).
 .option method=trap reltol=1e-3
+* Start from zero with VDDA ramped in 2 ns, as at power-up: the bias starts on its own.
 vdda vdda 0 pwl(0 0 2n {vdd})
 vpd pds 0 @PD@
 rpd pds pd 200

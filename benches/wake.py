@@ -23,8 +23,7 @@ def main() -> int:
     out = Path(os.environ["SIGNOFF_DIR"])
     delta, dk = corerun.calibrate(ROOT, out, hdr, net)
     pd = f"pwl(0 {{vdd}} {RELEASE_NS}n {{vdd}} {RELEASE_NS + 0.08}n 0)"
-    runs = {n: {"SKEW": f"{t}p", "STOP": f"{STOP_NS}n", "PD": pd, "PFROM": f"{STOP_NS - 40}n",
-                "SUPPLY": "pwl(0 0 2n {vdd})", "START": "uic"}
+    runs = {n: {"SKEW": f"{t}p", "STOP": f"{STOP_NS}n", "PD": pd, "PFROM": f"{STOP_NS - 40}n"}
             for n, t in RUNS.items()}
     corerun.core_runs(ROOT, out, hdr, net, dk, runs)
     edges = {}

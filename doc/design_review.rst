@@ -97,8 +97,9 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - The flash must decide on a VINT settled to 0.1 LSB. A select only changes the starving of
        a stage, so Q may change until the next rising edges enter the line, and CKC can move
        late in the cycle. The gt_pfdcp and gt_flash changes were not finished in this step.
-       gtmeas.tdc can read the code spread of every frame (code_spans), not yet in the bench.
-     - a code-spread row on the tdc bench (at most 1), a pfdcp-with-flash block bench
+       The tdc bench prints the code spread of every frame it reads (code_span_*).
+     - tdc bench code_span_* (a project row of at most 1 comes with the fix), a
+       pfdcp-with-flash block bench
      - open: design runs read spreads of 2 to 4 at tt and slow_cold
    * - R2
      - high

@@ -8,23 +8,16 @@ IVERILOG   ?= iverilog
 IVFLAGS    := -g2012 -Wall
 CONV_RTL   := rtl/gt_conv.sv
 COSIM_VVP  := build/cosim/gt_conv_cosim.vvp
-SETTLED_VVP := build/cosim/gt_conv_cosim_settled.vvp
 PYTHON_LOGIC ?= python3
 
 .PHONY: cosim logic-test cosim-selftest
 
-cosim: $(COSIM_VVP) $(SETTLED_VVP)
+cosim: $(COSIM_VVP)
 
 # -s names the root: ivlng connects the d_cosim vectors to the first top module's ports.
 $(COSIM_VVP): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -o $@ $^
-
-# The tdc bench starts from the operating point with the bias settled and the integrator in
-# reset, which is the state at the end of the wake hold, so its logic holds INT_RST 4 cycles.
-$(SETTLED_VVP): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -P gt_conv_cosim.WAKE_HOLD=2 -o $@ $^
 
 build/cosim/test_conv.vvp: $(CONV_RTL) tests/test_conv.sv
 	@mkdir -p $(@D)

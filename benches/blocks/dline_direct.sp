@@ -1,8 +1,4 @@
 * gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power
-* CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D,
-* stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second.
-* IB_DL from an ideal source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two
-* inverter inputs (the PFD and the oscillator).
 .option method=gear reltol=1e-4
 vdd VDDA 0 {vdd}
 vss VSSA 0 0

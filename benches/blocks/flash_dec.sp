@@ -1,14 +1,4 @@
 * gt_flash block bench: every comparator k = 1..7 at +-2 mV and +-1 mV, decision time, kickback, power, PD
-* For each k, VINT = Tk + d (T4 = VREF), driven through 2 kohm as the integrator OTA's output would be.
-* d per 4 ns cycle n: -10 mV (n = 0, sets Qk = 0), then +2 -2 +2 -2 +1 -1 +1 -1 mV (n = 1..8), so Qk must
-* toggle every cycle. CKC: 80 ps edges through 200 ohm, high 2.6 ns of each 4 ns, rising at 1 + 4n ns;
-* VINT steps 1 ns before CKC rises. Qk is read at 4n + 3.9 ns (CKC low: the SR latch must hold it).
-* Each Q is loaded with a select-driver-sized inverter (about 3 fF).
-* Printed per k: ok_k (correct decisions of 8), t2_k / t1_k (worst time in ps from CKC at VDDA/2 to Qk
-* settled at 90 % of its swing, +-2 mV / +-1 mV cycles), kick_k (peak VINT excursion in mV from its
-* source value, during the cycles); then power, ladder current (from one unit rppd at the same corner),
-* LSB and VREF / VDDA. The PD current is in flash_pd.sp (an op here can land on the SR latches'
-* metastable point and read their shoot-through).
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

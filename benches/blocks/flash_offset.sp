@@ -1,8 +1,4 @@
 * gt_flash block bench: input-referred offset of each comparator (run with MISMATCH=1 and a few SEEDs)
-* For each k, VINT = Tk + d (T4 = VREF) through 2 kohm, d a staircase from -12 mV up in 1.5 mV steps, one step
-* per 4 ns CKC cycle (CKC rising at 1 + 4n ns, VINT steps at 4n ns). os_k is the midpoint between the last
-* step that gave Qk = 0 and the first that gave Qk = 1 (read at 4n + 3.9 ns, CKC low); os_k = 99 if Qk
-* never went to 1 and -99 if it was 1 from the first step. Printed: os_1 .. os_7 in mV and their rms.
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -1,9 +1,4 @@
 * gt_flash block bench: supply current in PD
-* Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a
-* latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD.
-* pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by
-* leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a
-* select-driver-sized inverter.
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMN y a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -1,11 +1,4 @@
 * gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power
-* A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns):
-* A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN).
-* INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own
-* supply, and IB_CP and IB_OTA (ideal 10 uA sources) are fed from another, so the supply current read here is gt_pfdcp's alone.
-* Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the
-* CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side);
-* ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0

@@ -1,10 +1,4 @@
 * gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew
-* A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high).
-* Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew.
-* Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the
-* later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off,
-* ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst
-* of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP, IB_OTA: ideal 10 uA * VDDA/1.2.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0

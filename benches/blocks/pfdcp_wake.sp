@@ -1,9 +1,4 @@
 * gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7)
-* A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7.
-* INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the
-* both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns).
-* The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so
-* the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA are ideal 10 uA sources.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0

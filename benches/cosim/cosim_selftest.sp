@@ -1,10 +1,4 @@
 cosim_selftest: gt_conv co-simulated with no transistors (first line dropped by tools/gtsim)
-* Proves the d_cosim harness end to end: CLK1 at 250 MHz and a fixed code 5 of 7 (Q1..Q5 = 1)
-* from sources; unequal d_k 2400, 2450, .., 2700 by plusargs, so that a swapped bit order
-* shows: expected RAW = 5 * 48 = 240 and WORD = 48 * (2 * 12500 - 17850) = 343200 (reversed
-* order would give 391200). A PD pulse at 1.0 .. 1.1 us restarts the wake sequence; the words
-* after it must still use the loaded d_k. Check: make cosim-selftest (mk/logic.mk).
-* Run folder build/dev/NAME: the .vvp is at ../../cosim from there.
 .include benches/cosim/gt_conv_cosim.spice
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=["../../cosim/gt_conv_cosim.vvp" "+dk1:2400" "+dk2:2450"

@@ -78,4 +78,4 @@ CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wal
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
 | signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), pending |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
-| doc/ | user_guide.md (pins, registers, reading the word), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |
+| doc/ | user_guide.md (pins, registers, reading the word), benches.md (what each bench applies and prints), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |

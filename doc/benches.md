@@ -1,0 +1,59 @@
+# Benches
+
+Each deck opens with its title. What a bench applies and what it prints is kept here.
+
+## benches/bias.sp
+
+gigtick bias bench: gt_bias start-up from PD release, loaded as in the core. Each output feeds a diode-connected NMOS like the receiving block's input device. Figures: start_ns (IB_OTA within 2 % of its settled value after PD release), the settled currents, and the V/R output time to 2 %.
+
+## benches/blocks/dline_direct.sp
+
+gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power. CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D, stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second. IB_DL from an ideal source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two inverter inputs (the PFD and the oscillator).
+
+## benches/blocks/flash_dec.sp
+
+gt_flash block bench: every comparator k = 1..7 at +-2 mV and +-1 mV, decision time, kickback, power, PD. For each k, VINT = Tk + d (T4 = VREF), driven through 2 kohm as the integrator OTA's output would be. d per 4 ns cycle n: -10 mV (n = 0, sets Qk = 0), then +2 -2 +2 -2 +1 -1 +1 -1 mV (n = 1..8), so Qk must toggle every cycle. CKC: 80 ps edges through 200 ohm, high 2.6 ns of each 4 ns, rising at 1 + 4n ns; VINT steps 1 ns before CKC rises. Qk is read at 4n + 3.9 ns (CKC low: the SR latch must hold it). Each Q is loaded with a select-driver-sized inverter (about 3 fF). Printed per k: ok_k (correct decisions of 8), t2_k / t1_k (worst time in ps from CKC at VDDA/2 to Qk settled at 90 % of its swing, +-2 mV / +-1 mV cycles), kick_k (peak VINT excursion in mV from its source value, during the cycles); then power, ladder current (from one unit rppd at the same corner), LSB and VREF / VDDA. The PD current is in flash_pd.sp (an op here can land on the SR latches' metastable point and read their shoot-through).
+
+## benches/blocks/flash_offset.sp
+
+gt_flash block bench: input-referred offset of each comparator (run with MISMATCH=1 and a few SEEDs). For each k, VINT = Tk + d (T4 = VREF) through 2 kohm, d a staircase from -12 mV up in 1.5 mV steps, one step per 4 ns CKC cycle (CKC rising at 1 + 4n ns, VINT steps at 4n ns). os_k is the midpoint between the last step that gave Qk = 0 and the first that gave Qk = 1 (read at 4n + 3.9 ns, CKC low); os_k = 99 if Qk never went to 1 and -99 if it was 1 from the first step. Printed: os_1 .. os_7 in mV and their rms.
+
+## benches/blocks/flash_pd.sp
+
+gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD. pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a select-driver-sized inverter.
+
+## benches/blocks/pfdcp_settle.sp
+
+gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and IB_CP and IB_OTA (ideal 10 uA sources) are fed from another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
+
+## benches/blocks/pfdcp_timing.sp
+
+gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high). Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew. Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off, ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP, IB_OTA: ideal 10 uA * VDDA/1.2.
+
+## benches/blocks/pfdcp_wake.sp
+
+gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7). A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7. INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns). The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA are ideal 10 uA sources.
+
+## benches/cal.sp
+
+cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads.
+
+## benches/pd.sp
+
+gigtick pd bench: the whole analog core in power-down with every clock running. PD high from the start; CLK1 and CLK2 toggle at 250 MHz (80 ps edges through 200 ohm, CLK2 100 ps late). The logic is clock-gated in PD and holds its outputs at their PD values (INT_RST high, CALS, CPATH, CSEL and OSC_EN low); sources at those levels through 200 ohm stand for its output drivers. idd_na is the mean VDDA current over the last 100 ns of a 300 ns transient, after the latches have settled (an operating point is not trusted for this).
+
+## benches/tdc_core.sp
+
+gigtick tdc core run: the whole analog core with the conversion logic co-simulated. Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later than CLK1 at the macro pins. tdc: PD low from the start; wake: PD released after 20 ns. The bias starts, the logic runs its wake sequence (INT_RST for 32 cycles), and frames follow back to back; the logic writes each word to gt_frames.txt, and the deck writes the code and CLK1 to core.txt.
+
+## benches/cosim/cosim_selftest.sp
+
+osim_selftest: gt_conv co-simulated with no transistors (first line dropped by tools/gtsim). Proves the d_cosim harness end to end: CLK1 at 250 MHz and a fixed code 5 of 7 (Q1..Q5 = 1) from sources; unequal d_k 2400, 2450, .., 2700 by plusargs, so that a swapped bit order shows: expected RAW = 5 * 48 = 240 and WORD = 48 * (2 * 12500 - 17850) = 343200 (reversed order would give 391200). A PD pulse at 1.0 .. 1.1 us restarts the wake sequence; the words after it must still use the loaded d_k. Check: make cosim-selftest (mk/logic.mk). Run folder build/dev/NAME: the .vvp is at ../../cosim from there.
+
+## benches/tdc.py
+
+tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+
+## benches/wake.py
+
+wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The cal deck at this corner gives the direct delays Delta(0..7) and the registers. Two whole-core runs at +150 and -150 ps follow in parallel, PD released at 20 ns from a cold start with the logic's wake sequence co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.
