@@ -21,6 +21,23 @@ build/sch/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
+# ---- drawn blocks: Magic in batch writes the GDS, the .mag views and the extracted netlist
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png
+layout: build/layout/gt_osc.gds
+
+build/layout/gt_osc.gds: layout/gt_osc.tcl build/sch/gt_osc.spice
+	@rm -rf build/layout/gt_osc && mkdir -p build/layout/gt_osc
+	GT_NETLIST=$(CURDIR)/build/sch/gt_osc.spice GT_OUT=$(CURDIR)/build/layout/gt_osc \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/gt_osc.tcl > build/layout/gt_osc.log 2>&1 \
+	  || { tail -20 build/layout/gt_osc.log; exit 1; }
+	@grep 'magic drc' build/layout/gt_osc.log
+	cp build/layout/gt_osc/gt_osc.gds build/layout/gt_osc/gt_osc.spice build/layout/
+
+# the layout plot in doc/ (KLayout in batch)
+layout-png: build/layout/gt_osc.gds
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/gt_osc.gds doc/gt_osc_layout.png
+
 # ---- set-up, tests and sign-off (the README's two commands: make signoff, make test)
 VENV := build/venv
 $(VENV)/.ok:

@@ -143,10 +143,10 @@ C {lab_pin.sym} 280 450 0 1 {name=l93 lab=cd1}
 C {lab_pin.sym} 280 510 0 1 {name=l94 lab=VSSA}
 C {lab_pin.sym} 240 480 0 0 {name=l95 lab=b}
 C {lab_pin.sym} 280 480 0 1 {name=l96 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=CCD1 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=CCD1 model=cap_cmim w=1.15e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 520 450 0 1 {name=l97 lab=cd1}
 C {lab_pin.sym} 520 510 0 1 {name=l98 lab=VSSA}
-T {delay load} 480 530 0 0 0.15 0.15 {}
+T {delay load, 1.15 um wide for the 1.3 um2 MIM area rule} 480 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=IC2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l99 lab=VDDA}
 C {lab_pin.sym} 800 510 0 1 {name=l100 lab=cd2}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=l103 lab=cd2}
 C {lab_pin.sym} 1060 510 0 1 {name=l104 lab=VSSA}
 C {lab_pin.sym} 1020 480 0 0 {name=l105 lab=cd1}
 C {lab_pin.sym} 1060 480 0 1 {name=l106 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 1300 480 0 0 {name=CCD2 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1300 480 0 0 {name=CCD2 model=cap_cmim w=1.15e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1300 450 0 1 {name=l107 lab=cd2}
 C {lab_pin.sym} 1300 510 0 1 {name=l108 lab=VSSA}
 T {delay load} 1260 530 0 0 0.15 0.15 {}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1840 450 0 1 {name=l113 lab=cd3}
 C {lab_pin.sym} 1840 510 0 1 {name=l114 lab=VSSA}
 C {lab_pin.sym} 1800 480 0 0 {name=l115 lab=cd2}
 C {lab_pin.sym} 1840 480 0 1 {name=l116 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 2080 480 0 0 {name=CCD3 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2080 480 0 0 {name=CCD3 model=cap_cmim w=1.15e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2080 450 0 1 {name=l117 lab=cd3}
 C {lab_pin.sym} 2080 510 0 1 {name=l118 lab=VSSA}
 T {delay load} 2040 530 0 0 0.15 0.15 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2620 450 0 1 {name=l123 lab=cd4}
 C {lab_pin.sym} 2620 510 0 1 {name=l124 lab=VSSA}
 C {lab_pin.sym} 2580 480 0 0 {name=l125 lab=cd3}
 C {lab_pin.sym} 2620 480 0 1 {name=l126 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 2860 480 0 0 {name=CCD4 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2860 480 0 0 {name=CCD4 model=cap_cmim w=1.15e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2860 450 0 1 {name=l127 lab=cd4}
 C {lab_pin.sym} 2860 510 0 1 {name=l128 lab=VSSA}
 T {delay load} 2820 530 0 0 0.15 0.15 {}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 800 1230 0 1 {name=l226 lab=VSSA}
 C {lab_pin.sym} 760 1200 0 0 {name=l227 lab=d}
 C {lab_pin.sym} 800 1200 0 1 {name=l228 lab=VSSA}
 T {strong pull-down: dd1 follows the rising edge of d at once} 740 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CWD1 model=cap_cmim w=1.14e-6 l=1.14e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 1200 0 0 {name=CWD1 model=cap_cmim w=1.15e-6 l=1.14e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=l229 lab=dd1}
 C {lab_pin.sym} 1040 1230 0 1 {name=l230 lab=VSSA}
 T {widening capacitor: falling edge of OSC_IN held ~0.15 ns at tt: shorter than the fastest loop (all cells out of the path), so each lap gives a fresh rising edge} 1000 1250 0 0 0.15 0.15 {}
@@ -388,10 +388,6 @@ C {lab_pin.sym} 540 1410 0 1 {name=l267 lab=OSC_IN}
 C {lab_pin.sym} 540 1470 0 1 {name=l268 lab=VSSA}
 C {lab_pin.sym} 500 1440 0 0 {name=l269 lab=oi_n}
 C {lab_pin.sym} 540 1440 0 1 {name=l270 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 780 1440 0 0 {name=CWO model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 1410 0 1 {name=l271 lab=OSC_IN}
-C {lab_pin.sym} 780 1470 0 1 {name=l272 lab=VSSA}
-T {wire estimate to the dline} 740 1490 0 0 0.15 0.15 {}
 T {TSPC divide-by-16 prescaler: four ripple TSPC toggle stages, held reset (output low) while en = 0} 0 1580 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=IK1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l273 lab=VDDA}
