@@ -6,7 +6,7 @@ NETS     := $(CELLS:%=build/sch/%.spice)
 XHOME    ?= $(or $(HOME),/tmp)
 
 .PHONY: all netlists clean
-all: netlists cosim
+all: netlists cosim layout
 netlists: $(NETS)
 
 # the CLK1-domain logic and its d_cosim top (targets cosim, logic-test, cosim-selftest)

@@ -55,6 +55,8 @@ xldp ld OSC_DIV VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xldn ld OSC_DIV 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xcwa A7 0 cparasitic c=2f
 xcwb B7 0 cparasitic c=2f
+* OSC_IN wire from gt_osc to the path-input muxes (it left the cell when gt_osc was drawn)
+xcwo OSC_IN 0 cparasitic c=2f
 .save v(VDDA) v(A7) v(B7) v(CLK1) v(tag) v(OSC_EN)
 .tran 10p 420n
 .control

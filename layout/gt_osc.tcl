@@ -9,9 +9,9 @@ set slots {
     {NBAPA NBANA} {NBBPA NBBNA} {NBAPB NBANB} {NBBPB NBBNB}
     {NBSPA NBSNA} {NBSPB NBSNB}
     {IC1P IC1N} {CCD1} {IC2P IC2N} {CCD2} {IC3P IC3N} {CCD3} {IC4P IC4N} {CCD4} {IC5P IC5N}
-    {IS1P IS1N} {CSD1} {IS2P IS2N} {CSD2} {IS3P IS3N}
-    {NX1PA NX1NA} {NX1PB -} {- NX1NB} {NX1PC NX1NC}
+    {NX1PB -} {- NX1NB} {NX1PA NX1NA} {NX1PC NX1NC}
     {NX2PA NX2NA} {NX2PB NX2NB}
+    {IS3P IS3N} {CSD2} {IS2P IS2N} {CSD1} {IS1P IS1N}
     {NDDPA NDDNA} {NDDPB NDDNB}
     {MW1P MW1N} {CWD1} {IDNP IDNN}
     {NOIPA NOINA} {NOIPB NOINB}
@@ -30,7 +30,7 @@ set pitch      1.7
 set cap_pitch  3.6
 set gate_dx   -0.8
 set sd_dx      0.255
-set track_gap  0.5
+set track_gap  0.8
 set rail_w     0.6
 
 set netlist $env(GT_NETLIST)
