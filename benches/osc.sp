@@ -1,5 +1,5 @@
 * gt_osc bench: the oscillator looped through a stand-in path, prescaler ratio after about 40 laps
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 vdd VDDA 0 {vdd}
 vss VSSA 0 0
 vpd pds 0 0
@@ -39,7 +39,7 @@ xldp ld OSC_DIV VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xldn ld OSC_DIV 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .save v(VDDA) v(A7) v(OSC_IN) v(OSC_DIV)
-.tran 5p 110n
+.tran 5p 140n
 .control
 run
 let vh = v(VDDA)[0]/2
