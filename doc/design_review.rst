@@ -5,7 +5,7 @@ Every case raised in the reviews of the plan and of the first whole circuit, wit
 the fix as built or the reason there is none yet, and the test or run that covers it. Cases
 O1 to B5 come from the review of the plan, 1 to 3 from its second reading, and R1 to R6 from
 the review of the first whole circuit. "Open" means the fix is not built, and the item stands
-in signoff/pending. Figures are from the schematics (no block is drawn yet).
+in signoff/pending. Figures are from the schematics, except those of the drawn gt_osc.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,9 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
    * - O3
      - high
      - One-shot start on OSC_EN rising, and a slower falling edge in the buffer chain.
-     - cal bench counts laps of all 16 settings
-     - every setting runs at every corner
+     - cal bench counts laps of all 16 settings; osc bench on the extracted gt_osc
+     - every setting runs at every corner (schematic); extracted gt_osc runs at every corner
+       with a path as slow as the line, and dies with a short one (doc/failures.md)
    * - O4, B1
      - high
      - Frames back to back, VALID from the first full frame at least 16 cycles after INT_RST

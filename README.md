@@ -41,7 +41,7 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 ## Results
 
-All figures below come from the schematics (no block is drawn yet) and from the last whole CI
+All figures below come from the schematics (gt_osc was drawn after this run) and from the last whole CI
 run that finished, `signoff run signoff/gigtick.toml` as .ci/run runs it on a fresh clone with an
 empty HOME on 8 cores (99 minutes, commit 2aaf69c). The design runs since then are in
 doc/runs.md. The real-number model, the calibration sequencer, the logic's flow and the layouts
@@ -66,6 +66,27 @@ are not built yet; their rows stand in signoff/pending.
 
 CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wall (99 min), ending in SIGNOFF OPEN; its CPU time was not recorded, and .ci/run now prints the CPU time of its commands. A fresh-clone .ci/run of ce6824b, with a settled-start tdc bench since dropped, stopped with SIGNOFF FAIL after 973 s wall and 7158 s of user CPU (119 CPU-minutes) on a deck fault (doc/failures.md). The budget of 30 minutes and 150 CPU-minutes is not met (pending row ci_budget). .ci/run was not run on the final commit, nor on 2 cores.
 
+## Drawn blocks
+
+gt_osc is drawn (doc/gt_osc_layout.png, from the GDS of `make layout`). Its pMOS and nMOS
+stand in two rows around a wiring channel, with a dummy at each row end, and the seven MIM
+capacitors lie under the VSSA rail. `signoff run signoff/gt_osc.toml` gives SIGNOFF PASS: zero
+KLayout DRC errors, an LVS match of 119 devices, 2470 um2, and the osc bench on the extracted
+netlist at the three corners. The planted fault (a gate via left out) is caught by LVS. Every
+bench of signoff/gigtick.toml now simulates the extracted gt_osc. The extracted wiring makes
+the loop slower:
+
+| bench, tt | schematic | extracted |
+|---|---|---|
+| osc: lap with the eight-stage stand-in path | 1226 ps | 1908 ps |
+| cal: Pa(0), through the line | about 1237 ps (osc_loop block bench) | 1657 ps |
+| cal: delay_sum | not rerun | 339.83 ps |
+| cal: share errors, nominal | | -0.32 .. +0.67 % |
+
+The osc bench on the extracted block gives a prescaler ratio of 16.00 at every corner, with
+laps of 1281 ps (fast_hot), 1908 ps (tt) and 3271 ps (slow_cold). The cal bench was run at tt
+only, without mismatch samples; tdc, wake and pd were not run on the extracted block.
+
 ## Layout of the project
 
 | path | what |
@@ -76,6 +97,8 @@ CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wal
 | benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block design benches (not in CI) |
 | gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
-| signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), pending |
+| signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), gt_osc.toml (the drawn oscillator), pending |
+| layout/gt_osc.tcl | gt_osc drawn in Magic from the kit's device generators (`make layout` writes build/layout/gt_osc.gds and the extracted netlist; `make layout-png` the plot in doc/) |
+| signoff/gt_osc.toml | gt_osc alone (kind analog): DRC, LVS, extraction, the osc bench and the planted layout fault |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
 | doc/ | user_guide.md (pins, registers, reading the word), benches.md (what each bench applies and prints), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |

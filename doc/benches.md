@@ -38,6 +38,14 @@ gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads 
 
 cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads.
 
+## benches/osc.sp
+
+gt_osc bench: the oscillator looped through a stand-in path, prescaler ratio after about 40 laps. It runs on the block alone (signoff/gt_osc.toml), so the line is replaced by eight inverters each loaded with a 1.5 um MIM and a buffer onto A7, with 4 fF on OSC_IN and 8 fF on A7. The path must be about as slow as the line at code 0, because a short loop lets the extracted block's pulse die (doc/failures.md). CPATH = 0, PD = 0 and B7 low through 200 ohm; OSC_EN rises at 2 ns. Figures: lap_ps, the mean of 8 laps after the second OSC_DIV rising edge, and div_ratio, the OSC_DIV period between its second and third rising edges over lap_ps (the row holds it to 16 +- 0.2).
+
+## layout/gt_osc.tcl
+
+Not a bench: `make layout` runs it in Magic in batch. It reads build/sch/gt_osc.spice for the devices, places them by a slot list (pMOS above the channel, nMOS below, capacitors under the VSSA rail), and writes the GDS, the .mag views and Magic's extracted netlist into build/layout. Magic's own DRC count is printed (0). Sign-off DRC, LVS and extraction are those of signoff/gt_osc.toml.
+
 ## benches/pd.sp
 
 gigtick pd bench: the whole analog core in power-down with every clock running. PD high from the start; CLK1 and CLK2 toggle at 250 MHz (80 ps edges through 200 ohm, CLK2 100 ps late). The logic is clock-gated in PD and holds its outputs at their PD values (INT_RST high, CALS, CPATH, CSEL and OSC_EN low); sources at those levels through 200 ohm stand for its output drivers. idd_na is the mean VDDA current over the last 100 ns of a 300 ns transient, after the latches have settled (an operating point is not trusted for this).

@@ -286,3 +286,21 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   residue and a 2-frame offset are each worth a few ps; the shorter bench reads them unaveraged.
 - Fix: the tdc bench keeps its cold-start runs and 4 zero-skew frames until R1 is mended; the
   settled start waits for it.
+
+## gt_osc extracted: the pulse dies in a short loop
+- Seen: osc bench on the extracted gt_osc at tt with a four-inverter stand-in path (about
+  140 ps): two laps, then no edge. The schematic ran with a lap of 500 ps.
+- Cause: the drawn wiring adds about 4 to 8 fF to each loop node, so the gates of the loop run
+  about twice as slow. The pulse widens to about 610 ps and the c chain takes about 380 ps, so c
+  is still low when b rises again and d = b.c never fires. The loop needs a lap longer than the
+  pulse plus the c delay, which the real line gives (Pa(0) = 1657 ps extracted in the cal bench
+  at tt) and a short stand-in does not.
+- Fix: the bench's stand-in path is as slow as the line at code 0 (eight MIM-loaded inverters).
+  The oscillator's margin for a short path is small even on the schematic (c rose 9 ps before b
+  in the four-inverter run).
+
+## gt_osc bench: no operating point at slow_cold
+- Seen: osc bench at slow_cold, schematic and extracted: "Transient op failed, timestep too
+  small".
+- Cause: the TSPC prescaler's dynamic nodes at -40 C, as in the cal bench.
+- Fix: the deck uses KLU, as benches/cal.sp does.
