@@ -1,11 +1,12 @@
-* gigtick bias bench: gt_bias start-up from PD release, loaded as in the core
+* gigtick bias bench: gt_bias start-up from PD release, loaded as in the core, and the delay line bias lines
 vdda vdda 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.08n 0)
 rpd pdsrc pd 200
 xdut vdda 0 pd ib_dl ib_cp ib_ota gt_bias
-* next-stage inputs: the dline's, the CP's and the OTA's diode NMOS
+* IB_DL into the delay line itself (its starve mirror diode and four bias lines), clocks and
+* controls held low; the CP's and the OTA's diode NMOS on the other outputs
 vmdl ib_dl ib_dl_d 0
-xld ib_dl_d ib_dl_d 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=2
+xdl vdda 0 pd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_dl_d a7 b7 gt_dline
 vmcp ib_cp ib_cp_d 0
 xlc ib_cp_d ib_cp_d 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vmota ib_ota ib_ota_d 0
@@ -13,9 +14,10 @@ xlo ib_ota_d ib_ota_d 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xcw1 ib_dl 0 cparasitic c=5f
 xcw2 ib_cp 0 cparasitic c=5f
 xcw3 ib_ota 0 cparasitic c=5f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
+* KLU: with the delay line on IB_DL the operating point fails at slow_cold with the default solver
 .tran 20p 1020n
-.save i(vmdl) i(vmcp) i(vmota) v(pd)
+.save i(vmdl) i(vmcp) i(vmota) v(pd) v(ib_dl_d) v(xdl.vba) v(xdl.vbb) v(xdl.vbaf) v(xdl.vbbf)
 .control
 run
 let iota = i(vmota)
@@ -43,11 +45,35 @@ else
   meas tran tset2 when err2=0.02 cross=last
   let vr_start_ns = (tset2 - 20.08n)*1e9
 end
+* bias lines: the last time the worst of the diode node and the four lines leaves 1 mV of its
+* settled value
+meas tran vd_end avg v(ib_dl_d) from=900n to=1000n
+meas tran va_end avg v(xdl.vba) from=900n to=1000n
+meas tran vb_end avg v(xdl.vbb) from=900n to=1000n
+meas tran vaf_end avg v(xdl.vbaf) from=900n to=1000n
+meas tran vbf_end avg v(xdl.vbbf) from=900n to=1000n
+let e1 = abs(v(ib_dl_d) - vd_end)
+let e2 = abs(v(xdl.vba) - va_end)
+let e3 = abs(v(xdl.vbb) - vb_end)
+let e4 = abs(v(xdl.vbaf) - vaf_end)
+let e5 = abs(v(xdl.vbbf) - vbf_end)
+let e12 = (e1 + e2 + abs(e1 - e2))/2
+let e34 = (e3 + e4 + abs(e3 - e4))/2
+let e14 = (e12 + e34 + abs(e12 - e34))/2
+let eln = (e14 + e5 + abs(e14 - e5))/2
+if vd_end < 0.2
+  let lines_ns = (1000n - 20.08n)*1e9
+  echo "note: the delay line diode node did not start within the run; lines_ns is the run length after release"
+else
+  meas tran tset3 when eln=1m cross=last
+  let lines_ns = (tset3 - 20.08n)*1e9
+end
 let ib_ota_ua = iota_end*1e6
 let ib_dl_ua = idl_end*1e6
 let ib_cp_ua = icp_end*1e6
 echo "start_ns = $&start_ns"
 echo "vr_start_ns = $&vr_start_ns"
+echo "lines_ns = $&lines_ns"
 echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_dl_ua = $&ib_dl_ua"
 echo "ib_cp_ua = $&ib_cp_ua"

@@ -162,12 +162,27 @@ C {lab_pin.sym} 1060 1230 0 1 {name=l96 lab=VG}
 C {lab_pin.sym} 1020 1200 0 0 {name=l97 lab=PDB}
 C {lab_pin.sym} 1060 1200 0 1 {name=l98 lab=VDDA}
 T {PD: V/R gates to VDDA} 980 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1200 0 0 {name=MDL l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 1 {name=l99 lab=VDDA}
-C {lab_pin.sym} 1480 1230 0 1 {name=l100 lab=IB_DL}
-C {lab_pin.sym} 1440 1200 0 0 {name=l101 lab=VG}
-C {lab_pin.sym} 1480 1200 0 1 {name=l102 lab=VDDA}
-T {IB_DL = 2 x 10 uA, tracks VDDA/R} 1400 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1200 0 0 {name=MDL1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 1 {name=l_mdl1_s lab=VDDA}
+C {lab_pin.sym} 2620 1230 0 1 {name=l_mdl1_d lab=IB_DL}
+C {lab_pin.sym} 2580 1200 0 0 {name=l_mdl1_g lab=VG}
+C {lab_pin.sym} 2620 1200 0 1 {name=l_mdl1_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 1200 0 0 {name=MDL2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 1170 0 1 {name=l_mdl2_s lab=VDDA}
+C {lab_pin.sym} 2880 1230 0 1 {name=l_mdl2_d lab=IB_DL}
+C {lab_pin.sym} 2840 1200 0 0 {name=l_mdl2_g lab=VG}
+C {lab_pin.sym} 2880 1200 0 1 {name=l_mdl2_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1200 0 0 {name=MDL3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1170 0 1 {name=l_mdl3_s lab=VDDA}
+C {lab_pin.sym} 3140 1230 0 1 {name=l_mdl3_d lab=IB_DL}
+C {lab_pin.sym} 3100 1200 0 0 {name=l_mdl3_g lab=VG}
+C {lab_pin.sym} 3140 1200 0 1 {name=l_mdl3_b lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 1200 0 0 {name=MDL4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3400 1170 0 1 {name=l_mdl4_s lab=VDDA}
+C {lab_pin.sym} 3400 1230 0 1 {name=l_mdl4_d lab=IB_DL}
+C {lab_pin.sym} 3360 1200 0 0 {name=l_mdl4_g lab=VG}
+C {lab_pin.sym} 3400 1200 0 1 {name=l_mdl4_b lab=VDDA}
+T {IB_DL = 4 x 10 uA, tracks VDDA/R; four separate units so their mismatch averages (the diode in gt_dline is sized for 40 uA)} 2560 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 0 0 {name=MCP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 1 {name=l103 lab=VDDA}
 C {lab_pin.sym} 1900 1230 0 1 {name=l104 lab=IB_CP}

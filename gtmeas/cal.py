@@ -14,6 +14,8 @@ columns v(vdda), v(a7), v(b7), v(clk1), v(tag), v(osc_en). The tag voltage is th
   d_k      = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)]
   shareK_err_pct = 100 * ((d_k / sum d) / ((Delta(k) - Delta(k-1)) / (Delta(7) - Delta(0))) - 1)
   sum_ps   = (Delta(7) - Delta(0)) / 2
+  rxK_high_ns = longest high phase of receiver K's output over the direct part (VDDA/2 crossings);
+             rx_high_ns is the longer of the two
 
 Usage: python3 -m gtmeas.cal [RUN_DIR]   (default $SIGNOFF_DIR; prints `name = number` lines; exits non-zero on bad input)
 """
@@ -30,6 +32,8 @@ STOP_LAPS = 3         # no loop edge in this many periods before OSC_EN falls: t
 MIN_PERIODS = 3       # fewer measurable periods than this is a failure
 LAP_WINDOW = 20e-9    # laps are counted in this window from OSC_EN rising
 COLUMNS = ('v(vdda)', 'v(a7)', 'v(b7)', 'v(clk1)', 'v(tag)', 'v(osc_en)')
+RX_COLUMNS = ('v(xdl.rx1)', 'v(xdl.rx2)')
+MIN_RX_PULSES = 8     # whole receiver pulses needed in the direct part
 
 
 class CalError(Exception):
@@ -143,6 +147,32 @@ def measure(cols):
     return delta, per, laps
 
 
+def rx_high(cols):
+    """Longest high phase [s] of each receiver output over the direct part (settings 0..7)."""
+    missing = [c for c in RX_COLUMNS if c not in cols]
+    if missing:
+        raise CalError('missing columns %s' % ' '.join(missing))
+    t = cols['time']
+    vh = cols['v(vdda)'][0] / 2
+    seg = segments(t, cols['v(tag)'])
+    if 0 not in seg or 7 not in seg:
+        raise CalError('direct settings missing')
+    t0, t1 = seg[0][0], seg[7][1]
+    out = []
+    for c in RX_COLUMNS:
+        rise = crossings(t, cols[c], vh, True, t0, t1)
+        fall = crossings(t, cols[c], vh, False, t0, t1)
+        highs = []
+        for r in rise:
+            after = [f for f in fall if f > r]
+            if after:
+                highs.append(after[0] - r)
+        if len(highs) < MIN_RX_PULSES:
+            raise CalError('%s: %d whole pulses in the direct part' % (c, len(highs)))
+        out.append(max(highs))
+    return out
+
+
 def figures(delta, pa, pb):
     """Figures from Delta(0..7), Pa(0..7), Pb(0..7) (seconds). Returns an ordered list of (name, value)."""
     if len(delta) != 8 or len(pa) != 8 or len(pb) != 8:
@@ -170,6 +200,7 @@ def figures(delta, pa, pb):
 def run(rundir):
     cols = read_wrdata(os.path.join(rundir, 'cal.txt'))
     delta, per, laps = measure(cols)
+    high = rx_high(cols)
     lines = []
     for d in range(8):
         lines.append(('delta%d_ps' % d, delta[d] * 1e12))
@@ -179,6 +210,9 @@ def run(rundir):
         if per[s] is not None:
             lines.append((name + '_ps', per[s] * 1e12))
     stopped = [s for s in per if per[s] is None]
+    for k, h in enumerate(high, 1):
+        lines.append(('rx%d_high_ns' % k, h * 1e9))
+    lines.append(('rx_high_ns', max(high) * 1e9))
     for name, v in lines:
         print('%s = %.6g' % (name, v))
     if stopped:

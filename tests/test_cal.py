@@ -2,7 +2,8 @@
 
 tests/cases/cal_synth/cal.txt is a synthetic run (20 ps linear edges, VDDA 1.2 V) written with
 Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps, Pb(D) = 1000 + 60 (7 - D) ps, each loop pulse
-starting 0.3 ns after OSC_EN rises; so sum_ps = 350, every code step is 1/7 of the span, and each
+starting 0.3 ns after OSC_EN rises, and both receiver outputs a copy of CLK1 (2.0 ns high); so
+sum_ps = 350, every code step is 1/7 of the span, and each
 d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44).
 """
 
@@ -108,6 +109,7 @@ def test_run_prints_figures(capsys):
     assert float(out["pb0_ps"]) == pytest.approx(1420.0)
     for k in range(1, 8):
         assert abs(float(out["share%d_err_pct" % k])) < 0.05      # count rounding only
+    assert float(out["rx_high_ns"]) == pytest.approx(2.0, abs=1e-6)
 
 
 def test_missing_run_fails(tmp_path):
@@ -126,7 +128,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     lines = (SYNTH / "cal.txt").read_text().splitlines()
-    cut = [" ".join(l.split()[:-1]) for l in lines]          # drop v(osc_en)
+    cut = [" ".join(l.split()[:6] + l.split()[7:]) for l in lines]   # drop v(osc_en)
     (tmp_path / "cal.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(cal.CalError):
         cal.run(str(tmp_path))
@@ -209,3 +211,58 @@ def test_loop_that_dies_in_the_window_is_stopped():
     assert per_[18] is None
     assert laps[18] == 8
     assert per_[19] == pytest.approx(1.1e-9, abs=1e-15)
+
+
+def rx_cols(high1, high2, stuck=None):
+    """Direct part only: 8 settings of 8 ns, two 4 ns cycles each, receivers rising at 1 ns of
+    each cycle with 20 ps edges; receiver K high highK(n) ns in cycle n; stuck = K holds it high."""
+    t, tag, rx1, rx2 = [], [], [], []
+    highs = (high1, high2)
+    for n in range(16):
+        base = 4e-9 * n
+        pts = [0.0, 0.99e-9, 1.01e-9]
+        for h in highs:
+            pts += [0.99e-9 + h(n) * 1e-9, 1.01e-9 + h(n) * 1e-9]
+        for p in sorted(set(pts)):
+            tt = base + p
+            t.append(tt)
+            tag.append(float(n // 2))
+            vals = []
+            for k, h in enumerate(highs, 1):
+                r, f = base + 1e-9, base + 1e-9 + h(n) * 1e-9
+                up = min(max((tt - r + 10e-12) / 20e-12, 0.0), 1.0)
+                down = min(max((tt - f + 10e-12) / 20e-12, 0.0), 1.0)
+                v = 1.2 * (up - down)
+                if stuck == k and tt > 1.1e-9:
+                    v = 1.2
+                vals.append(v)
+            rx1.append(vals[0])
+            rx2.append(vals[1])
+    return {'time': t, 'v(vdda)': [1.2] * len(t), 'v(tag)': tag,
+            'v(xdl.rx1)': rx1, 'v(xdl.rx2)': rx2}
+
+
+def test_rx_high_known_answer():
+    # receiver 1 high 2.6 ns except 3.1 ns in cycle 9; receiver 2 high 2.0 ns
+    high = cal.rx_high(rx_cols(lambda n: 3.1 if n == 9 else 2.6, lambda n: 2.0))
+    assert high[0] == pytest.approx(3.1e-9, abs=1e-13)      # the longest cycle, not the mean
+    assert high[1] == pytest.approx(2.0e-9, abs=1e-13)
+
+
+def test_rx_high_both_orders():
+    a = cal.rx_high(rx_cols(lambda n: 2.2, lambda n: 2.9))
+    b = cal.rx_high(rx_cols(lambda n: 2.9, lambda n: 2.2))
+    assert a == pytest.approx([2.2e-9, 2.9e-9], abs=1e-13)
+    assert b == pytest.approx([2.9e-9, 2.2e-9], abs=1e-13)
+
+
+def test_rx_missing_column_fails():
+    cols = rx_cols(lambda n: 2.6, lambda n: 2.6)
+    del cols['v(xdl.rx2)']
+    with pytest.raises(cal.CalError):
+        cal.rx_high(cols)
+
+
+def test_rx_stuck_high_fails():
+    with pytest.raises(cal.CalError):
+        cal.rx_high(rx_cols(lambda n: 2.6, lambda n: 2.6, stuck=2))
