@@ -58,8 +58,8 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
    * - L4, B2
      - high
      - V/R converter: IB_DL and IB_CP proportional to VDDA / R_rppd, so tau follows R C.
-     - cal bench delay_sum at every corner
-     - nominal met (274 .. 384 ps); samples reach 432.9 ps (R2)
+     - cal bench delay_sum at every corner, delay_sum_samples
+     - see R2
    * - B3
      - medium
      - Context-correct calibration, per-error budgets. The model is not built yet.
@@ -103,9 +103,14 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - open: design runs read spreads of 2 to 4 at tt and slow_cold
    * - R2
      - high
-     - A starve mirror of larger area and a stiffer IB_DL node. Not finished in this step.
-     - project row delay_sum with samples, wake row
-     - open
+     - The starve mirror's diode is 18 unit devices at the starve devices' L (about 1.7 % of the
+       starve current in common, from 7 %), fed 40 uA by four units in gt_bias, with bias-line
+       caps of 0.15 pF, so the node has twice the current and gm and a third of the
+       capacitance. Sum at tt 337.1 ps, at slow_cold 371.4 ps nominal and 364.3 to 381.4 ps
+       in 3 samples; bias lines within 1 mV 96.3 ns after PD release at slow_cold (from 246).
+     - project row delay_sum_samples (cal bench, 3 samples, every corner); bias bench lines_ns;
+       wake row
+     - built; fast_hot samples and the wake row not run in this step
    * - R3
      - high
      - A replica-biased pump source held at VREF, the trim removed, a shorter reset overlap. Not
@@ -116,16 +121,19 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - medium
      - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
        readings of its +150 and -150 ps runs, each the mean of Delta(code) over the run's last
-       32 codes, so the levels still depend on the applied skew. (b) to (d), bias from gt_bias
-       in the block benches, 200 ohm control sources and core loads in cal.sp, the delay line's
-       own diode in the bias bench, are not finished.
-     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row
-     - (a) built; (b) to (d) open
+       32 codes, so the levels still depend on the applied skew. (c) The cal bench drives its
+       controls through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input
+       devices and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias
+       lines' settling (lines_ns). (b) gt_bias in the gt_pfdcp block benches is not finished.
+     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; cal and bias
+       benches
+     - (a), (c), (d) built; (b) open
    * - R5
      - medium
-     - Drop the receivers' stretch or feed it from a larger device. Not finished.
-     - cal direct part at slow_cold with samples, receivers' high time
-     - open
+     - The stretch is kept, because gt_pfdcp takes CKC from A7 and B7 both high, and fed from two
+       strings of three diode units per receiver (about 4 % sigma, from 13 to 16 %).
+     - cal bench rx_high_ns (longest receiver high phase, direct part) at slow_cold with samples
+     - met: 2.69 to 2.71 ns at slow_cold, nominal and 3 samples (2.43 ns at tt)
    * - R6
      - high
      - Words now leave 3 cycles after their frame (a pipelined accumulate in place of a 15-cycle

@@ -2,7 +2,7 @@
 .option method=gear reltol=1e-4
 vdd VDDA 0 {vdd}
 vss VSSA 0 0
-ib VDDA IB_DL {20u*vdd/1.2}
+ib VDDA IB_DL {40u*vdd/1.2}
 vc1 c1s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)
 rc1 c1s CLK1 200
 vc2 c2s 0 pulse(0 {vdd} 1n 80p 80p 1.92n 4n)

@@ -4,11 +4,11 @@ Each deck opens with its title. What a bench applies and what it prints is kept 
 
 ## benches/bias.sp
 
-gigtick bias bench: gt_bias start-up from PD release, loaded as in the core. Each output feeds a diode-connected NMOS like the receiving block's input device. Figures: start_ns (IB_OTA within 2 % of its settled value after PD release), the settled currents, and the V/R output time to 2 %.
+gigtick bias bench: gt_bias start-up from PD release, loaded as in the core, and the delay line's bias lines. IB_DL feeds gt_dline itself (its starve mirror diode, the receivers' stretch devices and the four bias lines), with the clocks and controls held low, so the line voltages have no switching ripple. IB_CP and IB_OTA each feed a diode-connected NMOS like the receiving block's input device. Figures: start_ns (IB_OTA within 2 % of its settled value after PD release), vr_start_ns (IB_DL within 2 %), lines_ns (the diode node and all four bias lines within 1 mV of their settled values), and the settled currents.
 
 ## benches/blocks/dline_direct.sp
 
-gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power. CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D, stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second. IB_DL from an ideal source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two inverter inputs (the PFD and the oscillator).
+gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power. CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D, stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second. IB_DL from an ideal 40 uA source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two inverter inputs (the PFD and the oscillator).
 
 ## benches/blocks/flash_dec.sp
 
@@ -36,7 +36,7 @@ gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads 
 
 ## benches/cal.sp
 
-cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads.
+cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads. Q, CSEL, CALS, CPATH, OSC_EN and PD come from sources through 200 ohm, as the logic's output drivers. A7 and B7 are loaded as in the core: gt_osc's own inputs, the PFD and CKC input devices of gt_pfdcp as four inverters of their sizes (9.2 um of gate on each), and the 8 fF wire. Besides the delays, periods, sum and shares, the bench prints rx1_high_ns, rx2_high_ns and rx_high_ns, the longest high phase of each receiver output over the direct part.
 
 ## benches/pd.sp
 

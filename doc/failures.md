@@ -286,3 +286,48 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   residue and a 2-frame offset are each worth a few ps; the shorter bench reads them unaveraged.
 - Fix: the tdc bench keeps its cold-start runs and 4 zero-skew frames until R1 is mended; the
   settled start waits for it.
+
+## gt_dline: delay sum outside its limits in mismatch samples, bias lines slow after PD release
+- Seen: CI's cal runs with mismatch: delay sums of 432.9 and 426.7 ps at slow_cold (limit 420),
+  248.2 ps at fast_hot (limit 260), 300.1 to 371.5 ps at tt. In design runs of the whole core at
+  slow_cold, the bias lines were within 1 mV of their settled values only about 230 ns after PD
+  release (bias bench with gt_dline on IB_DL: 246 ns).
+- Cause: one 1u/0.25u diode set every starve current. In a mismatch run of 30 copies of the
+  mirror alone (tt), its gate voltage had a sigma of 7.0 mV, about 6 % of every starve current at
+  once, so the whole sum moved with it. The same node carried about 3.1 pF (four 20 um square
+  bias-line caps and the starve gates), charged by 16.5 uA at slow_cold through the small gm of
+  that one device.
+- Fix: the diode is 18 separate 1.1u/0.25u units, six strings of three in series, so it keeps
+  the L of the starve devices and has 4.95 um2 of gate (sigma of the gate voltage 2.0 mV, about
+  1.7 % of the starve current, same mirror run). It takes IB_DL = 40 uA, from four separate
+  4u/1u units in gt_bias, at the old current density, so the starve currents are unchanged at tt
+  and slow_cold and 2 % lower at fast_hot; the node has twice the current and the gm. The
+  bias-line caps went from 20 to 10 um square (0.15 pF beside 0.2 pF of starve gates).
+  Same bias bench: lines within 1 mV 62.3, 96.3 and 41.9 ns after release at tt, slow_cold and
+  fast_hot; bias_start unchanged (67.0, 63.5, 35.0 ns); V/R phase margin 70.3 to 70.4 deg. Cal
+  bench with its new loads (signoff sim): sum 337.1 ps at tt and 371.4 ps at slow_cold nominal
+  (about 345 and 383.8 ps before), 364.3 to 381.4 ps in 3 samples at slow_cold (325.9 to
+  432.9 ps in CI's samples before); shares within -0.82..+0.93 % in those runs.
+- Tried: the diode as 3 by 3 units of 1u at 20 uA (sigma 2.7 mV) left the lines at 247 ns;
+  with 10 um caps, 129 ns. Only twice the current with the smaller caps came near 100 ns.
+
+## gt_dline: receivers' stretch from one small mirror device
+- Seen: design review R5. The stretch current came from one 0.5u/0.25u device (13 to 16 % sigma),
+  and a stretch about two sigma long at slow_cold would reach the 3.6 ns high phase that once
+  broke the direct steps.
+- Cause: a device of a quarter of the old diode's area mirrored from a node shared by every cell.
+- Fix: each receiver's stretch device is two strings of three diode units (1.65 um2, about 4 %
+  sigma from the mirror run's scaling), with the stretch capacitor 1.7 -> 1.95 um square for its
+  13 uA. The stretch was kept, not dropped, because gt_pfdcp builds CKC from A7 and B7 both high
+  and its block benches assume a 3 ns high phase. Cal bench, longest receiver high phase in the
+  direct part: 2.43 ns at tt, 2.69 to 2.71 ns at slow_cold nominal and in 3 samples (2.6 and
+  3.05 ns before), so the clock is low at least 1.29 ns at slow_cold.
+
+## cal and bias benches: ideal control drives and light loads
+- Seen: design review R4 (c) and (d). The cal bench drove Q, CSEL, CALS, CPATH and OSC_EN with
+  no source impedance and loaded A7 and B7 with about 1.5 um of gate and 2 fF where the core has
+  about 10.5 um and 8 fF. The bias bench ended IB_DL in a bare diode, so bias_start said nothing
+  about the delay line's bias lines.
+- Fix: the cal bench drives its controls through 200 ohm and loads A7 and B7 with gt_osc, the
+  PFD and CKC input devices of gt_pfdcp (as four inverters of their sizes) and 8 fF. The bias
+  bench feeds IB_DL into gt_dline and prints lines_ns beside start_ns.
