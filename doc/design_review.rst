@@ -96,11 +96,15 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - high
      - The flash must decide on a VINT settled to 0.1 LSB. A select only changes the starving of
        a stage, so Q may change until the next rising edges enter the line, and CKC can move
-       late in the cycle. The gt_pfdcp and gt_flash changes were not finished in this step.
-       The tdc bench prints the code spread of every frame it reads (code_span_*).
-     - tdc bench code_span_* (a project row of at most 1 comes with the fix), a
-       pfdcp-with-flash block bench
-     - open: design runs read spreads of 2 to 4 at tt and slow_cold
+       late in the cycle. The pfdcp-with-flash block bench (benches/blocks/pfdcp_decide.sp)
+       now measures the timing budget at three corners (doc/runs.md). A decision inside the
+       cycle fits at tt and fast_hot but needs about 0.4 ns more at slow_cold. A double-tail
+       comparator and a starved CKC delay were tried and dropped. The tdc bench prints the code
+       spread of every frame it reads (code_span_*).
+     - tdc bench code_span_* (a project row of at most 1 comes with the fix),
+       benches/blocks/pfdcp_decide.sp (decision_error_lsb at most 0.1)
+     - open: decision_error_lsb 1.07 to 1.44 at the three corners; design runs read code
+       spreads of 2 to 4 at tt and slow_cold
    * - R2
      - high
      - A starve mirror of larger area and a stiffer IB_DL node. Not finished in this step.

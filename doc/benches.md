@@ -22,6 +22,10 @@ gt_flash block bench: input-referred offset of each comparator (run with MISMATC
 
 gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD. pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a select-driver-sized inverter.
 
+## benches/blocks/pfdcp_decide.sp
+
+gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. A7 and B7 come at 250 MHz through 200 ohm with 8 fF each; after four cycles in INT_RST the skews are +100, -200, +200, -200, +200, -100, +50, -100, +100 and -50 ps, so VINT moves by up to 2 LSB a cycle. The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Figures (worst of the ten cycles): decision_error_lsb is VINT at the CKC edge minus the free VINT 2.5 ns after the later edge, in LSB; ckc_after_edge_ps and q_after_edge_ps time CKC and Q4 from the later of A7 and B7; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB. Run it with tools/gtsim; it is a design bench, not in CI.
+
 ## benches/blocks/pfdcp_settle.sp
 
 gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and IB_CP and IB_OTA (ideal 10 uA sources) are fed from another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.

@@ -249,6 +249,17 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   overlap injects a code-dependent charge far larger than the pulses it should balance. Open: a
   replica-biased pump matched at every corner, and a shorter reset overlap.
 
+## Flash decides before VINT has settled
+- Seen: benches/blocks/pfdcp_decide.sp (design runs, three corners): at the CKC edge VINT is
+  still 1.07 to 1.44 LSB from its settled value; it settles to 0.1 LSB 1.1 to 1.7 ns after the
+  later edge, and CKC comes 0.37 to 0.62 ns after it.
+- Cause: CKC was set 0.2 to 0.4 ns after the PFD reset, a delay that ignores the integrator.
+  The decision therefore follows the VINT of the cycle before, which adds a cycle to the loop
+  (the ring above).
+- Tried: a double-tail comparator and a current-starved CKC delay (doc/runs.md, decision
+  timing); neither closes slow_cold. Open: a decision inside the cycle needs about 0.4 ns more
+  at slow_cold, otherwise the extra cycle must be compensated.
+
 ## CI timed out in the tdc bench on the CI machine
 - Seen: the landing's CI run failed after 2723 s (SIGNOFF FAIL, check spec): the tdc bench was
   stopped by its 45-minute time-out. The same commit had passed .ci/run here in 1231 s on 8

@@ -55,3 +55,40 @@ The whole bench in that form (signoff sim, schematic) read at tt -150 ps +1.83, 
 (limit 4), offset 1.82 ps, power 1.158 mW, code spreads 2 to 4; at slow_cold +0.66, +3.88,
 offset 21.24 ps, spreads 3 to 4. The tt row was met with the present bench, so the settled
 start was not kept (doc/failures.md).
+
+## Decision timing (design review R1)
+
+These are design runs on the schematics with tools/gtsim, one run per corner, of
+benches/blocks/pfdcp_decide.sp and of benches/blocks/dline_direct.sp (the line's latency,
+CLK1 to A7, at code 0 and code 7).
+
+| figure | fast_hot | tt | slow_cold |
+|---|---|---|---|
+| CLK1 to A7 at code 0 / code 7, ns | 0.70 / 1.02 | 1.00 / 1.35 | 1.60 / 1.95 |
+| CKC after the later edge, ns | 0.37 | 0.46 | 0.62 |
+| Q4 after the later edge, ns | 0.62 | 0.87 | 1.32 |
+| free VINT within 0.1 LSB after the later edge (steps of up to 200 ps), ns | 1.08 | 1.37 | 1.70 |
+| VINT at CKC off its settled value, worst, LSB | 1.44 | 1.27 | 1.07 |
+
+The flash therefore decides on the VINT of the cycle before, plus part of the new step. The
+decision must wait about 1.1 ns (fast_hot) to 1.7 ns (slow_cold) after the later edge. The
+select of stage k must then be settled before the next rising edge reaches stage k, about
+4 ns plus the stage's own latency after CLK1. At slow_cold a settled decision leaves Q about
+2.4 ns after the later edge, which comes up to 1.95 ns after CLK1 at code 7: Q settles near
+4.4 ns, after the next edge has entered stage 1 but before it reaches the later stages. A
+decision inside the cycle fits at tt and fast_hot; at slow_cold it needs about 0.4 ns more
+from the line, the integrator or the flash, or the one cycle of delay compensated.
+
+Two changes were tried at block level and not kept:
+
+- A double-tail comparator in place of the StrongARM (a dev netlist of gt_flash, design runs
+  of comparator 4 at slow_cold): the second stage's outputs stalled near mid-rail for about
+  400 ps, as the StrongARM's do, and Q came 0.90 to 1.12 ns after CKC against 0.82 to 0.96 ns.
+  At ss, -40 C and 1.08 V the latch devices of both types are near threshold at mid-rail.
+- A current-starved CKC delay (the first delay inverter of gt_pfdcp's CKC chain pulled down
+  through a copy of the pump's bias; a dev netlist, three corners): CKC came 0.72 ns (tt),
+  1.27 ns (slow_cold) and 0.49 ns (fast_hot) after the later edge, and VINT at CKC was off its
+  settled value by 0.24, 0.31 and 0.41 LSB. Its delay still follows the gates, so fast_hot
+  decides too early. Fed straight from IB_CP, the same chain moved the pump's bias node by
+  60 mV on each CKC edge and swallowed CKC pulses when its delay approached the 1.1 ns low
+  phase of A7 and B7.
