@@ -83,7 +83,7 @@ Two changes were tried at block level and not kept:
 
 - A double-tail comparator in place of the StrongARM (a dev netlist of gt_flash, design runs
   of comparator 4 at slow_cold): the second stage's outputs stalled near mid-rail for about
-  400 ps, as the StrongARM's do, and Q came 0.90 to 1.12 ns after CKC against 0.82 to 0.96 ns.
+  400 ps, as the StrongARM's do, and Q (50 %) came 0.84 to 1.06 ns after CKC against 0.76 to 0.90 ns.
   At ss, -40 C and 1.08 V the latch devices of both types are near threshold at mid-rail.
 - A current-starved CKC delay (the first delay inverter of gt_pfdcp's CKC chain pulled down
   through a copy of the pump's bias; a dev netlist, three corners): CKC came 0.72 ns (tt),
