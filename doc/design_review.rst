@@ -110,7 +110,8 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
        in 3 samples; bias lines within 1 mV 96.3 ns after PD release at slow_cold (from 246).
      - project row delay_sum_samples (cal bench, 3 samples, every corner); bias bench lines_ns;
        wake row
-     - built; fast_hot samples and the wake row not run in this step
+     - built; two fast_hot samples 281.0 and 272.7 ps, but their shares reach +1.83 % (open);
+       tt samples and the wake row not run in this step
    * - R3
      - high
      - A replica-biased pump source held at VREF, the trim removed, a shorter reset overlap. Not

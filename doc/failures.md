@@ -307,7 +307,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   fast_hot; bias_start unchanged (67.0, 63.5, 35.0 ns); V/R phase margin 70.3 to 70.4 deg. Cal
   bench with its new loads (signoff sim): sum 337.1 ps at tt and 371.4 ps at slow_cold nominal
   (about 345 and 383.8 ps before), 364.3 to 381.4 ps in 3 samples at slow_cold (325.9 to
-  432.9 ps in CI's samples before); shares within -0.82..+0.93 % in those runs.
+  432.9 ps in CI's samples before); shares within -0.82..+0.93 % in those runs. At fast_hot
+  two samples read 281.0 and 272.7 ps (248.2 ps worst before), but their shares got worse:
+  share4 +1.83 and +1.25 %, share2 -1.08 %, share3 -1.03 % (fast_hot nominal and sample 3 were
+  stopped unfinished).
+- Open: the fast_hot shares. The smaller line caps (larger kicks) and the heavier A7/B7 loads
+  of the mended cal bench both changed in this step and were not separated.
 - Tried: the diode as 3 by 3 units of 1u at 20 uA (sigma 2.7 mV) left the lines at 247 ns;
   with 10 um caps, 129 ns. Only twice the current with the smaller caps came near 100 ns.
 
