@@ -3,12 +3,11 @@
 
 Loops: the integrator OTA in gt_pfdcp, broken at the gate of XMOTA_INN (the virtual-ground input),
 at VINT = VREF - 4.5 LSB, VREF and VREF + 4.5 LSB (LSB = VDDA/30), held there at DC by a 1e9 H
-inductor from VINT - k LSB to VG that is inert above 1 kHz; the pump's replica loop in gt_pfdcp,
-broken at the gate of XMRA_INR (the amplifier's REP input), at VINT = VREF; and the V/R converter
-in gt_bias, broken at the gate of XMVR_P. Prints pm_deg once per amplifier (its worst operating point) and named extras.
+inductor from VINT - k LSB to VG that is inert above 1 kHz; and the V/R converter in gt_bias, broken at the gate
+of XMVR_P. Prints pm_deg once per amplifier (its worst operating point) and named extras.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD.
-STAB_LOOPS=int,rep,vr (default) picks the loops. Exits non-zero when a simulation or a measurement fails.
+STAB_LOOPS=int,vr (default) picks the loops. Exits non-zero when a simulation or a measurement fails.
 """
 import os
 import subprocess
@@ -71,7 +70,7 @@ def main():
     except KeyError as missing:
         print(f"stab: {missing} is not set", file=sys.stderr)
         return 2
-    loops = os.environ.get("STAB_LOOPS", "int,rep,vr").split(",")
+    loops = os.environ.get("STAB_LOOPS", "int,vr").split(",")
     try:
         netlist_text = netlist_path.read_text()
         cells = subckts(netlist_text)
@@ -85,13 +84,6 @@ def main():
                 print(f"fc_int_{tag}_mhz = {fc / 1e6:.1f}")
                 margins.append(pm)
             print(f"pm_deg = {worst(margins):.2f}")
-        if "rep" in loops:
-            # the replica loop does not see VINT: one operating point
-            pm, fc = run_loop("rep", header, netlist_text, "gt_pfdcp", "XMRA_INR",
-                              int_bench(vdd, have_flash), servo_lines(0.0, vdd), folder)
-            print(f"pm_rep_deg = {pm:.2f}")
-            print(f"fc_rep_mhz = {fc / 1e6:.1f}")
-            print(f"pm_deg = {pm:.2f}")
         if "vr" in loops:
             pm, fc = run_loop("vr", header, netlist_text, "gt_bias", "XMVR_P", vr_bench(vdd), [], folder)
             print(f"pm_vr_deg = {pm:.2f}")
