@@ -10,8 +10,13 @@ vb b_s 0 pwl(0 0 1.1000n 0 1.1800n {vdd} 4.1000n {vdd} 4.1800n 0 5.1000n 0 5.180
 ra a_s a7 200
 rb b_s b7 200
 vddb vddb 0 {vdd}
-icp vddb ibcp {10u*vdd/1.2}
-iota vddb ibota {10u*vdd/1.2}
+* bias on its own supply, IB_DL into the delay line's diode
+xbias vddb 0 pd ibdl ibcp ibota gt_bias
+xdio ibdl ibdl 0 0 sg13_lv_nmos w=1u l=0.25u ng=1 m=1
+xcdio ibdl 0 cap_cmim w=8u l=8u m=1
+xw_ibdl ibdl 0 cparasitic c=6f
+xw_ibcp ibcp 0 cparasitic c=6f
+xw_ibota ibota 0 cparasitic c=6f
 xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
