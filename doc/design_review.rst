@@ -80,7 +80,8 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - gt_pfdcp holds the PFD in reset under PD, CALS or INT_RST and releases it only while A7
        and B7 are both high.
      - benches/blocks/pfdcp_wake.sp, project row pfd_wake_pairing (90 .. 110 ps, every corner)
-     - met (99.10 .. 102.85 ps in the last landing's CI)
+     - met (99.10 .. 102.85 ps in the last landing's CI; 99.08 .. 102.86 ps fed by gt_bias,
+       signoff sim at tt, slow_cold and fast_hot)
    * - 2
      - high
      - PD resets neither d_k nor their CLK1 shadow. Only RST_N does.
@@ -108,19 +109,26 @@ in signoff/pending. Figures are from the schematics (no block is drawn yet).
      - open
    * - R3
      - high
-     - A replica-biased pump source held at VREF, the trim removed, a shorter reset overlap. Not
-       finished in this step.
-     - gt_pfdcp gain-fit bench fed by gt_bias, UP and DN gains within 1 %
-     - open
+     - The gain bench shows the mismatch (6 to 21 % between UP and DN gains, zero-skew charge
+       +22.0 ps at slow_cold and -17.2 ps at fast_hot). A replica-biased source held REP within
+       44 mV of VREFF but left 5 to 8 % at mid level, because the pulse-time currents and the
+       dump node's recovery differ, so it was not kept (doc/failures.md). The trim and the
+       reset overlap are unchanged.
+     - benches/blocks/pfdcp_gain.sp, gtmeas.pump, tests/test_pump.py, project row pump_match
+       (at most 1 % at every corner)
+     - open: pump_match unmet
    * - R4
      - medium
      - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
        readings of its +150 and -150 ps runs, each the mean of Delta(code) over the run's last
-       32 codes, so the levels still depend on the applied skew. (b) to (d), bias from gt_bias
-       in the block benches, 200 ohm control sources and core loads in cal.sp, the delay line's
-       own diode in the bias bench, are not finished.
-     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row
-     - (a) built; (b) to (d) open
+       32 codes, so the levels still depend on the applied skew. (b) gt_bias feeds IB_CP and
+       IB_OTA in every gt_pfdcp block bench (gain, settle, timing, wake), on its own supply,
+       with IB_DL into a copy of the delay line's diode. (c) and (d), 200 ohm control sources
+       and core loads in cal.sp, the delay line's own diode in the bias bench, are not
+       finished.
+     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; (b) the
+       pfdwake bench at every corner (row pfd_wake_pairing) and pumpgain
+     - (a) and (b) built; (c) and (d) open
    * - R5
      - medium
      - Drop the receivers' stretch or feed it from a larger device. Not finished.

@@ -62,6 +62,7 @@ are not built yet; their rows stand in signoff/pending.
 | bias_start: reference within 2 % after PD release | <= 200 ns | 34.8 .. 67.2 ns | all three | schematic | met |
 | stability: phase margin, V/R and integrator | >= 60 deg | 62.81 .. 69.31 deg | all three | schematic | met |
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
+| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -21.5 (slow_cold) .. +20.4 % (fast_hot), 14.4 % at tt | all three | schematic, signoff sim | unmet, pending |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
 CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wall (99 min), ending in SIGNOFF OPEN; its CPU time was not recorded, and .ci/run now prints the CPU time of its commands. A fresh-clone .ci/run of ce6824b, with a settled-start tdc bench since dropped, stopped with SIGNOFF FAIL after 973 s wall and 7158 s of user CPU (119 CPU-minutes) on a deck fault (doc/failures.md). The budget of 30 minutes and 150 CPU-minutes is not met (pending row ci_budget). .ci/run was not run on the final commit, nor on 2 cores.

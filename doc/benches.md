@@ -22,17 +22,21 @@ gt_flash block bench: input-referred offset of each comparator (run with MISMATC
 
 gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD. pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a select-driver-sized inverter.
 
+## benches/blocks/pfdcp_gain.sp
+
+gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw.
+
 ## benches/blocks/pfdcp_settle.sp
 
-gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and IB_CP and IB_OTA (ideal 10 uA sources) are fed from another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
+gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and gt_bias, which feeds IB_CP and IB_OTA (IB_DL into a copy of the delay line's diode), has another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
 
 ## benches/blocks/pfdcp_timing.sp
 
-gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high). Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew. Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off, ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP, IB_OTA: ideal 10 uA * VDDA/1.2.
+gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high). Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew. Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off, ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP and IB_OTA come from gt_bias on a third supply, with IB_DL into a copy of the delay line's diode.
 
 ## benches/blocks/pfdcp_wake.sp
 
-gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7). A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7. INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns). The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA are ideal 10 uA sources.
+gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7). A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7. INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns). The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA come from gt_bias on a third supply (started from the operating point), with IB_DL into a copy of the delay line's diode.
 
 ## benches/cal.sp
 

@@ -286,3 +286,38 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   residue and a 2-frame offset are each worth a few ps; the shorter bench reads them unaveraged.
 - Fix: the tdc bench keeps its cold-start runs and 4 zero-skew frames until R1 is mended; the
   settled start waits for it.
+
+## gt_pfdcp: UP and DN gains 6 to 21 % apart, fed by gt_bias
+- Seen: the new gain bench (benches/blocks/pfdcp_gain.sp, gt_bias feeding, design runs of
+  tools/gtsim on the pump as it stands) at tt, slow_cold and fast_hot:
+
+  | corner | UP / DN gain, mid level (mV/ps) | mismatch mid, high, low (%) | zero-skew charge |
+  |---|---|---|---|
+  | tt | 0.340 / 0.317 | +7.1, +14.4, +2.5 | +0.58 mV a cycle, 1.8 ps |
+  | slow_cold | 0.285 / 0.268 | +6.3, -15.7, -21.5 | +6.10 mV a cycle, 22.0 ps |
+  | fast_hot | 0.462 / 0.411 | +11.6, +20.4, +11.0 | -7.51 mV a cycle, -17.2 ps |
+
+  The zero-skew charges match the zero-skew readings of the whole core (+23.0 ps at
+  slow_cold, -18.3 ps at fast_hot), so the bench reads the cause of design review R3.
+- Cause, as far as the runs show: the mismatch is not only static. Within the step's own
+  cycle the sink gives 8 % more charge per ps than the source at slow_cold, and the charge of a
+  zero-skew cycle depends on the step before it (at slow_cold 4.5 mV after a +200 ps step and
+  6.9 mV after a -200 ps step, against 5.9 mV), because the dump node and the bias nodes recover
+  over about two cycles. The three levels differ mostly through that history, not through VINT.
+- Tried (commit 61fe1e7, reverted in b1f7fa9): a replica-biased source. One source unit and one
+  sink unit are joined at REP through always-on copies of the steering switches, and an NMOS
+  pair (REP against VREFF) feeds a half-unit PMOS diode whose gate PCP drives the x4 source and
+  the replica, with 1.35 pF on REP as the loop's dominant pole (design runs of the stab loop
+  broken at the pair's REP input: 69.3, 72.3 and 66.9 deg at tt, slow_cold and fast_hot). With
+  the self-cascode source kept, REP sat 53 mV (tt) and 100 mV (slow_cold) below VREFF because
+  the source had no room left, and slow_cold read -113 %. With plain 8u/1u source units and a
+  4u/1u pair, REP sat within 44 mV of VREFF at every corner, but the gain bench read 5.2, 7.8
+  and 5.6 % at mid level (tt, slow_cold, fast_hot), 13.6, -13.8 and 15.1 % worst, zero-skew
+  charges of 5.6, 20.7 and -11.1 ps, and 424 uW against 409 at tt, so the DC match does not
+  carry over to the pulses. It was not kept because it missed the row as well and the whole
+  core was not run with it.
+- Open: the pulse-time currents (VG moves -81 / +47 mV during the pulses, the PMOS switch drops
+  about 0.12 V at slow_cold) and the dump node's recovery must be matched, not only the DC
+  currents. The bench's three zero-skew cycles after a step leave about 0.3 mV of the slowest
+  tails to the next step at slow_cold (about 1 % of a 200 ps step), so more cycles a step are
+  needed before the bench can judge 1 % there.
