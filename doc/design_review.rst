@@ -81,7 +81,8 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
      - gt_pfdcp holds the PFD in reset under PD, CALS or INT_RST and releases it only while A7
        and B7 are both high.
      - benches/blocks/pfdcp_wake.sp, project row pfd_wake_pairing (90 .. 110 ps, every corner)
-     - met (99.10 .. 102.85 ps in the last landing's CI)
+     - met (99.10 .. 102.85 ps in the last landing's CI; 99.08 .. 102.86 ps fed by gt_bias,
+       signoff sim at tt, slow_cold and fast_hot)
    * - 2
      - high
      - PD resets neither d_k nor their CLK1 shadow. Only RST_N does.
@@ -119,21 +120,28 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        tt samples and the wake row not run in this step
    * - R3
      - high
-     - A replica-biased pump source held at VREF, the trim removed, a shorter reset overlap. Not
-       finished in this step.
-     - gt_pfdcp gain-fit bench fed by gt_bias, UP and DN gains within 1 %
-     - open
+     - The gain bench shows the mismatch (6 to 21 % between UP and DN gains, zero-skew charge
+       +22.0 ps at slow_cold and -17.2 ps at fast_hot). A replica-biased source held REP within
+       44 mV of VREFF but left 5 to 8 % at mid level, because the pulse-time currents and the
+       dump node's recovery differ, so it was not kept (doc/failures.md). The trim and the
+       reset overlap are unchanged.
+     - benches/blocks/pfdcp_gain.sp, gtmeas.pump, tests/test_pump.py, project row pump_match
+       (at most 1 % at every corner)
+     - open: pump_match unmet
    * - R4
      - medium
      - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
        readings of its +150 and -150 ps runs, each the mean of Delta(code) over the run's last
-       32 codes, so the levels still depend on the applied skew. (c) The cal bench drives its
-       controls through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input
-       devices and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias
-       lines' settling (lines_ns). (b) gt_bias in the gt_pfdcp block benches is not finished.
-     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; cal and bias
-       benches
-     - (a), (c), (d) built; (b) open
+       32 codes, so the levels still depend on the applied skew. (b) gt_bias feeds IB_CP and
+       IB_OTA in every gt_pfdcp block bench (gain, settle, timing, wake), on its own supply,
+       with IB_DL into a copy of the delay line's diode. (c) The cal bench drives its controls
+       through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input devices
+       and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias lines'
+       settling (lines_ns).
+     - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; (b) the
+       pfdwake bench at every corner (row pfd_wake_pairing) and pumpgain; (c) and (d) the cal
+       and bias benches
+     - built; the wake row itself is still open
    * - R5
      - medium
      - The stretch is kept, because gt_pfdcp takes CKC from A7 and B7 both high, and fed from two
