@@ -56,6 +56,25 @@ The whole bench in that form (signoff sim, schematic) read at tt -150 ps +1.83, 
 offset 21.24 ps, spreads 3 to 4. The tt row was met with the present bench, so the settled
 start was not kept (doc/failures.md).
 
+## The new starve mirror with the extracted gt_osc
+
+The tdc bench (signoff sim, one run per corner) on the merge of the starve mirror, receivers'
+stretch and cal bench loads of gt_dline with the drawn gt_osc (extracted, capacitance only):
+
+| corner | err_m150_ps | err_p150_ps | offset_ps | code spans (-150, 0, +150) | power_mw |
+|---|---|---|---|---|---|
+| tt | -0.50 | +2.44 | 3.06 | 2, 3, 2 | 1.206 |
+| slow_cold | +0.36 | +6.92 | 25.63 | 4, 3, 4 | 0.880 |
+
+fast_hot was not run. The power at tt rose from 1.156 mW by the 20 uA more of IB_DL.
+
+The cal deck's 10 ps step cap was compared on the same merge (signoff sim, nominal, CPU time
+of the whole command): with the cap, 459 s at tt and 384 s at slow_cold; with a 100 ps print
+step, 515 s and 410 s. The delay sums agreed within 0.4 ps, but single shares moved by up to
+1.6 points (share5 at tt +1.57 % to -0.66 %, share3 at slow_cold +0.83 % to +1.58 %), so the
+cap stays. The same comparison shows that the share figures are near the accuracy to which
+the runs resolve the period differences.
+
 ## Decision timing (design review R1)
 
 These are design runs on the schematics with tools/gtsim, one run per corner, of
