@@ -154,6 +154,8 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        serial multiply), and the whole core's operating point converges with KLU at every
        corner. A tdc bench started from it with 2 zero-skew frames cut the runs to 308 and
        500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
-       several codes, so it waits for R1 (doc/runs.md). The cal deck's step cap stays.
+       several codes, so it waits for R1 (doc/runs.md). The cal deck without its 10 ps step
+       cap took 7 to 12 % more CPU and moved single shares by up to 1.6 points, so the cap
+       stays (doc/runs.md).
      - the CPU and wall time .ci/run prints, README
      - open
