@@ -41,52 +41,50 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 ## Results
 
-All figures below come from the schematics (gt_osc was drawn after this run) and from the last whole CI
-run that finished, `signoff run signoff/gigtick.toml` as .ci/run runs it on a fresh clone with an
-empty HOME on 8 cores (99 minutes, commit 2aaf69c). The design runs since then are in
-doc/runs.md. The real-number model, the calibration sequencer, the logic's flow and the layouts
-are not built yet; their rows stand in signoff/pending.
+The figures below come from the last whole CI run, `signoff run` of each configuration as
+.ci/run runs it on a fresh clone with an empty HOME on 8 cores (commit ba39e6f). gt_osc is
+simulated from its extracted layout (capacitance only) in every bench; the other blocks run on
+their schematics. Design runs are in doc/runs.md. The real-number model, the calibration
+sequencer, the logic's flow and the layout of gt_dline are not built yet; their rows stand in
+signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -0.68 ps | tt | schematic | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | -0.11 ps | tt | schematic | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -3.97 (fast_hot) .. +1.19 ps | all three | schematic | met |
-| skew_p150: at +150 ps, every corner | +-6 ps | -0.11 .. +6.51 ps (slow_cold) | all three | schematic | unmet at slow_cold, pending |
-| offset: zero-skew reading (reported) | none | 2.30 ps at tt; -18.29 .. +22.96 ps | all three | schematic | reported |
-| power: VDDA power converting | <= 1.5 mW | 1.156 mW | tt | schematic | met |
-| share1..7: oscillator share / direct share - 1 | +-1 % | -1.38 .. +1.18 %, 6 of 63 values outside | all three, 3 mismatch samples | schematic | pending |
-| delay_sum: sum of the seven delays | 260..420 ps | 273.96 .. 383.8 ps | all three | schematic | met |
-| wake: PD release to first settled code | <= 200 ns | not settled within 320 ns | slow_cold | schematic | pending |
-| pd_current: VDDA current in PD, clocks running | <= 200 nA | 692 nA | fast_hot | schematic | pending |
-| bias_start: reference within 2 % after PD release | <= 200 ns | 34.8 .. 67.2 ns | all three | schematic | met |
-| stability: phase margin, V/R and integrator | >= 60 deg | 62.81 .. 69.31 deg | all three | schematic | met |
-| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.10 .. 102.85 ps | all three | schematic | met |
-| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -21.5 (slow_cold) .. +20.4 % (fast_hot), 14.4 % at tt | all three | schematic, signoff sim | unmet, pending |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -0.50 ps | tt | schematic, gt_osc extracted | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +2.44 ps | tt | schematic, gt_osc extracted | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -3.11 (fast_hot) .. +0.36 ps | all three | schematic, gt_osc extracted | met |
+| skew_p150: at +150 ps, every corner | +-6 ps | +2.44 .. +6.92 ps (slow_cold) | all three | schematic, gt_osc extracted | unmet at slow_cold, pending |
+| offset: zero-skew reading (reported) | none | 3.06 ps at tt; -17.64 .. +25.63 ps | all three | schematic, gt_osc extracted | reported |
+| power: VDDA power converting | <= 1.5 mW | 1.206 mW | tt | schematic, gt_osc extracted | met |
+| share1..7: oscillator share / direct share - 1 | +-1 % | -1.57 .. +1.81 %; share3 within | all three, 3 mismatch samples | schematic, gt_osc extracted | pending |
+| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.5 ps | all three | schematic, gt_osc extracted | met |
+| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.8 .. 381.5 ps | all three, 3 samples | schematic, gt_osc extracted | met |
+| wake: PD release to first settled code | <= 200 ns | not settled within 320 ns | slow_cold | schematic, gt_osc extracted | pending |
+| pd_current: VDDA current in PD, clocks running | <= 200 nA | 694 nA | fast_hot | schematic, gt_osc extracted | pending |
+| bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
+| stability: phase margin, V/R and integrator | >= 60 deg | 62.81 .. 70.39 deg | all three | schematic | met |
+| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.08 .. 102.86 ps | all three | schematic | met |
+| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -21.5 (slow_cold) .. +20.4 % (fast_hot) | all three | schematic | unmet, pending |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
-CI time. The last whole .ci/run that finished (2aaf69c, 8 cores) took 5929 s wall (99 min), ending in SIGNOFF OPEN; its CPU time was not recorded, and .ci/run now prints the CPU time of its commands. A fresh-clone .ci/run of ce6824b, with a settled-start tdc bench since dropped, stopped with SIGNOFF FAIL after 973 s wall and 7158 s of user CPU (119 CPU-minutes) on a deck fault (doc/failures.md). The budget of 30 minutes and 150 CPU-minutes is not met (pending row ci_budget). .ci/run was not run on the final commit, nor on 2 cores.
+The same run gives `signoff run signoff/gt_osc.toml` SIGNOFF PASS: zero DRC errors, an LVS
+match, the extraction, the osc bench at three corners (prescaler ratio 16.00, laps of 1281,
+1908 and 3271 ps at fast_hot, tt and slow_cold) and the planted layout fault caught by LVS;
+gt_osc covers 2470 um2.
+
+CI time. That run took 3566 s wall (59 min) and 387.8 CPU-minutes of user time (1.0 of
+system) on 8 cores, against the budget of 30 minutes and 150 CPU-minutes (pending row
+ci_budget). It was not run on 2 cores. The run before it, on the last landing, took 3081 s
+wall; its CPU time was not read.
 
 ## Drawn blocks
 
 gt_osc is drawn (doc/gt_osc_layout.png, from the GDS of `make layout`). Its pMOS and nMOS
 stand in two rows around a wiring channel, with a dummy at each row end, and the seven MIM
-capacitors lie under the VSSA rail. `signoff run signoff/gt_osc.toml` gives SIGNOFF PASS: zero
-KLayout DRC errors, an LVS match of 119 devices, 2470 um2, and the osc bench on the extracted
-netlist at the three corners. The planted fault (a gate via left out) is caught by LVS. Every
-bench of signoff/gigtick.toml now simulates the extracted gt_osc. The extracted wiring makes
-the loop slower:
-
-| bench, tt | schematic | extracted |
-|---|---|---|
-| osc: lap with the eight-stage stand-in path | 1226 ps | 1908 ps |
-| cal: Pa(0), through the line | about 1237 ps (osc_loop block bench) | 1657 ps |
-| cal: delay_sum | not rerun | 339.83 ps |
-| cal: share errors, nominal | | -0.32 .. +0.67 % |
-
-The osc bench on the extracted block gives a prescaler ratio of 16.00 at every corner, with
-laps of 1281 ps (fast_hot), 1908 ps (tt) and 3271 ps (slow_cold). The cal bench was run at tt
-only, without mismatch samples; tdc, wake and pd were not run on the extracted block.
+capacitors lie under the VSSA rail. The extracted wiring makes the loop slower: the osc bench's
+lap with an eight-stage stand-in path is 1226 ps on the schematic and 1908 ps extracted at tt,
+and the cal bench's Pa(0) through the line is 1657 ps extracted against about 1237 ps on the
+schematic (osc_loop block bench). gt_dline is not drawn yet.
 
 ## Layout of the project
 
@@ -95,8 +93,8 @@ only, without mismatch samples; tdc, wake and pd were not run on the extracted b
 | cells/*.sch | the five leaf cells in xschem (gt_bias, gt_dline, gt_pfdcp, gt_flash, gt_osc), reasons for sizes beside the devices |
 | spice/gt_core.spice | the analog core, hand-written, with wire-load estimates between blocks |
 | rtl/gt_conv.sv | the conversion logic (CLK1 domain): wake sequence, frames, pipelined accumulate, RAW, WORD, VALID |
-| benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block design benches (not in CI) |
-| gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain) |
+| benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block benches (pfdcp_wake and pfdcp_gain run in CI as pfdwake and pumpgain, the rest are design benches) |
+| gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain, pump gains) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
 | signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), gt_osc.toml (the drawn oscillator), pending |
 | layout/gt_osc.tcl | gt_osc drawn in Magic from the kit's device generators (`make layout` writes build/layout/gt_osc.gds and the extracted netlist; `make layout-png` the plot in doc/) |

@@ -14,6 +14,7 @@ bench's output. Each attempt names the state of the blocks it ran.
 | 6 | tt, slow_cold, fast_hot | as 5 with Cint 150 fF (whole `signoff run`, 21 min); reverted | | tt -0.59; slow_cold -8.40 | tt +0.18; slow_cold +15.47 | tt 2.24 | 1.152 |
 | 7 | tt, slow_cold, fast_hot | as 5; the tdc bench as one run a corner with CLK2 stepped 0 ps (4 frames), -150, +150 ps (a frame each), trapezoidal integration at reltol 1e-3 (a whole .ci/run on a fresh clone, 110 min on 8 cores); dropped | tt: 2623 2579 2567 2570 2586 2566 2580; slow_cold: 2906 2893 2887 2889 2897 2872 2892; fast_hot: 2145 2086 2083 2099 2091 2084 2114 | tt +2.91; slow_cold +0.04; fast_hot +2.65 | tt -8.76; slow_cold +7.70; fast_hot -8.18 | tt 2.80; slow_cold 21.81; fast_hot -18.28 | tt 1.157 |
 | 8 | tt, slow_cold, fast_hot | as 5; the tdc bench's three runs with trapezoidal integration at reltol 1e-3, stopped after their last word (.ci/run on a fresh clone, 99 min on 8 cores) | tt: 2623 2579 2567 2570 2586 2566 2580 | tt -0.68; worst -3.97 (fast_hot) | tt -0.11; slow_cold +6.51 | tt 2.30; -18.29 .. +22.96 | 1.156 |
+| 9 | tt, slow_cold, fast_hot | as 8, with the 18-unit starve mirror at 40 uA, the receivers' stretch from diode units and the drawn gt_osc (extracted), words 3 cycles after their frame (.ci/run on a fresh clone of ba39e6f, 59 min on 8 cores) | | tt -0.50; worst -3.11 (fast_hot) | tt +2.44; slow_cold +6.92 | tt 3.06; -17.64 .. +25.63 | 1.206 |
 
 Attempt 3, read further: at -150 ps the loop's mean code is 1.875 (RAW 90), as the direct delays
 predict (1.87); the reading -153.8 ps uses registers whose steps for cells 2..7 are about 1 %
@@ -66,7 +67,7 @@ stretch and cal bench loads of gt_dline with the drawn gt_osc (extracted, capaci
 | tt | -0.50 | +2.44 | 3.06 | 2, 3, 2 | 1.206 |
 | slow_cold | +0.36 | +6.92 | 25.63 | 4, 3, 4 | 0.880 |
 
-fast_hot was not run. The power at tt rose from 1.156 mW by the 20 uA more of IB_DL.
+fast_hot was not run in these design runs; attempt 9 above is the whole CI run of the same state. The power at tt rose from 1.156 mW by the 20 uA more of IB_DL.
 
 The cal deck's 10 ps step cap was compared on the same merge (signoff sim, nominal, CPU time
 of the whole command): with the cap, 459 s at tt and 384 s at slow_cold; with a 100 ps print
