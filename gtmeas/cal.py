@@ -23,6 +23,8 @@ import math
 import os
 import sys
 
+from gtmeas import ngspice
+
 TREF = 10e-9          # REFCLK period
 NPRE = 16             # prescaler ratio
 NWIN = 2 ** 14        # prescaled periods per count window
@@ -42,34 +44,7 @@ class CalError(Exception):
 
 def read_wrdata(path):
     """Read a wrdata file with a header; return {name: list of floats} with 'time' first."""
-    if not os.path.isfile(path):
-        raise CalError('no data file %s' % path)
-    with open(path) as f:
-        head = f.readline().split()
-        if not head or head[0].lower() != 'time':
-            raise CalError('%s: no wrdata header (set wr_vecnames)' % path)
-        names = [h.lower() for h in head]
-        cols = {n: [] for n in names}
-        for ln, line in enumerate(f, 2):
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != len(names):
-                raise CalError('%s:%d: %d fields, header has %d' % (path, ln, len(parts), len(names)))
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError:
-                raise CalError('%s:%d: not a number' % (path, ln))
-            if any(math.isnan(v) for v in vals):
-                raise CalError('%s:%d: nan' % (path, ln))
-            for n, v in zip(names, vals):
-                cols[n].append(v)
-    missing = [c for c in COLUMNS if c not in cols]
-    if missing:
-        raise CalError('%s: missing columns %s' % (path, ' '.join(missing)))
-    if len(cols['time']) < 2:
-        raise CalError('%s: no samples' % path)
-    return cols
+    return ngspice.read_wrdata(path, COLUMNS, CalError)
 
 
 def crossings(t, x, level, rising=True, t0=-math.inf, t1=math.inf):

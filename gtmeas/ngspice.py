@@ -4,6 +4,7 @@ thread. A run is given the corner header and the cells' netlist that signoff han
 
 from __future__ import annotations
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -51,3 +52,40 @@ def finish(proc: subprocess.Popen, folder: Path) -> str:
     if rc != 0 or bad:
         raise SimError(f"{folder}: ngspice exit {rc}; {bad[:3]}")
     return log
+
+
+def read_wrdata(path, columns, error):
+    """Reads a wrdata file with a header into {name: list of floats}, 'time' first; raises
+    `error` on a missing file, a garbled or non-finite line, a missing column or a time that
+    does not rise."""
+    if not os.path.isfile(path):
+        raise error('no data file %s' % path)
+    with open(path) as f:
+        head = f.readline().split()
+        if not head or head[0].lower() != 'time':
+            raise error('%s: no wrdata header (set wr_vecnames)' % path)
+        names = [h.lower() for h in head]
+        cols = {n: [] for n in names}
+        for ln, line in enumerate(f, 2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(names):
+                raise error('%s:%d: %d fields, header has %d' % (path, ln, len(parts), len(names)))
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise error('%s:%d: not a number' % (path, ln)) from None
+            if any(math.isnan(v) or math.isinf(v) for v in vals):
+                raise error('%s:%d: not finite' % (path, ln))
+            for n, v in zip(names, vals):
+                cols[n].append(v)
+    missing = [c for c in columns if c not in cols]
+    if missing:
+        raise error('%s: missing columns %s' % (path, ' '.join(missing)))
+    t = cols['time']
+    if len(t) < 2:
+        raise error('%s: no samples' % path)
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise error('%s: time does not rise' % path)
+    return cols

@@ -25,9 +25,10 @@ same charge.
 Usage: python3 -m gtmeas.pump [RUN_DIR]   (default $SIGNOFF_DIR; prints `name = number` lines;
 exits non-zero on bad input)
 """
-import math
 import os
 import sys
+
+from gtmeas import ngspice
 
 DATA = 'pfdcp_gain.txt'
 COLUMNS = ('v(vdda)', 'v(a7)', 'v(b7)', 'v(intrst)', 'v(tag)', 'vcint')
@@ -47,37 +48,7 @@ class PumpError(Exception):
 
 def read_wrdata(path):
     """Read a wrdata file with a header; return {name: list of floats} with 'time' first."""
-    if not os.path.isfile(path):
-        raise PumpError('no data file %s' % path)
-    with open(path) as f:
-        head = f.readline().split()
-        if not head or head[0].lower() != 'time':
-            raise PumpError('%s: no wrdata header (set wr_vecnames)' % path)
-        names = [h.lower() for h in head]
-        cols = {n: [] for n in names}
-        for ln, line in enumerate(f, 2):
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != len(names):
-                raise PumpError('%s:%d: %d fields, header has %d' % (path, ln, len(parts), len(names)))
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError:
-                raise PumpError('%s:%d: not a number' % (path, ln)) from None
-            if any(math.isnan(v) or math.isinf(v) for v in vals):
-                raise PumpError('%s:%d: not finite' % (path, ln))
-            for n, v in zip(names, vals):
-                cols[n].append(v)
-    missing = [c for c in COLUMNS if c not in cols]
-    if missing:
-        raise PumpError('%s: missing columns %s' % (path, ' '.join(missing)))
-    t = cols['time']
-    if len(t) < 2:
-        raise PumpError('%s: no samples' % path)
-    if any(b < a for a, b in zip(t, t[1:])):
-        raise PumpError('%s: time does not rise' % path)
-    return cols
+    return ngspice.read_wrdata(path, COLUMNS, PumpError)
 
 
 def rising(t, x, level):
