@@ -29,6 +29,7 @@ import os
 import sys
 
 from gtmeas import ngspice
+from gtmeas.cal import crossings
 
 DATA = 'pfdcp_gain.txt'
 COLUMNS = ('v(vdda)', 'v(a7)', 'v(b7)', 'v(intrst)', 'v(tag)', 'vcint')
@@ -49,16 +50,6 @@ class PumpError(Exception):
 def read_wrdata(path):
     """Read a wrdata file with a header; return {name: list of floats} with 'time' first."""
     return ngspice.read_wrdata(path, COLUMNS, PumpError)
-
-
-def rising(t, x, level):
-    """Times where x rises through level, linearly interpolated."""
-    out = []
-    for i in range(len(t) - 1):
-        a, b = x[i], x[i + 1]
-        if a < level <= b:
-            out.append(t[i] + (level - a) * (t[i + 1] - t[i]) / (b - a))
-    return out
 
 
 def value_at(t, x, when):
@@ -84,11 +75,11 @@ def cycles(cols):
     half = cols['v(vdda)'][0] / 2
     if not half > 0:
         raise PumpError('VDDA is not positive')
-    release = rising(t, [-v for v in cols['v(intrst)']], -half)
+    release = crossings(t, cols['v(intrst)'], half, rising=False)
     if not release:
         raise PumpError('INT_RST is never released')
-    a_edges = [ta for ta in rising(t, cols['v(a7)'], half) if ta > release[-1]]
-    b_edges = rising(t, cols['v(b7)'], half)
+    a_edges = [ta for ta in crossings(t, cols['v(a7)'], half) if ta > release[-1]]
+    b_edges = crossings(t, cols['v(b7)'], half)
     if len(a_edges) < 2:
         raise PumpError('fewer than two A7 edges after INT_RST falls')
     out = []
