@@ -6,7 +6,7 @@ xdut vdda 0 pd ib_dl ib_cp ib_ota gt_bias
 * IB_DL into the delay line itself (its starve mirror diode and four bias lines), clocks and
 * controls held low; the CP's and the OTA's diode NMOS on the other outputs
 vmdl ib_dl ib_dl_d 0
-xdl vdda 0 pd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_dl_d a7 b7 gt_dline
+xdl vdda 0 pd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_dl_d a7 b7 ck1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 gt_dline
 vmcp ib_cp ib_cp_d 0
 xlc ib_cp_d ib_cp_d 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vmota ib_ota ib_ota_d 0

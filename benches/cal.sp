@@ -61,26 +61,22 @@ vtag tag 0 pwl(0 0 11.6n 0 11.61n 1 19.6n 1 19.61n 2 27.6n 2 27.61n 3 35.6n 3 35
 + 15 244.01n 23 266n 23 266.01n 22 288n 22 288.01n 21 310n 21 310.01n 20 332n 20 332.01n 19 354n
 + 19 354.01n 18 376n 18 376.01n 17 398n 17 398.01n 16)
 xdl VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL1 CSEL2 CSEL3 CSEL4 CSEL5 CSEL6
-+ CSEL7 IB_DL A7 B7 gt_dline
++ CSEL7 IB_DL A7 B7 ck1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 gt_dline
 xosc VDDA VSSA PD OSC_EN CPATH A7 B7 OSC_IN OSC_DIV gt_osc
-* A7 and B7 loads as in the core: the PFD and CKC gates of gt_pfdcp as four inverters of their
-* sizes each, gt_osc's own inputs, and the 8 fF wire
+* A7 and B7 loads as in the core: the PFD gates of gt_pfdcp as three inverters of their sizes
+* each, gt_osc's own inputs, and the 8 fF wire
 xa1p an1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xa1n an1 A7 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 xa2p an2 A7 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xa2n an2 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xa3p an3 A7 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xa3n an3 A7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xa4p an4 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xa4n an4 A7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xb1p bn1 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xb1n bn1 B7 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 xb2p bn2 B7 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xb2n bn2 B7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xb3p bn3 B7 VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 xb3n bn3 B7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-xb4p bn4 B7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xb4n bn4 B7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xcwa A7 0 cparasitic c=8f
 xcwb B7 0 cparasitic c=8f
 * the logic input on OSC_DIV

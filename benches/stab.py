@@ -26,7 +26,7 @@ def int_bench(vdd, have_flash):
         "vpd pd 0 0", "vcals cals 0 {vdd}".replace("{vdd}", str(vdd)), "vrst intrst 0 0", "va7 a7 0 0", "vb7 b7 0 0",
         f"icp vdda ibcp {10e-6 * vdd / 1.2}",
         f"iota vdda ibota {10e-6 * vdd / 1.2}",
-        "xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp_stab",
+        "xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp_stab",
     ]
     if have_flash:
         lines.append("xfl vdda 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash")

@@ -20,7 +20,7 @@ vq5 Q5 0 pwl(0 0 42.5n 0 42.58n {vdd})
 vq6 Q6 0 pwl(0 0 50.5n 0 50.58n {vdd})
 vq7 Q7 0 pwl(0 0 58.5n 0 58.58n {vdd})
 vcs CSEL 0 0
-xdut VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 gt_dline
+xdut VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q1 Q2 Q3 Q4 Q5 Q6 Q7 CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 ck1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 gt_dline
 * loads: two inverter inputs on each output (PFD and oscillator)
 xla1p la1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xla1n la1 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

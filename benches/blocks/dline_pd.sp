@@ -15,7 +15,7 @@ vcpath CPATH 0 0
 vq Q 0 {vdd}
 vcs CSEL 0 0
 ven OSC_EN 0 0
-xdl VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q Q Q Q Q Q Q CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 gt_dline
+xdl VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q Q Q Q Q Q Q CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 ck1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 gt_dline
 xosc VDDO VSSA PD OSC_EN CPATH A7 B7 OSC_IN OSC_DIV gt_osc
 xla1p la1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xla1n la1 A7 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -15,7 +15,7 @@ vcpath CPATH 0 0
 vq Q 0 0
 vcs CSEL 0 pwl(0 0 30n 0 30.08n {vdd})
 ven OSC_EN 0 pwl(0 0 2n 0 2.08n {vdd} 28n {vdd} 28.08n 0 33n 0 33.08n {vdd})
-xdut VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q Q Q Q Q Q Q CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 gt_dline
+xdut VDDA VSSA PD CLK1 CLK2 OSC_IN CALS CPATH Q Q Q Q Q Q Q CSEL CSEL CSEL CSEL CSEL CSEL CSEL IB_DL A7 B7 ck1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 gt_dline
 xosc VDDA VSSA PD OSC_EN CPATH A7 B7 OSC_IN OSC_DIV gt_osc
 * PFD load on A7, B7: two inverter inputs
 xla1p la1 A7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1

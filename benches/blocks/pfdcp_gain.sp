@@ -143,7 +143,7 @@ xw_b7 b7 0 cparasitic c=8f
 vtag tag 0 pwl(0 0 108.5n 0 108.51n 1 204.5n 1 204.51n 0 220.5n 0 220.51n 2
 + 316.5n 2 316.51n 0 340.5n 0 340.51n 3)
 
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp
 xw_vint vint 0 cparasitic c=10f
 xw_vref vref 0 cparasitic c=10f
 xw_ckc ckc 0 cparasitic c=12f

@@ -12,9 +12,9 @@ va a_s 0 pulse(0 {vdd} 1n 80p 80p 2.92n 4n)
 vb b_s 0 pulse(0 {vdd} 1.1n 80p 80p 2.92n 4n)
 ra a_s a7 200
 rb b_s b7 200
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
-xdut2 vdda2 0 pd cals 0 0 ibcp2 ibota2 intrst vref2 vint2 ckc2 gt_pfdcp
+xdut2 vdda2 0 pd cals 0 0 ibcp2 ibota2 intrst vref2 vint2 ckc2 0 0 0 0 0 0 0 0 gt_pfdcp
 xfl2 vddf 0 pd vint2 ckc2 vref2 q21 q22 q23 q24 q25 q26 q27 gt_flash
 .option method=gear reltol=1e-4
 .save i(vdda) i(vdda2) v(vdda)

@@ -1,4 +1,4 @@
-* gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power
+* gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT at CKC against VINT 0.4 ns on, DUMP, CKC delay, power
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0
@@ -17,7 +17,10 @@ xcdio ibdl 0 cap_cmim w=8u l=8u m=1
 xw_ibdl ibdl 0 cparasitic c=6f
 xw_ibcp ibcp 0 cparasitic c=6f
 xw_ibota ibota 0 cparasitic c=6f
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+* CK1 as the line's CLK1 receiver gives it, 0.9 ns before A7
+vck ck_s 0 pulse(0 {vdd} 0.1n 80p 80p 2.82n 4n)
+rck ck_s ck1 200
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc ck1 0 0 0 0 0 0 0 gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -46,7 +49,7 @@ let werr = 0
 foreach n 3 5 8 12
   meas tran tck when v(ckc)=0.6 rise=$n
   meas tran vck find v(vint) at=tck
-  let tset = tck + 1.2n
+  let tset = tck + 0.4n
   meas tran vset find v(vint) at=tset
   let e = abs(vck - vset) * 1000
   if e > werr
@@ -54,8 +57,8 @@ foreach n 3 5 8 12
   end
 end
 echo "vint_err_ckc_mv = $&werr"
-meas tran ckup trig v(b7) val=0.6 rise=3 targ v(ckc) val=0.6 rise=3
-meas tran ckdn trig v(a7) val=0.6 rise=10 targ v(ckc) val=0.6 rise=10
+meas tran ckup trig v(ck1) val=0.6 rise=3 targ v(ckc) val=0.6 rise=3
+meas tran ckdn trig v(ck1) val=0.6 rise=10 targ v(ckc) val=0.6 rise=10
 let ckc_delay_ps = 0.5 * (ckup + ckdn) * 1e12
 echo "ckc_delay_ps = $&ckc_delay_ps"
 meas tran v2 find v(vint) at=8.9n

@@ -17,7 +17,10 @@ xcdio ibdl 0 cap_cmim w=8u l=8u m=1
 xw_ibdl ibdl 0 cparasitic c=6f
 xw_ibcp ibcp 0 cparasitic c=6f
 xw_ibota ibota 0 cparasitic c=6f
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+* CK1 as the line's CLK1 receiver gives it, 0.9 ns before A7
+vck ck_s 0 pulse(0 {vdd} 0.1n 80p 80p 2.82n 4n)
+rck ck_s ck1 200
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc ck1 0 0 0 0 0 0 0 gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -46,9 +49,13 @@ meas tran d3 trig v(a7) val=h rise=1 from=8.5n targ v(xdut.up) val=h fall=1 from
 meas tran d3b trig v(a7) val=h rise=1 from=8.5n targ v(xdut.dn) val=h fall=1 from=8.5n
 meas tran d4 trig v(b7) val=h rise=1 from=12.5n targ v(xdut.up) val=h fall=1 from=12.5n
 meas tran d4b trig v(b7) val=h rise=1 from=12.5n targ v(xdut.dn) val=h fall=1 from=12.5n
-meas tran c2 trig v(b7) val=h rise=1 from=4.5n targ v(ckc) val=h rise=1 from=4.5n
-meas tran c3 trig v(a7) val=h rise=1 from=8.5n targ v(ckc) val=h rise=1 from=8.5n
-meas tran c4 trig v(b7) val=h rise=1 from=12.5n targ v(ckc) val=h rise=1 from=12.5n
+meas tran c2 trig v(ck1) val=h rise=1 from=4n targ v(ckc) val=h rise=1 from=4n
+meas tran c3 trig v(ck1) val=h rise=1 from=8n targ v(ckc) val=h rise=1 from=8n
+meas tran c4 trig v(ck1) val=h rise=1 from=12n targ v(ckc) val=h rise=1 from=12n
+* first pump edge of each cycle
+meas tran e2 trig v(ck1) val=h rise=1 from=4n targ v(a7) val=h rise=1 from=4n
+meas tran e3 trig v(ck1) val=h rise=1 from=8n targ v(b7) val=h rise=1 from=8n
+meas tran e4 trig v(ck1) val=h rise=1 from=12n targ v(a7) val=h rise=1 from=12n
 let up_delay_ps = up_d * 1e12
 let dn_delay_ps = dn_d * 1e12
 let reset_ps = max(r2, r3) * 1e12
@@ -56,12 +63,13 @@ let reset_min_ps = min(r2, r3) * 1e12
 let cp_done_ps = max(max(max(d2, d2b), max(d3, d3b)), max(d4, d4b)) * 1e12
 let ckc_delay_ps = max(max(c2, c3), c4) * 1e12
 let ckc_delay_min_ps = min(min(c2, c3), c4) * 1e12
-let ckc_margin_ps = min(min(c2 - max(d2, d2b), c3 - max(d3, d3b)), c4 - max(d4, d4b)) * 1e12
+let ckc_margin_ps = min(min(e2 - c2, e3 - c3), e4 - c4) * 1e12
 echo "up_delay_ps = $&up_delay_ps"
 echo "dn_delay_ps = $&dn_delay_ps"
 echo "reset_ps = $&reset_ps"
 echo "reset_min_ps = $&reset_min_ps"
 echo "cp_done_ps = $&cp_done_ps"
+* CKC after CK1, and its lead on the first A7 or B7 edge of the cycle
 echo "ckc_delay_ps = $&ckc_delay_ps"
 echo "ckc_delay_min_ps = $&ckc_delay_min_ps"
 echo "ckc_margin_ps = $&ckc_margin_ps"

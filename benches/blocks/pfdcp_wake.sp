@@ -17,7 +17,7 @@ xcdio ibdl 0 cap_cmim w=8u l=8u m=1
 xw_ibdl ibdl 0 cparasitic c=6f
 xw_ibcp ibcp 0 cparasitic c=6f
 xw_ibota ibota 0 cparasitic c=6f
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc gt_pfdcp
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1

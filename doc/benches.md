@@ -24,18 +24,18 @@ gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF
 
 ## benches/blocks/pfdcp_decide.sp
 
-gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. A7 and B7 come at 250 MHz through 200 ohm with 8 fF each; after four cycles in INT_RST the skews are +100, -200, +200, -200, +200, -100, +50, -100, +100 and -50 ps, so VINT moves by up to 2 LSB a cycle. The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Figures (worst of the ten cycles): decision_error_lsb is VINT at the CKC edge minus the free VINT 2.5 ns after the later edge, in LSB; ckc_after_edge_ps and q_after_edge_ps time CKC and Q4 from the later of A7 and B7; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB. Run it with tools/gtsim; it is a design bench, not in CI.
+gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Run it with tools/gtsim; it is a design bench, not in CI.
 ## benches/blocks/pfdcp_gain.sp
 
 gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw.
 
 ## benches/blocks/pfdcp_settle.sp
 
-gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT settling at CKC, DUMP, CKC delay, power. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and gt_bias, which feeds IB_CP and IB_OTA (IB_DL into a copy of the delay line's diode), has another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 1.2 ns later (settled), worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from the later of A7/B7; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
+gt_pfdcp block bench: CP pulses into the integrator; VG excursion, VINT at CKC, DUMP, CKC delay, power. CK1 rises 0.9 ns before each A7 edge, as the line gives it at tt. A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm. Cycles 1-5 (A7 rising at 1, 5, .. 17 ns): A7 leads by 100 ps (UP, VINT steps up about 1 LSB a cycle); cycles 6-14 (21 .. 53 ns): B7 leads by 100 ps (DN). INT_RST is released at 3.5 ns (both-high window). The flash is the load and gives VREF; it has its own supply, and gt_bias, which feeds IB_CP and IB_OTA (IB_DL into a copy of the delay line's diode), has another, so the supply current read here is gt_pfdcp's alone. Figures: vg_min_mv / vg_max_mv = VG - VREF extremes over the run after release; vint_err_ckc_mv = VINT at the CKC rising edge minus VINT 0.4 ns later, before the cycle's own pump edges, worst of cycles 3, 5, 8 and 12 (one UP, one DN each side); ckc_delay_ps from CK1; dump_dev_mv = DUMP - VREF at the end; dvint_up/dn_mv per cycle.
 
 ## benches/blocks/pfdcp_timing.sp
 
-gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm. INT_RST released at 1.5 ns (both high). Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew. Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off, ckc_delay_ps = later edge -> CKC, ckc_margin_ps = CKC minus cp_done (time for the OTA to settle), worst of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP and IB_OTA come from gt_bias on a third supply, with IB_DL into a copy of the delay line's diode.
+gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, B7: 250 MHz, 3 ns high, 80 ps edges through 200 ohm; CK1 0.9 ns before A7. INT_RST released at 1.5 ns (both high). Cycle 2 (A7 at 5 ns): A7 leads by 100 ps (UP); cycle 3 (9 ns): B7 leads by 100 ps (DN); cycle 4 (13 ns): no skew. Figures: up_delay_ps = A7 -> UP (cycle 2), dn_delay_ps = B7 -> DN (cycle 3), reset_ps = width of the later pulse (the PFD reset: later edge to both off), cp_done_ps = later edge -> UP and DN both off, ckc_delay_ps = CK1 -> CKC, ckc_margin_ps = first A7 or B7 edge of the cycle minus CKC (the flash must have taken VINT before the pump starts), worst of cycles 2, 3 and 4 each. The flash is the load on its own supply. IB_CP and IB_OTA come from gt_bias on a third supply, with IB_DL into a copy of the delay line's diode.
 
 ## benches/blocks/pfdcp_wake.sp
 
@@ -43,7 +43,7 @@ gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads 
 
 ## benches/cal.sp
 
-cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads. Q, CSEL, CALS, CPATH, OSC_EN and PD come from sources through 200 ohm, as the logic's output drivers. A7 and B7 are loaded as in the core: gt_osc's own inputs, the PFD and CKC input devices of gt_pfdcp as four inverters of their sizes (9.2 um of gate on each), and the 8 fF wire. Besides the delays, periods, sum and shares, the bench prints rx1_high_ns, rx2_high_ns and rx_high_ns, the longest high phase of each receiver output over the direct part.
+cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads. Q, CSEL, CALS, CPATH, OSC_EN and PD come from sources through 200 ohm, as the logic's output drivers. A7 and B7 are loaded as in the core: gt_osc's own inputs, the PFD input devices of gt_pfdcp as three inverters of their sizes (6.7 um of gate on each), and the 8 fF wire. Besides the delays, periods, sum and shares, the bench prints rx1_high_ns, rx2_high_ns and rx_high_ns, the longest high phase of each receiver output over the direct part.
 
 ## benches/osc.sp
 

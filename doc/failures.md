@@ -257,8 +257,19 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   The decision therefore follows the VINT of the cycle before, which adds a cycle to the loop
   (the ring above).
 - Tried: a double-tail comparator and a current-starved CKC delay (doc/runs.md, decision
-  timing); neither closes slow_cold. Open: a decision inside the cycle needs about 0.4 ns more
-  at slow_cold, otherwise the extra cycle must be compensated.
+  timing); neither closes slow_cold. A decision inside the cycle needs about 0.4 ns more at
+  slow_cold.
+- Fix: the extra cycle is compensated instead. CKC now comes from the CLK1 receiver (CK1 out
+  of gt_dline) about 0.3 to 0.45 ns after CLK1, when the last cycle's charge has settled and
+  before this cycle's first pump edge. Each applied select drives Cint/30 into the virtual
+  ground, so VINT steps down one LSB per code step and the flash decides on VINT - (code - 3.5)
+  LSB. That is the first-order loop's own decision one cycle early, as continuous-time
+  converters compensate excess loop delay with a direct feedback path. The injected charge is
+  the first difference of the code, so it adds nothing to a frame beyond its end values.
+  Select latches in gt_dline pass Q only while A7, B7 and both receivers are high, because Q
+  now settles while the rising edges are still in the line.
+  pfdcp_decide reads VINT at the decision within 0.028 LSB (fast_hot) and 0.064 LSB (slow_cold)
+  of its settled value (doc/runs.md).
 
 ## CI timed out in the tdc bench on the CI machine
 - Seen: the landing's CI run failed after 2723 s (SIGNOFF FAIL, check spec): the tdc bench was

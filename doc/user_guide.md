@@ -2,8 +2,8 @@
 
 gigtick reads the skew T = t(CLK2) - t(CLK1) between two 250 MHz clocks. A first-order, 3-bit
 sigma-delta loop steers seven delay cells into the CLK1 or the CLK2 path so that, averaged over
-a frame, the delays it switches in balance the skew. The conversion logic counts the flash code
-Q[7:1] over back-to-back 48-cycle frames and weighs each bit with the calibrated delay of its
+a frame, the delays it switches in balance the skew. The conversion logic counts the applied
+code Q[7:1] over back-to-back 48-cycle frames and weighs each bit with the calibrated delay of its
 cell, so the output word is linear in the cells' real delays rather than their nominal ones.
 The delays come from the self-calibration, which times each cell with a rise-delay oscillator
 against the 100 MHz reference clock.
@@ -18,7 +18,7 @@ in the REFCLK domain is not built yet, and its pins are listed here as gt_conv s
 | CLK1 | in | 250 MHz clock, also the conversion clock |
 | RST_N | in | asynchronous reset, low active; sets the nominal d_k |
 | PD | in | power-down, asynchronous; keeps the d_k registers |
-| Q[7:1] | in | thermometer code of the flash, sampled on each CLK1 rise |
+| Q[7:1] | in | the selects the delay line applies (the flash code, latched while both paths are high), sampled on each CLK1 rise |
 | INT_RST | out | holds the integrator in reset during the wake sequence |
 | CALS, CSEL[7:1], CPATH, OSC_EN | out | calibration controls into the analog core |
 | WORD[23:0] | out | corrected skew word, signed |
