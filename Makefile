@@ -12,6 +12,9 @@ netlists: $(NETS)
 # the CLK1-domain logic and its d_cosim top (targets cosim, logic-test, cosim-selftest)
 include mk/logic.mk
 
+# each block's shortest bench at the corner crossings (target crossings, outside CI)
+include mk/crossings.mk
+
 build/sch/%.spice: cells/%.sch
 	@mkdir -p build/sch $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
