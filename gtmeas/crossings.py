@@ -55,6 +55,10 @@ def at_least(limit, strict=False):
     return (f">= {limit:g}", lambda v: v >= limit)
 
 
+def exactly(target):
+    return (f"= {target:g}", lambda v: v == target)
+
+
 def within(low, high):
     return (f"{low:g}..{high:g}", lambda v: low <= v <= high)
 
@@ -89,7 +93,7 @@ def budgets(block: str, vdd: float) -> dict[str, tuple]:
     if block == "gt_osc":
         return {"pa7_minus_pa0_ps": at_least(0, strict=True), "div_ratio": within(15.8, 16.2)}
     if block == "gt_flash":
-        return {"ok_total_of_56": within(56, 56), "t1_worst_ps": at_most(250),
+        return {"ok_total_of_56": exactly(56), "t1_worst_ps": at_most(250),
                 "flash_power_uw": at_most(350), "i_ladder_ua": at_most(40)}
     if block == "gt_pfdcp":
         # settled to 0.1 LSB by CKC; the ladder is ratiometric

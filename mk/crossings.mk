@@ -20,10 +20,13 @@ CROSS_RCS  := $(CROSS_RUNS:%=build/crossings/%.rc)
 CROSS_ROWS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),\
   $(call cross_block,$(b)),$(call cross_deck,$(b)),$(c),build/crossings/$(call cross_name,$(b),$(c)).rc,build/dev/crossings/$(call cross_name,$(b),$(c))))
 
-.PHONY: crossings
+.PHONY: crossings crossings-runs
 crossings: netlists
-	@$(MAKE) --no-print-directory -j$(CROSS_JOBS) $(CROSS_RCS)
-	$(PYTHON_CROSS) -m gtmeas.crossings build/crossings/results.txt $(CROSS_ROWS)
+	@$(MAKE) --no-print-directory -j$(CROSS_JOBS) crossings-runs
+	@echo "crossings: table of $(words $(CROSS_RUNS)) runs"
+	@$(PYTHON_CROSS) -m gtmeas.crossings build/crossings/results.txt $(CROSS_ROWS)
+
+crossings-runs: $(CROSS_RCS)
 
 # One gtsim run. Its exit code goes to the .rc file and never stops make, so a run that
 # fails still gives its FAIL line in the table.

@@ -39,6 +39,13 @@ Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF O
 everything that failed is on the pending list, signoff/pending, which CI prints. CI (.ci/run)
 runs `make test`, then `make signoff`, then prints signoff/pending.
 
+`make crossings` is run by hand, outside CI, before the corners count as closed. It runs each
+block's shortest bench at the five corner crossings (ss_hot, ff_cold_lowv, ff_hot_lowv,
+tt_passlow, tt_passhigh) through tools/gtsim, two ngspice runs at a time, and writes every
+figure, judged against the block's own budget, to build/crossings/results.txt. It takes about
+33 minutes and 66 CPU-minutes, and exits non-zero while any line fails. The last results are in
+doc/runs.md.
+
 ## Results
 
 The figures below come from the last whole CI run, `signoff run` of each configuration as
@@ -94,10 +101,11 @@ schematic (osc_loop block bench). gt_dline is not drawn yet.
 | spice/gt_core.spice | the analog core, hand-written, with wire-load estimates between blocks |
 | rtl/gt_conv.sv | the conversion logic (CLK1 domain): wake sequence, frames, pipelined accumulate, RAW, WORD, VALID |
 | benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block benches (pfdcp_wake and pfdcp_gain run in CI as pfdwake and pumpgain, the rest are design benches) |
-| gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain, pump gains) |
+| gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain, pump gains, the crossings table) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
 | signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), gt_osc.toml (the drawn oscillator), pending |
 | layout/gt_osc.tcl | gt_osc drawn in Magic from the kit's device generators (`make layout` writes build/layout/gt_osc.gds and the extracted netlist; `make layout-png` the plot in doc/) |
 | signoff/gt_osc.toml | gt_osc alone (kind analog): DRC, LVS, extraction, the osc bench and the planted layout fault |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
+| mk/crossings.mk | the crossings target: block benches, crossings and budgets |
 | doc/ | user_guide.md (pins, registers, reading the word), benches.md (what each bench applies and prints), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |

@@ -112,3 +112,97 @@ Two changes were tried at block level and not kept:
   decides too early. Fed straight from IB_CP, the same chain moved the pump's bias node by
   60 mV on each CKC edge and swallowed CKC pulses when its delay approached the 1.1 ns low
   phase of A7 and B7.
+
+## Crossings
+
+Each block's shortest bench was run once at the five corner crossings with `make crossings`
+(mk/crossings.mk), on the schematics of the cells of 83db95f, without mismatch. tools/gtsim sets
+the crossings: ss_hot (ss, 1.08 V, 85 C), ff_cold_lowv (ff, 1.08 V, -40 C), ff_hot_lowv (ff,
+1.08 V, 85 C), tt_passlow (tt MOS, 1.2 V, 27 C, rppd and MIM at wcs) and tt_passhigh (the same
+at bcs). The tt column comes from the same decks run with `tools/gtsim tt` on the same state, as
+a reference. slow_cold and fast_hot were not run here. build/crossings/results.txt holds every
+figure that the decks print. The table below keeps the judged ones and a few others.
+
+| block | bench | chosen because | CPU at tt |
+|---|---|---|---|
+| gt_bias | benches/bias.sp | the start-up bench, with the delay line as the load | 171 s |
+| gt_dline | benches/blocks/dline_direct.sp | direct delays of every code | 60 s |
+| gt_osc | benches/blocks/osc_loop.sp | loop through the line, Pa(0), Pa(7) and OSC_DIV | 74 s |
+| gt_flash | benches/blocks/flash_dec.sp | decisions at +-1 mV, decision time, ladder and power | 420 s |
+| gt_pfdcp | benches/blocks/pfdcp_settle.sp | the pump and integrator moving VINT both ways, fed by gt_bias | 153 s |
+
+flash_offset.sp (285 s) is shorter, but its one budget, sigma of the offset, needs mismatch
+samples, which a nominal run cannot judge. pfdcp_timing.sp (91 s) is shorter, but it leaves out
+the integrator, where a low supply takes the headroom.
+
+The budgets are the blocks' own. own_power_uw is the line's power less the 40 uA x VDDA / 1.2
+that the deck's ideal IB_DL source draws, because that current is gt_bias's in the core. VINT at
+the CKC edge must be within 0.1 LSB (4 mV at 1.2 V, 3.6 mV at 1.08 V) of its value 1.2 ns later.
+div_ratio is pdiv_ps / pa0_ps, held to 16 +- 0.2 as in the gt_osc row.
+
+| block | figure | budget | tt | ss_hot | ff_cold_lowv | ff_hot_lowv | tt_passlow | tt_passhigh |
+|---|---|---|---|---|---|---|---|---|
+| gt_bias | start_ns | <= 100 | 67.0 | **113.0** | 39.0 | 96.0 | 88.7 | 24.5 |
+| gt_bias | vr_start_ns | <= 100 | 39.7 | 65.8 | 36.9 | 36.7 | 41.5 | 37.9 |
+| gt_bias | lines_ns | | 62.3 | 91.3 | 57.1 | 55.1 | 67.5 | 57.3 |
+| gt_bias | ib_dl_ua | | 41.67 | 33.16 | 41.79 | 41.66 | 37.96 | 46.18 |
+| gt_dline | sum_ps | 260..420 | 351.4 | 363.8 | 355.9 | 349.8 | 366.7 | 336.4 |
+| gt_dline | min_step_ps | > 0 | 99.9 | 103.3 | 101.2 | 99.5 | 104.2 | 95.6 |
+| gt_dline | own_power_uw | <= 300 | 285.9 | 234.0 | 227.9 | 230.6 | 294.8 | 277.2 |
+| gt_dline | latency_b7_code0_ps | | 1346 | 1973 | 1329 | 1327 | 1387 | 1306 |
+| gt_osc | pa0_ps | | 1237 | 2007 | 1221 | 1226 | 1263 | 1212 |
+| gt_osc | pa7_minus_pa0_ps | > 0 | 359.2 | 367.2 | 363.8 | 356.0 | 374.8 | 343.4 |
+| gt_osc | div_ratio | 15.8..16.2 | 15.98 | **15.43** | 15.97 | 15.99 | 15.98 | 15.98 |
+| gt_flash | ok_total_of_56 | = 56 | 56 | 56 | 56 | 56 | 56 | 56 |
+| gt_flash | t1_worst_ps | <= 250 | **490.7** | **820.6** | **520.5** | **503.0** | **486.7** | **495.3** |
+| gt_flash | flash_power_uw | <= 350 | 346.3 | 242.8 | 297.7 | 307.0 | 329.8 | **365.8** |
+| gt_flash | i_ladder_ua | <= 40 | 29.18 | 23.74 | 29.18 | 28.71 | 26.68 | 32.20 |
+| gt_flash | lsb_mv | | 39.53 | 35.49 | 35.58 | 35.47 | 39.57 | 39.48 |
+| gt_pfdcp | vint_err_ckc_mv | <= 0.1 LSB | **32.09** | **13.81** | **29.63** | **25.19** | **31.11** | **32.73** |
+| gt_pfdcp | dvint_up_mv | > 0 | 35.24 | 34.33 | 41.08 | 36.40 | 28.28 | 44.74 |
+| gt_pfdcp | dvint_dn_mv | < 0 | -32.86 | -23.05 | -35.86 | -35.94 | -28.00 | -39.40 |
+| gt_pfdcp | pfdcp_power_uw | <= 350 | **404.5** | 322.3 | 345.8 | **398.6** | **383.1** | **431.6** |
+| gt_pfdcp | ckc_delay_ps | | 402.6 | 605.8 | 409.9 | 440.9 | 402.6 | 402.6 |
+| gt_pfdcp | vg_min_mv / vg_max_mv | | -79 / +51 | -65 / +39 | -81 / +52 | -77 / +50 | -72 / +46 | -88 / +57 |
+
+Figures in bold fail their budget. Every block works at every crossing: the bias starts, the
+line's steps rise with the code, the oscillator runs in both settings, every comparator decides
+right at +-1 mV, and the pump moves VINT up and down. 16 lines fail, every one on a budget and
+none on a run that did not finish:
+
+- The flash's decision time, 0.49 to 0.82 ns (worst at ss_hot), and VINT at CKC, 14 to 33 mV
+  from settled, fail at every crossing as at tt. Both are design review R1 and the open
+  decision_settled item.
+- gt_pfdcp takes 383 to 432 uW at tt_passlow, tt_passhigh and ff_hot_lowv against 350, as it
+  takes 404 uW at tt (block_budgets). Its power follows IB_CP, which is proportional to 1/R, so
+  it is highest with low-resistance rppd.
+- gt_bias starts in 113 ns at ss_hot, against 100 ns for the block and 200 ns for the bias_start
+  row, which is judged only at tt, slow_cold and fast_hot. The V/R output is within 2 % at
+  66 ns; the late one is the beta multiplier's IB_OTA. Heat and high-resistance rppd slow it:
+  96 ns at ff_hot_lowv and 89 ns at tt_passlow, against 39 ns at ff_cold_lowv.
+- gt_flash takes 366 uW at tt_passhigh against 350 (346 at tt). The ladder draws 3 uA more
+  there, which is about 4 uW. The rest was not traced.
+- div_ratio at ss_hot is the deck's window, not the prescaler. Pa(0) is 2.0 ns there, so the
+  first OSC_EN window (26 ns) ends before the 16th lap, and pdiv_ps spans the gap between the
+  windows. In the run's waveform OSC_DIV falls 8 laps after its first rise and again 8 laps
+  after its second, as a divide-by-16 must. osc_loop.sp needs a longer first window to print
+  the figure at ss_hot.
+
+Two readings are not judged here but stand out. At ss_hot the pump's UP step is 34.3 mV a cycle
+and its DN step 23.1 mV, a ratio of 1.49 against 1.07 at tt, so the UP/DN mismatch of design
+review R3 grows at that crossing (the steps are taken over different VINT ranges, so this is not
+the pump_match figure). DUMP sits 7.9 mV below VREF there.
+
+dline_direct.sp and osc_loop.sp feed IB_DL from an ideal source of 40 uA x VDDA / 1.2, so at the
+crossings they show the capacitor half of tau proportional to R C and not the resistor half.
+Scaled by the ratio of that source to the bias bench's IB_DL at the same crossing, as an estimate
+with tau inversely proportional to the current, the sum would be about 395 ps (ss_hot), 307
+(ff_cold_lowv), 302 (ff_hot_lowv), 386 (tt_passlow) and 291 ps (tt_passhigh), all inside
+260..420 ps. The cal bench, where gt_bias feeds the line, was not run at the crossings. gt_osc
+ran on its schematic, not extracted.
+
+`make crossings` took 1982 s wall and 65.6 CPU-minutes (3934 s user) for the 25 runs, two at a
+time, on an 8-core machine shared with other runs. The bias and flash runs at ss_hot finished
+their simulation in that pass, but tools/gtsim was edited while they ran and stopped with a
+shell error after it. They were repeated alone (367 s wall, 531 s CPU), and their figures are
+those of the repeat, equal to the first pass's log.
