@@ -12,9 +12,11 @@ the periods into per-cell delays, and the logic uses them to correct its output 
  CLK2 ─┤ in  ┌───────────────────┐ A7 ┌───────────────────┐ VINT ┌───────────────┐
        ├────►│ rx+stretch, mux   ├───►│ PFD ─► CP ─► OTA  ├─────►│ 7 StrongARM   │ Q[7:1]
        │     │ stage: cell k in  │ B7 │ Miller integrator │ CKC  │ + SR latch    ├──┐
-       │     │ path a or b, both ├───►│ on cap_cmim; CKC  ├─────►│ rppd ladder   │  │
-       │     │ paths regenerated │    └───────────────────┘ VREF └───────────────┘  │
-       │     └──▲──────────▲─────┘   SEL[k] = CALS ? CSEL[k] : Q[k] ◄───────────────┘
+       │     │ path a or b, both ├───►│ on cap_cmim, code ├─────►│ rppd ladder   │  │
+       │     │ paths regenerated │CK1 │ injection Cint/30 │ VREF └───────────────┘  │
+       │     │ select latches    ├───►│ per select into VG│◄── SEL[7:1]             │
+       │     └──▲──────────▲─────┘    └───────────────────┘                         │
+       │        │          │   SEL[k] = CALS ? CSEL[k] : Q[k], latched while A7, B7 high ◄┘
        │  OSC_IN│   A7/B7  │
        │     ┌──┴───────┐◄─┘                                  ┌──────────────────────┐
        │     │ gt_osc   │ OSC_DIV (÷16) ─────────────────────►│ logic (SystemVerilog) │─► WORD, RAW,

@@ -113,6 +113,30 @@ Two changes were tried at block level and not kept:
   60 mV on each CKC edge and swallowed CKC pulses when its delay approached the 1.1 ns low
   phase of A7 and B7.
 
+## Decision at the start of the cycle, with the extra cycle compensated (design review R1)
+
+The flash now decides on CK1 (the CLK1 receiver's output), on the VINT that the last cycle
+left, and each applied select drives Cint/30 into the virtual ground, so the decision is the
+first-order loop's own one cycle early (doc/failures.md). Design runs of
+benches/blocks/pfdcp_decide.sp with tools/gtsim, one per corner, schematic. A7 comes 2.15 ns
+after CLK1 at every corner, the line's latest at slow_cold, and each cycle moves VINT by up to
+3 LSB (a 200 ps skew with a code step the same way).
+
+| figure | fast_hot | tt | slow_cold |
+|---|---|---|---|
+| VINT at the decision off its settled value, worst, LSB | 0.028 | 0.013 | 0.064 |
+| free VINT within 0.1 LSB after the later edge, ns | 1.38 | 1.78 | 2.16 |
+| margin from that to CKC, least, ns | 0.79 | 0.48 | 0.19 |
+| CKC after CK1, ns | 0.27 | 0.32 | 0.43 |
+| Q4 after CK1, latest, ns | 0.51 | 0.73 | 1.08 |
+
+Q settles by 1.1 ns after CK1 at slow_cold, well inside the select latches' window, which
+opens with the later of A7 and B7 and closes when the receivers fall about 3 ns after their
+clock. A first run of the same deck with code steps of three in one cycle (5 LSB) read
+0.17 LSB at slow_cold: steps that large happen only on the way from INT_RST to the loop's
+levels. These runs had the injection drivers at L = 0.5 um; they are now 1 um, so that the
+step reaches VG after the PFD reset.
+
 ## Crossings
 
 Each block's shortest bench was run once at the five corner crossings with `make crossings`
