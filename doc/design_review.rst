@@ -96,17 +96,19 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
      - wake row open (R4 a)
    * - R1
      - high
-     - The flash must decide on a VINT settled to 0.1 LSB. A select only changes the starving of
-       a stage, so Q may change until the next rising edges enter the line, and CKC can move
-       late in the cycle. The pfdcp-with-flash block bench (benches/blocks/pfdcp_decide.sp)
-       now measures the timing budget at three corners (doc/runs.md). A decision inside the
-       cycle fits at tt and fast_hot but needs about 0.4 ns more at slow_cold. A double-tail
-       comparator and a starved CKC delay were tried and dropped. The tdc bench prints the code
-       spread of every frame it reads (code_span_*).
-     - tdc bench code_span_* (a project row of at most 1 comes with the fix),
-       benches/blocks/pfdcp_decide.sp (decision_error_lsb at most 0.1)
-     - open: decision_error_lsb 1.07 to 1.44 at the three corners; design runs read code
-       spreads of 2 to 4 at tt and slow_cold
+     - The decision no longer waits for the integrator inside the cycle. CKC comes from the CLK1
+       receiver (CK1), so the flash decides at the start of each cycle on the VINT that the
+       last cycle left, and each applied select drives Cint/30 into the virtual ground, so
+       VINT steps down one LSB per code step. The flash then decides on VINT - (code - 3.5)
+       LSB, the first-order loop's own decision one cycle early, as continuous-time converters
+       compensate excess loop delay. Select latches in gt_dline pass Q only while A7, B7 and
+       both receivers are high, and the logic counts the latched selects. A double-tail
+       comparator and a starved CKC delay were tried first and dropped (doc/runs.md).
+     - benches/blocks/pfdcp_decide.sp (design runs at three corners); tdc bench rows
+       code_span_m150, code_span_zero, code_span_p150 (at most 1, every corner)
+     - fixed in the block bench: VINT at the decision within 0.028 (fast_hot), 0.013 (tt) and
+       0.064 LSB (slow_cold) of settled; tdc design run at tt read code spans of 1 in every
+       frame (the rows' CI figures are in README.md)
    * - R2
      - high
      - The starve mirror's diode is 18 unit devices at the starve devices' L (about 1.7 % of the

@@ -411,3 +411,18 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   currents. The bench's three zero-skew cycles after a step leave about 0.3 mV of the slowest
   tails to the next step at slow_cold (about 1 % of a 200 ps step), so more cycles a step are
   needed before the bench can judge 1 % there.
+
+## gt_dline: the select-latch enable read the skew
+- Seen: the first whole-core runs with the select latches (tdc bench at tt, schematic) kept
+  every frame on two adjacent codes but read -5.65 ps at -150 ps and +9.76 ps at +150 ps. Saved
+  A7 and B7 edges of the +150 ps run showed the line's own difference 7.8 ps (code 5) and 6.3 ps
+  (code 6) short of the direct steps of the cal run, and dline_direct with CLK2 150 ps late
+  moved A7 - B7 by -5.4 to -8.3 ps at tt, against -1.1 to -1.4 ps before the latches.
+- Cause: the latch enable was one NAND4 on A7, B7, rx1 and rx2. Whichever input arrives last
+  switches the gate's output, so it alone carries the Miller charge, and the later path is
+  loaded more by an amount that follows the skew. The injection's timing was ruled out by a
+  block run with the injection toggling against one held still (0.9 mV a toggle pair, the
+  same with 0.5 and 1 um drivers).
+- Fix: the enable is a NOR4 of matched inverters on A7, B7 and the two receivers (the CK1 inverter
+  and its dummy), so each path node sees one plain inverter. dline_direct at +150 ps now moves
+  A7 - B7 by -1.35 to -1.43 ps, as the line did before.
