@@ -120,11 +120,13 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        tt samples and the wake row not run in this step
    * - R3
      - high
-     - The gain bench shows the mismatch (6 to 21 % between UP and DN gains, zero-skew charge
-       +22.0 ps at slow_cold and -17.2 ps at fast_hot). A replica-biased source held REP within
-       44 mV of VREFF but left 5 to 8 % at mid level, because the pulse-time currents and the
-       dump node's recovery differ, so it was not kept (doc/failures.md). The trim and the
-       reset overlap are unchanged.
+     - The gain bench shows the mismatch (3 to 17 % between UP and DN gains at tt and
+       fast_hot, zero-skew charge +22.7 ps at slow_cold and -17.6 ps at fast_hot). The switch
+       currents show the cause: the source delivers about a fifth less than its DC current at
+       pulse time (33.5 against 42.7 uA at tt), because PS follows VG through the triode PMOS
+       switches, while the saturated NMOS switches hold NS. A replica-biased source, a faster
+       dump follower and PMOS cascodes were tried and not kept (doc/failures.md). The trim and
+       the reset overlap are unchanged.
      - benches/blocks/pfdcp_gain.sp, gtmeas.pump, tests/test_pump.py, project row pump_match
        (at most 1 % at every corner)
      - open: pump_match unmet

@@ -27,7 +27,7 @@ gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF
 gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Run it with tools/gtsim; it is a design bench, not in CI.
 ## benches/blocks/pfdcp_gain.sp
 
-gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw.
+gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. Note that the levels hold only while the zero-skew charge is small: at slow_cold and fast_hot it walks VINT by 6 to 8 mV a cycle, so the high and low levels there lie 170 to 550 mV from their intended +-4 LSB and their figures are not the gains there (doc/failures.md).
 
 ## benches/blocks/pfdcp_settle.sp
 

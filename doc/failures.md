@@ -377,9 +377,9 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   PFD and CKC input devices of gt_pfdcp (as four inverters of their sizes) and 8 fF. The bias
   bench feeds IB_DL into gt_dline and prints lines_ns beside start_ns.
 
-## gt_pfdcp: UP and DN gains 6 to 21 % apart, fed by gt_bias
-- Seen: the new gain bench (benches/blocks/pfdcp_gain.sp, gt_bias feeding, design runs of
-  tools/gtsim on the pump as it stands) at tt, slow_cold and fast_hot:
+## gt_pfdcp: UP and DN gains 3 to 35 % apart, fed by gt_bias
+- Seen: the gain bench (benches/blocks/pfdcp_gain.sp, gt_bias feeding). First figures, design
+  runs of tools/gtsim on the pump before CKC came from CK1:
 
   | corner | UP / DN gain, mid level (mV/ps) | mismatch mid, high, low (%) | zero-skew charge |
   |---|---|---|---|
@@ -387,13 +387,49 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   | slow_cold | 0.285 / 0.268 | +6.3, -15.7, -21.5 | +6.10 mV a cycle, 22.0 ps |
   | fast_hot | 0.462 / 0.411 | +11.6, +20.4, +11.0 | -7.51 mV a cycle, -17.2 ps |
 
+  With CKC from CK1 and the code-injection caps (commit 8e754e2, the pump itself unchanged),
+  `signoff sim` of pumpgain reads:
+
+  | corner | UP / DN gain, mid level (mV/ps) | mismatch mid, high, low (%) | zero-skew charge | gt_pfdcp power |
+  |---|---|---|---|---|
+  | tt | 0.3395 / 0.3287 | +3.25, +11.81, -2.23 | +0.75 mV a cycle, 2.25 ps | 310 uW |
+  | slow_cold | 0.2832 / 0.2744 | +3.18, -34.70, -34.47 | +6.33 mV a cycle, 22.7 ps | 217 uW |
+  | fast_hot | 0.4553 / 0.4201 | +8.02, +16.91, +7.58 | -7.69 mV a cycle, -17.6 ps | 444 uW |
+
   The zero-skew charges match the zero-skew readings of the whole core (+23.0 ps at
   slow_cold, -18.3 ps at fast_hot), so the bench reads the cause of design review R3.
-- Cause, as far as the runs show: the mismatch is not only static. Within the step's own
-  cycle the sink gives 8 % more charge per ps than the source at slow_cold, and the charge of a
-  zero-skew cycle depends on the step before it (at slow_cold 4.5 mV after a +200 ps step and
-  6.9 mV after a -200 ps step, against 5.9 mV), because the dump node and the bias nodes recover
-  over about two cycles. The three levels differ mostly through that history, not through VINT.
+- Cause, read from the steering-switch currents (a dev netlist with a 0 V source in series
+  with each of the four switches, same deck, tt): the sink and the source carry 42.1 and
+  42.7 uA at DC, but the charge each puts on VG grows with the skew by 41.7 uA (sink, UP
+  steps) and only 33.5 uA (source, DN steps). The sink's NMOS switches work in saturation with
+  their gates at VDDA, so they hold NS at 0.51 V whatever VG or DUMP do, and the sink delivers
+  its DC current. The PMOS switches are in triode, so PS follows VG. During a DN pulse VG rises
+  by up to 47 mV, and the charging current of PS (an estimated 80 fF of drain: the four 16.32 um top
+  devices and both switches) is taken from the current into VG: the source's current at the
+  switch sags to 31 to 36 uA in the middle of the pulse. In UP cycles the reverse happens,
+  because PS is pulled down with VG's 86 mV dip during the overlap, and the source's charge on
+  VG grows with the skew at 6.5 uA. Within the step's own cycle UP and DN differ by +6.1 % at
+  tt, mid level.
+- The level spread comes from the step history. DUMP moves +18 mV in a +200 ps step and
+  -15 mV in a -200 ps step and returns with a time constant of 4 to 8 ns (a 10 uA follower on
+  0.5 pF), and every later cycle shares C(PS) times the DUMP error into VG. The three zero-skew cycles after a step
+  therefore carry up to 6 % of the step (after UP steps more than after DN steps), and part of
+  it falls into the next step's group.
+- The bench cannot judge the high and low levels at slow_cold and fast_hot. The zero-skew
+  charge walks VINT by 6 to 8 mV a cycle over the run, so the levels are not at VREF and
+  +-4 LSB there. VINT at the samples against VREF (0.711 V at tt, 0.641 V at slow_cold; at
+  fast_hot, which does not save VREF, taken as 0.593 VDDA, the ratio of the other two):
+
+  | corner | mid level | high level | low level |
+  |---|---|---|---|
+  | tt | 0 .. +83 mV | +91 .. +170 mV | -85 .. +2 mV |
+  | slow_cold | +55 .. +215 mV | +312 .. +409 mV | +274 .. +400 mV |
+  | fast_hot | -228 .. -42 mV | -302 .. -109 mV | -703 .. -591 mV |
+
+  At slow_cold the OTA's output is then near VDDA and VG leaves the virtual ground by up to
+  32 mV, which gives the -35 % figures. Those are not the pump's gain at +-4 LSB. Until the
+  zero-skew charge is small, the bench needs VINT re-centred (INT_RST in a both-high window)
+  before each walk, or the levels are off at the extreme corners.
 - Tried (commit 61fe1e7, reverted in b1f7fa9): a replica-biased source. One source unit and one
   sink unit are joined at REP through always-on copies of the steering switches, and an NMOS
   pair (REP against VREFF) feeds a half-unit PMOS diode whose gate PCP drives the x4 source and
@@ -405,9 +441,36 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   and 5.6 % at mid level (tt, slow_cold, fast_hot), 13.6, -13.8 and 15.1 % worst, zero-skew
   charges of 5.6, 20.7 and -11.1 ps, and 424 uW against 409 at tt, so the DC match does not
   carry over to the pulses. It was not kept because it missed the row as well and the whole
-  core was not run with it.
-- Open: the pulse-time currents (VG moves -81 / +47 mV during the pulses, the PMOS switch drops
-  about 0.12 V at slow_cold) and the dump node's recovery must be matched, not only the DC
-  currents. The bench's three zero-skew cycles after a step leave about 0.3 mV of the slowest
-  tails to the next step at slow_cold (about 1 % of a 200 ps step), so more cycles a step are
-  needed before the bench can judge 1 % there.
+  core was not run with it. The switch currents above explain why: the replica matched the DC
+  currents, and the loss is in the pulse.
+- Tried on dev netlists of gt_pfdcp (the gain deck as signoff writes it, which reproduced the
+  `signoff sim` figures exactly; none kept, the schematic is unchanged):
+
+  | attempt | tt mid, high, low (%) | slow_cold mid, high, low (%) | fast_hot mid, high, low (%) | zero-skew charge tt, slow_cold (ps) | power tt |
+  |---|---|---|---|---|---|
+  | A: dump follower driven from VG, four times its current (40 uA) | +4.80, +3.67, +4.54 | +6.33, -35.4, -49.6 | +2.10, +3.11, +2.42 | 10.3, 27.3 | 352 uW |
+  | B: as A with the follower on VREF | +3.30, +6.26, +3.55 | +3.81, -70.8, -65.1 | not run | 7.4, 25.2 | 350 uW |
+  | C: as A, a PMOS cascode (16u/0.2u) between source and switches, gate held at PCP - 0.2 V by an ideal source (diagnosis only) | +5.26, +5.35, +5.03 | not run | not run | 3.2 | 349 uW |
+  | D: as A, source units twice as wide, the cascode biased by a 0.5u/0.2u diode on a x1 sink copy, 6u switches | +8.59, +8.81, +8.20 | +10.3, -22.7, -54.0 | not run | 3.3, 32.6 | 363 uW |
+  | E: as D, cascode bulk on its source, 0.5u/0.35u diode | +6.55, +6.66, +6.46 | +9.20, -19.1, -24.1 | not run | -1.8, 27.3 | 360 uW |
+  | F: as D without the cascode, the PMOS-switch drivers pulled down to the diode's node so the switches work in saturation, as the NMOS pair does | fit failed | fit failed | not run | not fitted | |
+  | G: as D with the cascodes after the switches (one on the VG side, one on the DUMP side) | fit failed | +25.2, +25.5, +111.8 | not run | not fitted, -43.8 | 220 uW (slow_cold) |
+
+  A faster follower removes most of the level spread at tt (A and B) and fast_hot (A),
+  because DUMP is back within a cycle, but slow_cold's mid level got worse, the zero-skew
+  charge grew at tt and slow_cold (2.3 to 10.3 ps and 22.7 to 27.3 ps) and gt_pfdcp took
+  42 uW more at tt and 77 uW more at fast_hot, so it does not help at every corner. A cascode
+  ahead of the switches (C, D, E) left PS fixed but not the node between cascode and switches,
+  which still follows VG
+  through the triode switches, and at slow_cold the source then had only 0.14 to 0.20 V
+  (source current 31.2 to 31.7 uA against the sink's 33.2). In F the pull-downs, with their
+  sources on a 0.3 to 0.45 V node, brought the VG switch's gate only to 0.70 V (tt) and 0.61 V
+  (slow_cold) within a zero-skew pulse, while the dump switch was already off, so the source
+  had nowhere to go (a whole run with 1u pull-downs, 103 ns runs with 4u pull-downs). G put
+  the charge of the node between switch and cascode on VG at every pulse.
+- Open: the source must deliver its DC current at pulse time, which needs PS held as NS is.
+  The next step is F with a driver built for it: a stiff low rail (its own decoupling and a
+  diode copy that tracks |Vth| of the switch), pull-downs driven from VDDA-level gates of their
+  own, and make-before-break kept on the PMOS pair, with the source's headroom at slow_cold
+  (0.43 V from VDDA to VREF) shared between source, switch saturation and VG's excursion.
+  The dump follower of A, the zero-skew charge and the bench's re-centring come after it.

@@ -112,3 +112,34 @@ Two changes were tried at block level and not kept:
   decides too early. Fed straight from IB_CP, the same chain moved the pump's bias node by
   60 mV on each CKC edge and swallowed CKC pulses when its delay approached the 1.1 ns low
   phase of A7 and B7.
+
+## Pump gain (design review R3)
+
+Runs of the gain bench (benches/blocks/pfdcp_gain.sp). The first row is `signoff sim
+signoff/gigtick.toml pumpgain --corner CORNER --samples 0` on the schematic of 8e754e2; the
+attempts ran the same deck, as signoff writes it, with a dev netlist of gt_pfdcp in place of the
+schematic's (the unchanged netlist gave the signoff figures exactly). The attempts are described
+in doc/failures.md, and none is in the schematic. Mismatch is in % at the mid, high and low
+level; zero is the zero-skew charge in ps.
+
+| state | corner | UP / DN gain, mid (mV/ps) | mismatch mid, high, low | zero | gt_pfdcp power (uW) |
+|---|---|---|---|---|---|
+| 8e754e2 | tt | 0.3395 / 0.3287 | +3.25, +11.81, -2.23 | +2.25 | 310 |
+| 8e754e2 | slow_cold | 0.2832 / 0.2744 | +3.18, -34.70, -34.47 | +22.7 | 217 |
+| 8e754e2 | fast_hot | 0.4553 / 0.4201 | +8.02, +16.91, +7.58 | -17.6 | 444 |
+| A: follower on VG, 40 uA | tt | 0.3676 / 0.3504 | +4.80, +3.67, +4.54 | +10.3 | 352 |
+| A | slow_cold | 0.2993 / 0.2809 | +6.33, -35.45, -49.63 | +27.3 | 238 |
+| A | fast_hot | 0.4750 / 0.4651 | +2.10, +3.11, +2.42 | -9.9 | 521 |
+| B: follower on VREF, 40 uA | tt | 0.3513 / 0.3399 | +3.30, +6.26, +3.55 | +7.4 | 350 |
+| B | slow_cold | 0.2907 / 0.2798 | +3.81, -70.79, -65.09 | +25.2 | 239 |
+| C: A with an ideal-biased PMOS cascode | tt | 0.3952 / 0.3750 | +5.26, +5.35, +5.03 | +3.2 | 349 |
+| D: A, wide source, biased cascode, 6u switches | tt | 0.3888 / 0.3568 | +8.59, +8.81, +8.20 | +3.3 | 363 |
+| D | slow_cold | 0.3038 / 0.2741 | +10.27, -22.73, -54.01 | +32.6 | 243 |
+| E: D, cascode bulk on source, weaker diode | tt | 0.3888 / 0.3642 | +6.55, +6.66, +6.46 | -1.8 | 360 |
+| E | slow_cold | 0.3062 / 0.2793 | +9.20, -19.09, -24.06 | +27.3 | 247 |
+| G: D, cascodes after the switches | slow_cold | 0.3144 / 0.2441 | +25.17, +25.50, +111.84 | -43.8 | 220 |
+
+F (PMOS switches in saturation from a low driver rail) and G at tt gave no fit, because a level
+had a negative gain. Charge put on VG within a step's own cycle, from the switch currents at tt
+and mid level: UP 35.2 and DN 33.1 uA equivalent on 8e754e2 (+6.1 %), and 41.7 uA from the sink
+against 33.5 uA from the source on the steps of their own direction.
