@@ -23,20 +23,25 @@ clean:
 
 # ---- drawn blocks: Magic in batch writes the GDS, the .mag views and the extracted netlist
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := gt_osc gt_dline
+PYTHON  := $(or $(PYTHON_EXE),python3)
 .PHONY: layout layout-png
-layout: build/layout/gt_osc.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/gt_osc.gds: layout/gt_osc.tcl build/sch/gt_osc.spice
-	@rm -rf build/layout/gt_osc && mkdir -p build/layout/gt_osc
-	GT_NETLIST=$(CURDIR)/build/sch/gt_osc.spice GT_OUT=$(CURDIR)/build/layout/gt_osc \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/gt_osc.tcl > build/layout/gt_osc.log 2>&1 \
-	  || { tail -20 build/layout/gt_osc.log; exit 1; }
-	@grep 'magic drc' build/layout/gt_osc.log
-	cp build/layout/gt_osc/gt_osc.gds build/layout/gt_osc/gt_osc.spice build/layout/
+# Magic leaves EXTBlock off the rppd resistors: layout/extblock.py adds it to the GDS
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py build/sch/%.spice
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	GT_NETLIST=$(CURDIR)/build/sch/$*.spice GT_OUT=$(CURDIR)/build/layout/$* \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q 'magic drc' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	@grep 'layout:\|magic drc' build/layout/$*.log
+	$(PYTHON) layout/extblock.py build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds build/layout/$*/$*.spice build/layout/
 
-# the layout plot in doc/ (KLayout in batch)
-layout-png: build/layout/gt_osc.gds
-	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/gt_osc.gds doc/gt_osc_layout.png
+# the layout plots in doc/ (KLayout in batch)
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 # ---- set-up, tests and sign-off (the README's two commands: make signoff, make test)
 VENV := build/venv

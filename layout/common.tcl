@@ -39,7 +39,7 @@ close $fh
 proc um {value} {
     set value [string map {u "" e-6 ""} $value]
     if {$value < 1e-3} { set value [expr {$value * 1e6}] }
-    return $value
+    return [expr {double($value)}]
 }
 
 proc iu {value} { return [expr {round($value * 200)}] }
@@ -142,6 +142,20 @@ proc arrange {} {
     }
     set slots $placed
 
+    # every device in exactly one slot
+    set seen [dict create]
+    foreach slot $slots {
+        foreach name $slot {
+            if {$name in {- DMYP DMYN}} continue
+            if {![dict exists $devices $name]} { error "slot device $name is not in the netlist" }
+            if {[dict exists $seen $name]} { error "device $name is in two slots" }
+            dict set seen $name 1
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {![dict exists $seen $name]} { error "device $name has no slot" }
+    }
+
     set x 0
     set slot_x {}
     set slot_w {}
@@ -149,7 +163,7 @@ proc arrange {} {
         if {[llength $slot] == 1} {
             set device [dict get $devices [lindex $slot 0]]
             if {[kind [lindex $slot 0]] eq "cap"} {
-                set width [expr {max($cap_pitch, [um [dict get $device params w]] + 1.6)}]
+                set width [expr {max($cap_pitch, [um [dict get $device params w]] + 2.0)}]
             } else {
                 set width $cap_pitch
             }
@@ -251,24 +265,25 @@ proc cap {name device x} {
 }
 
 # Resistor: the kit's rppd, upright below the VSSA rail. The upper head rises on metal3 at the
-# slot's centre, the lower one on a metal3 column beside the body.
+# slot's centre, the lower one on a metal3 column beside the body. The generator's head pads
+# are under the metal2 minimum area, so each head gets a larger pad.
 proc res {name device x} {
     global vss_y
     lassign [dict get $device nets] a b
     set w [um [dict get $device params w]]
     set l [um [dict get $device params l]]
-    set head [expr {$l / 2 + 0.28}]
-    set y [expr {$vss_y - 1.4 - $head}]
+    set head [expr {$l / 2 + 0.24}]
+    set y [expr {$vss_y - 1.6 - $head}]
     place sg13g2::rppd $name $x $y 0 w $w l $l m 1 nx 1 guard 0 bar 0
+
     set xb [expr {$x + 0.8}]
     set ya [expr {$y + $head}]
     set yb [expr {$y - $head}]
+    rect metal2 [expr {$x - 0.18}] [expr {$ya - 0.4}] [expr {$x + 0.18}] [expr {$ya + 0.4}]
     square via2 $x $ya 0.2
     column $a $x $ya
-    rect metal2 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}]
+    rect metal2 [expr {$x - 0.18}] [expr {$yb - 0.185}] [expr {$xb + 0.18}] [expr {$yb + 0.185}]
     square via2 $xb $yb 0.2
-    rect metal2 [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.3}]
-    rect metal3 [expr {$xb - 0.1}] [expr {$yb - 0.15}] [expr {$xb + 0.1}] [expr {$yb + 0.15}]
     column $b $xb $yb
 }
 
