@@ -16,12 +16,16 @@ proc stage_select {k} {
         [list SO${k}P SO${k}N]]
 }
 
-# Receiver k with its stretch, CALS gate and stretch mirror
+# Receiver k: input, stretch and its CALS gate; its output buffer and stretch mirror apart
 proc receiver {k} {
-    set slots [list \
+    return [list \
         [list MR${k}PC MR${k}NC] [list MR${k}PG MR${k}NG] [list MS${k}P MS${k}N] [list - MS${k}K] \
         [list CS$k] [list IS${k}P IS${k}N] [list NR${k}PA NR${k}NA] [list NR${k}PB NR${k}NB] \
-        [list NG${k}PA NG${k}NA] [list NG${k}PB NG${k}NB] [list CK${k}AP CK${k}AN] [list CK${k}BP CK${k}BN]]
+        [list NG${k}PA NG${k}NA] [list NG${k}PB NG${k}NB]]
+}
+
+proc receiver_side {k} {
+    set slots [list [list CK${k}AP CK${k}AN] [list CK${k}BP CK${k}BN]]
     foreach unit {00 01 02 10 11 12} { lappend slots [list - MS${k}S$unit] }
     return $slots
 }
@@ -35,11 +39,20 @@ proc diode_strings {strings} {
     return $slots
 }
 
-# Front end: PD, CALS and CPATH inverters, IB_DL clamp and decap, receivers, path inputs
+# Front end: PD, CALS and CPATH inverters, IB_DL clamp and decap
 set slots [list {DMYP DMYN} {IPDP IPDN} {ICAP ICAN} {ICPP ICPN} {- MNCLMP} {CDIO}]
-lappend slots {*}[receiver 1] {*}[receiver 2]
-lappend slots {NOAPA NOANA} {NOAPB NOANB} {NOAPC NOANC} {NOBPA NOBNA} {NOBPB NOBNB} {NOBPC NOBNC}
-lappend slots {NPAPA NPANA} {NPAPB NPANB} {NPBPA NPBNA} {NPBPB NPBNB}
+
+# Latch enable, CK1 buffer and the stretch mirrors before the receivers. A7 and B7 come back
+# to the latch enable on their strong drivers, so the receiver outputs carry no long wire.
+lappend slots {EN4P1 EN4N1} {EN4P2 EN4N2} {EN4P3 EN4N3} {EN4P4 EN4N4}
+lappend slots {ENPA ENNA} {ENPB ENNB} {ENBP ENBN}
+lappend slots {*}[receiver_side 1] {*}[receiver_side 2]
+
+# Receivers around the path-input gates, so each receiver output has a short wire
+lappend slots {*}[receiver 1]
+lappend slots {NOAPA NOANA} {NOAPB NOANB} {NOAPC NOANC} {NPAPA NPANA} {NPAPB NPANB}
+lappend slots {NPBPA NPBNA} {NPBPB NPBNB} {NOBPA NOBNA} {NOBPB NOBNB} {NOBPC NOBNC}
+lappend slots {*}[receiver 2]
 
 # Stage row: cells of path b repeat those of path a at the same offsets, so the a and b
 # wires of every stage have the same length. The diode strings stand at both ends of the row
@@ -54,10 +67,8 @@ lappend slots {DMYP DMYN} {*}[diode_strings {1 3 5}]
 # Bias lines in the order a, b, b, a, so the a and b lines share a centroid
 lappend slots {RVBA} {CVBA} {RVBB} {CVBB} {CVBBF} {RVBBF} {CVBAF} {RVBAF}
 
-# Output buffers, latch enable
-lappend slots {IOAP IOAN} {JOAP JOAN} {IOBP IOBN} {JOBP JOBN}
-lappend slots {EN4P1 EN4N1} {EN4P2 EN4N2} {EN4P3 EN4N3} {EN4P4 EN4N4}
-lappend slots {ENPA ENNA} {ENPB ENNB} {ENBP ENBN} {DMYP DMYN}
+# Output buffers
+lappend slots {IOAP IOAN} {JOAP JOAN} {IOBP IOBN} {JOBP JOBN} {DMYP DMYN}
 
 # Grid (um)
 set pitch      1.7
