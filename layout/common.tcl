@@ -163,7 +163,8 @@ proc arrange {} {
         if {[llength $slot] == 1} {
             set device [dict get $devices [lindex $slot 0]]
             if {[kind [lindex $slot 0]] eq "cap"} {
-                set width [expr {max($cap_pitch, [um [dict get $device params w]] + 2.0)}]
+                set w [um [dict get $device params w]]
+                set width [expr {max($cap_pitch, $w + ($w > 8 ? 2.0 : 1.6))}]
             } else {
                 set width $cap_pitch
             }
@@ -299,17 +300,40 @@ proc spans {} {
     return [lsort -real -index 1 $result]
 }
 
+# Greedy packing of spans onto tracks; a net in spaced keeps the track above it blank along
+# its span. The block's quiet nets (bias lines) go on metal4 tracks of their own, laid over
+# the nMOS row, so that no switching wire runs beside them.
 proc pack {} {
-    set ends {}
-    set track [dict create]
-    foreach span [spans] {
-        lassign $span net x1 x2
-        set i 0
-        while {$i < [llength $ends] && [lindex $ends $i] > $x1 - 1.0} { incr i }
-        if {$i == [llength $ends]} { lappend ends $x2 } else { lset ends $i $x2 }
-        dict set track $net $i
+    global quiet spaced
+    foreach group {quiet spaced} {
+        if {![info exists $group]} { set $group {} }
     }
-    return [list [llength $ends] $track]
+    set result {}
+    foreach group {rest quiet} {
+        set ends {}
+        set track [dict create]
+        foreach span [spans] {
+            lassign $span net x1 x2
+            if {($net in $quiet) != ($group eq "quiet")} continue
+            set width [expr {$net in $spaced ? 2 : 1}]
+            set i 0
+            while 1 {
+                set free 1
+                for {set j $i} {$j < $i + $width} {incr j} {
+                    if {$j < [llength $ends] && [lindex $ends $j] > $x1 - 1.0} { set free 0 }
+                }
+                if {$free} break
+                incr i
+            }
+            for {set j $i} {$j < $i + $width} {incr j} {
+                while {[llength $ends] <= $j} { lappend ends -1e9 }
+                lset ends $j $x2
+            }
+            dict set track $net $i
+        }
+        lappend result [llength $ends] $track
+    }
+    return $result
 }
 
 # Walk the slots: a dry run collects the columns for the packing, then the real one draws
@@ -357,11 +381,16 @@ proc walk {draw} {
 
 # Columns and tracks; a gate on a supply runs straight to its rail
 proc wire {} {
-    global columns tracks track_y0 track_gap cap_top vdd_y vss_y
+    global columns tracks bias track_y0 bias_y0 track_gap cap_top vdd_y vss_y
     dict for {net points} $columns {
         set ty ""
+        set track_metal metal2
         if {[dict exists $tracks $net]} {
             set ty [expr {$track_y0 + [dict get $tracks $net] * $track_gap}]
+        }
+        if {[dict exists $bias $net]} {
+            set ty [expr {$bias_y0 - [dict get $bias $net] * $track_gap}]
+            set track_metal metal4
         }
         if {$net eq "VDDA"} { set ty $vdd_y }
         if {$net eq "VSSA"} { set ty $vss_y }
@@ -375,22 +404,33 @@ proc wire {} {
                 rect metal6 [expr {$xg - 0.9}] [dict get $cap_top $xg] [expr {$xg + 0.9}] [expr {$ty + 0.9}]
                 square metal5 $xg $ty 1.0
                 square via5 $xg $ty 0.62
-                stack $xg $ty {metal4 metal3} {via4 via3 via2}
+                if {$track_metal eq "metal4"} {
+                    stack $xg $ty {metal4} {via4}
+                } else {
+                    stack $xg $ty {metal4 metal3} {via4 via3 via2}
+                }
                 continue
             }
             if {$ty ne ""} { lappend ys $ty }
             set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
             set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+
+            # a short column is lengthened to the metal3 minimum area
+            if {$y2 - $y1 < 0.8} {
+                set ym [expr {($y1 + $y2) / 2}]
+                set y1 [expr {$ym - 0.4}]
+                set y2 [expr {$ym + 0.4}]
+            }
             rect metal3 [expr {$xg - 0.1}] $y1 [expr {$xg + 0.1}] $y2
             if {$net in {VDDA VSSA}} {
                 stack $xg $ty {metal2} {via2 via1}
             } elseif {$ty ne ""} {
-                square via2 $xg $ty 0.2
+                square [expr {$track_metal eq "metal4" ? "via3" : "via2"}] $xg $ty 0.2
             }
         }
         if {$ty ne "" && $net ni {VDDA VSSA}} {
             set xs [lsort -real [lmap point $points {lindex $point 0}]]
-            rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.1}]
+            rect $track_metal [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.1}]
         }
     }
 }
@@ -404,7 +444,7 @@ proc port_label {net layer x y index} {
 
 # Draw the block, label its ports, write the GDS, the .mag views and the extracted netlist
 proc build {cell} {
-    global devices ports columns tracks track_y0 track_gap p_base vdd_y vss_y rail_w x_end out
+    global devices ports columns tracks bias track_y0 bias_y0 track_gap p_base vdd_y vss_y rail_w x_end out
 
     drc off
     units internal
@@ -425,11 +465,12 @@ proc build {cell} {
     # channel height from the nets' spans
     arrange
     walk 0
-    lassign [pack] ntracks tracks
+    lassign [pack] ntracks tracks nbias bias
     set track_y0 1.0
+    set bias_y0 -1.0
     set p_base [expr {$track_y0 + $ntracks * $track_gap + 0.8}]
     set vdd_y [expr {$p_base + $wmax_p + 0.9}]
-    puts "layout: [llength [dict keys $devices]] devices, $ntracks tracks, [format %.1f $x_end] um wide"
+    puts "layout: [llength [dict keys $devices]] devices, $ntracks tracks, $nbias bias tracks, [format %.1f $x_end] um wide"
 
     # devices, dummies, caps and resistors, then their wires
     walk 1

@@ -70,6 +70,10 @@ lappend slots {RVBA} {CVBA} {RVBB} {CVBB} {CVBBF} {RVBBF} {CVBAF} {RVBAF}
 # Output buffers
 lappend slots {IOAP IOAN} {JOAP JOAN} {IOBP IOBN} {JOBP JOBN} {DMYP DMYN}
 
+# Bias lines on their own metal4 tracks; the long switching wires each with a blank track
+set quiet  {IB_DL vba vbb vbaf vbbf}
+set spaced {A7 B7 EN ENB rx1 rx2}
+
 # Grid (um)
 set pitch      1.7
 set cap_pitch  3.6
