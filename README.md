@@ -45,8 +45,8 @@ The figures below come from the last whole CI run, `signoff run` of each configu
 .ci/run runs it on a fresh clone with an empty HOME on 8 cores (commit ba39e6f). gt_osc is
 simulated from its extracted layout (capacitance only) in every bench; the other blocks run on
 their schematics. Design runs are in doc/runs.md. The real-number model, the calibration
-sequencer, the logic's flow and the layout of gt_dline are not built yet; their rows stand in
-signoff/pending.
+sequencer and the logic's flow are not built yet, and the drawn gt_dline is not yet used by
+these benches; their rows stand in signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
@@ -72,6 +72,14 @@ match, the extraction, the osc bench at three corners (prescaler ratio 16.00, la
 1908 and 3271 ps at fast_hot, tt and slow_cold) and the planted layout fault caught by LVS;
 gt_osc covers 2470 um2.
 
+`signoff run signoff/gt_dline.toml` (run on this branch, not in CI) gives zero DRC errors, an
+LVS match, the extraction and the planted layout fault caught by LVS; gt_dline covers
+29131 um2. Its row is unmet on the extracted block:
+
+| row | limit | extracted | schematic | corners | state |
+|---|---|---|---|---|---|
+| dline_sum (project row): sum of the seven code steps, gt_dline alone | 260..420 ps | 545.7 ps at fast_hot, no value at tt and slow_cold | 327.5 .. 351.9 ps | all three | unmet, pending |
+
 CI time. That run took 3566 s wall (59 min) and 387.8 CPU-minutes of user time (1.0 of
 system) on 8 cores, against the budget of 30 minutes and 150 CPU-minutes (pending row
 ci_budget). It was not run on 2 cores. The run before it, on the last landing, took 3081 s
@@ -84,7 +92,18 @@ stand in two rows around a wiring channel, with a dummy at each row end, and the
 capacitors lie under the VSSA rail. The extracted wiring makes the loop slower: the osc bench's
 lap with an eight-stage stand-in path is 1226 ps on the schematic and 1908 ps extracted at tt,
 and the cal bench's Pa(0) through the line is 1657 ps extracted against about 1237 ps on the
-schematic (osc_loop block bench). gt_dline is not drawn yet.
+schematic (osc_loop block bench). 
+gt_dline is drawn too (doc/gt_dline_layout.png, from the GDS of `make layout`), by the same
+procedures (layout/common.tcl). All 432 devices stand in one row 674 um long. The front end
+(PD and mode inverters, latch enable, CK1 buffer, receivers around the path-input gates) is
+followed by the eight stages, each with its select logic, between the two halves of the
+18-unit starve diode. Path b's cells repeat path a's at the same offsets, so every b wire has
+the length of its a wire. The four bias-line resistors and caps follow in the order a, b, b, a,
+and dummies end each row. No schematic device was changed. The bias lines run on metal4 tracks
+of their own over the nMOS row. The extracted wiring is about as large as each path node's
+designed load, so a stage takes about twice its schematic delay and the receivers' stretch
+outlasts the cycle at slow_cold (doc/failures.md). signoff/gigtick.toml therefore still
+simulates gt_dline on its schematic.
 
 ## Layout of the project
 
@@ -96,8 +115,11 @@ schematic (osc_loop block bench). gt_dline is not drawn yet.
 | benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block benches (pfdcp_wake and pfdcp_gain run in CI as pfdwake and pumpgain, the rest are design benches) |
 | gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain, pump gains) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
-| signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), gt_osc.toml (the drawn oscillator), pending |
-| layout/gt_osc.tcl | gt_osc drawn in Magic from the kit's device generators (`make layout` writes build/layout/gt_osc.gds and the extracted netlist; `make layout-png` the plot in doc/) |
+| signoff/ | gigtick.toml (configuration), gigtick.limits.toml (locked copy), gt_osc.toml and gt_dline.toml (the drawn blocks), pending |
+| layout/gt_osc.tcl, layout/gt_dline.tcl | gt_osc and gt_dline drawn in Magic from the kit's device generators, each a slot list (`make layout` writes build/layout/CELL.gds and the extracted netlist; `make layout-png` the plots in doc/) |
+| layout/common.tcl | the slot, device and wiring procedures both scripts use |
+| layout/extblock.py | adds EXTBlock over the rppd resistors to the GDS that Magic writes |
 | signoff/gt_osc.toml | gt_osc alone (kind analog): DRC, LVS, extraction, the osc bench and the planted layout fault |
+| signoff/gt_dline.toml | gt_dline alone (kind analog): DRC, LVS, extraction, the dline bench (row dline_sum) and the planted layout fault |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
 | doc/ | user_guide.md (pins, registers, reading the word), benches.md (what each bench applies and prints), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |

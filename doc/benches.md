@@ -8,7 +8,7 @@ gigtick bias bench: gt_bias start-up from PD release, loaded as in the core, and
 
 ## benches/blocks/dline_direct.sp
 
-gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power. CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D, stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second. IB_DL from an ideal 40 uA source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two inverter inputs (the PFD and the oscillator).
+gt_dline block bench: direct delays Delta(D) = t(A7 rise) - t(B7 rise), D = 0..7, tau per cell, power. CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm. Q = thermometer D, stepped 1.5 ns after a rising edge (both-high window), two cycles per code, measured in the second. IB_DL from an ideal 40 uA source scaled with VDDA (bench stimulus for gt_bias). A7 and B7 each load two inverter inputs (the PFD and the oscillator). It also runs as bench dline of signoff/gt_dline.toml, on the extracted block at tt, slow_cold and fast_hot, where the row dline_sum holds sum_ps to 260..420 ps. The deck needs every edge through the line within 1.5 ns of CLK1, because Q steps then.
 
 ## benches/blocks/flash_dec.sp
 
@@ -49,9 +49,9 @@ cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct del
 
 gt_osc bench: the oscillator looped through a stand-in path, prescaler ratio after about 40 laps. It runs on the block alone (signoff/gt_osc.toml), so the line is replaced by eight inverters each loaded with a 1.5 um MIM and a buffer onto A7, with 4 fF on OSC_IN and 8 fF on A7. The path must be about as slow as the line at code 0, because a short loop lets the extracted block's pulse die (doc/failures.md). CPATH = 0, PD = 0 and B7 low through 200 ohm; OSC_EN rises at 2 ns. Figures: lap_ps, the mean of 8 laps after the second OSC_DIV rising edge, and div_ratio, the OSC_DIV period between its second and third rising edges over lap_ps (the row holds it to 16 +- 0.2).
 
-## layout/gt_osc.tcl
+## layout/gt_osc.tcl, layout/gt_dline.tcl
 
-Not a bench: `make layout` runs it in Magic in batch. It reads build/sch/gt_osc.spice for the devices, places them by a slot list (pMOS above the channel, nMOS below, capacitors under the VSSA rail), and writes the GDS, the .mag views and Magic's extracted netlist into build/layout. Magic's own DRC count is printed (0). Sign-off DRC, LVS and extraction are those of signoff/gt_osc.toml.
+Not benches: `make layout` runs each in Magic in batch. A block's script holds only its slot list and grid; the procedures are in layout/common.tcl. It reads the block's netlist in build/sch for the devices and places them by the slot list: pMOS above the wiring channel, nMOS below, capacitors and rppd resistors under the VSSA rail. A pMOS and an nMOS that can't share a slot take one each. Vertical wires are metal3 columns, horizontal ones metal2 tracks in the channel. The nets a script lists in quiet (the bias lines of gt_dline) run on metal4 tracks over the nMOS row, and those in spaced keep a blank track beside them. The GDS, the .mag views and Magic's extracted netlist are written into build/layout, and Magic's own DRC count is printed (0). layout/extblock.py then adds the EXTBlock layer (111/0) over each rppd, which Magic leaves out of the GDS. Sign-off DRC, LVS and extraction are those of signoff/gt_osc.toml and signoff/gt_dline.toml.
 
 ## benches/pd.sp
 

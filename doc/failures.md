@@ -411,3 +411,23 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   currents. The bench's three zero-skew cycles after a step leave about 0.3 mV of the slowest
   tails to the next step at slow_cold (about 1 % of a 200 ps step), so more cycles a step are
   needed before the bench can judge 1 % there.
+
+## gt_dline layout: extracted stages twice as slow, receivers stuck
+- Seen: signoff/gt_dline.toml, dline bench on the extracted block: sum 545.7 ps at fast_hot
+  (327.5 on the schematic), A7 high 3.51 ns of each 4 ns cycle at tt, so the steps from D = 4 on
+  are lost, and no receiver pulse at slow_cold. A stage takes about 176 ps from pa0 to pa1 at
+  tt against 90 ps on the schematic. The cal bench with the extracted block (gigtick.toml
+  with its layout key, not committed) stopped in Pa(7) at tt, with Pa(0) 2901 ps and about
+  79 ps a cell (near 550 ps for the sum), and found no receiver pulse at slow_cold.
+- Cause: the one-row slot layout puts every inverter output on a metal3 column across the whole
+  wiring channel (22 tracks, about 18 um) beside its input and source columns. This gives about
+  21 fF on each pa_k and pb_k and 15 fF on each ax_k and bx_k, about as much as the designed
+  load of the node. The stretch node xs1 carries 13.6 fF beside its 1.95 um cap, so the
+  stretch outlasts the cycle at slow_cold. A first placement also ran A7 beside IB_DL for the
+  whole row (47 fF of coupling into the starve diode node).
+- Fix so far: the bias lines run on metal4 tracks of their own over the nMOS row, and A7, B7,
+  EN, ENB, rx1 and rx2 each keep a blank track beside them, so that coupling is gone. A wider
+  or narrower track pitch (1.2 or 0.5 um) moved the stage delay by under 5 %. The wire load
+  itself is still open. It needs a denser cell with short drain wires (pMOS and nMOS of an
+  inverter side by side, the channel only between cells) or a schematic retuned for the
+  drawn load (delay and stretch caps), so gt_dline stays on its schematic in gigtick.toml.
