@@ -261,3 +261,25 @@ F (PMOS switches in saturation from a low driver rail) and G at tt gave no fit, 
 had a negative gain. Charge put on VG within a step's own cycle, from the switch currents at tt
 and mid level: UP 35.2 and DN 33.1 uA equivalent on 8e754e2 (+6.1 %), and 41.7 uA from the sink
 against 33.5 uA from the source on the steps of their own direction.
+
+## Whole core with the compensated loop
+
+The tdc bench (signoff sim, one run per corner, schematic, gt_osc extracted) on the state with
+the compensated decision and the select-latch enable from inverted copies:
+
+| corner | err_m150_ps | err_p150_ps | offset_ps | code spans (-150, 0, +150) | power_mw |
+|---|---|---|---|---|---|
+| tt | -3.64 | +1.28 | 2.37 | 1, 1, 1 | |
+| slow_cold | -0.95 | +5.48 | 20.00 | 1, 1, 1 | 0.904 |
+
+The first run with the select latches, whose enable was a NAND4 on the path nodes, read
+-5.65 and +9.76 ps at tt with code spans of 1 (doc/failures.md). Every zero-skew frame of these
+runs gave the same word (tt 5960 in both frames read, slow_cold 50334 in three), because a
+settled loop repeats its code pattern, so the bench now reads 2 zero-skew frames instead of 4
+and stops each run 8 ns after the last word it needs: the zero-skew run at 602 ns instead of
+1034 ns, the two skew runs at 410 ns instead of 458 ns. On the runs above, the offset of the
+first 2 frames equals that of all of them at tt and slow_cold, so the rows read the same.
+At tt the loop itself balances at a mean Delta of -149.40 ps (-150 ps), +2.78 ps (0 ps) and
++150.77 ps (+150 ps) on the direct steps of the same corner, so about 2.2 ps of the -3.64 ps
+comes from the zero-skew frame balancing 2.2 ps higher than the skewed ones, and about 1.5 ps
+from the registers against the direct steps (shares).
