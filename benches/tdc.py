@@ -12,13 +12,13 @@ sys.path.insert(0, str(ROOT))
 from gtmeas import cal, corerun, ngspice, tdc, wake  # noqa: E402
 
 # The first valid frame starts at about 202 ns (d_k load, 32 cycles of INT_RST, 17 more);
-# each word leaves 3 cycles after its frame, the first at 402 ns and the second at 594 ns, so
+# each word leaves 3 cycles after its frame, the first at 402 ns and the fourth at 978 ns, so
 # the runs stop 8 ns after the last word they need.
 FIRST_FRAME = "220n"
 RUNS = {"m150": {"SKEW": "-150p", "STOP": "410n"},
-        "zero": {"SKEW": "0", "STOP": "602n"},
+        "zero": {"SKEW": "0", "STOP": "986n"},
         "p150": {"SKEW": "150p", "STOP": "410n"}}
-ZERO_FRAMES, SKEW_FRAMES = 2, 1
+ZERO_FRAMES, SKEW_FRAMES = 4, 1
 
 
 def frame_spans(folder: Path, frames: int) -> list[int]:

@@ -37,8 +37,7 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
    * - O4, B1
      - high
      - Frames back to back, VALID from the first full frame at least 16 cycles after INT_RST
-       falls. The zero-skew offset is the mean of 2 frames, because the settled loop repeats
-       its code pattern and gave the same word in each of its zero-skew frames (doc/runs.md).
+       falls. The zero-skew offset is the mean of 4 frames.
      - tdc bench err rows, tests/test_conv.sv
      - see README results
    * - O5, L1

@@ -12,7 +12,7 @@ over a 48-cycle frame with each d_k about twice its cell delay, so
 
     skew = WORD * Tref / (2 * 16 * 2^14 * 48)
 
-The tdc bench takes the zero-skew offset as the mean of 2 settled valid frames of the 0 ps run
+The tdc bench takes the zero-skew offset as the mean of 4 settled valid frames of the 0 ps run
 and, for the runs at -150 and +150 ps, the error of their first valid frame (skew_frames = 1)
 after subtracting that offset; over more frames it reports the worst (largest magnitude, with
 its sign).

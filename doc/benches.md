@@ -67,7 +67,7 @@ osim_selftest: gt_conv co-simulated with no transistors (first line dropped by t
 
 ## benches/tdc.py
 
-tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 2 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
 
 ## benches/wake.py
 

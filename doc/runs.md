@@ -273,12 +273,12 @@ the compensated decision and the select-latch enable from inverted copies:
 | slow_cold | -0.95 | +5.48 | 20.00 | 1, 1, 1 | 0.904 |
 
 The first run with the select latches, whose enable was a NAND4 on the path nodes, read
--5.65 and +9.76 ps at tt with code spans of 1 (doc/failures.md). Every zero-skew frame of these
-runs gave the same word (tt 5960 in both frames read, slow_cold 50334 in three), because a
-settled loop repeats its code pattern, so the bench now reads 2 zero-skew frames instead of 4
-and stops each run 8 ns after the last word it needs: the zero-skew run at 602 ns instead of
-1034 ns, the two skew runs at 410 ns instead of 458 ns. On the runs above, the offset of the
-first 2 frames equals that of all of them at tt and slow_cold, so the rows read the same.
+-5.65 and +9.76 ps at tt with code spans of 1 (doc/failures.md). Fewer zero-skew frames were
+considered: at slow_cold all four zero-skew frames gave the same word (50334), but at tt the
+third read 864 against 5960 in the first two (one count of RAW, 2 ps), so 2 frames would have
+moved the tt offset by about 0.7 ps, and the bench keeps 4. Each run now stops 8 ns after the
+last word it needs: the zero-skew run at 986 ns instead of 1034 ns, the skew runs at 410 ns
+instead of 458 ns; the words read are the same.
 At tt the loop itself balances at a mean Delta of -149.40 ps (-150 ps), +2.78 ps (0 ps) and
 +150.77 ps (+150 ps) on the direct steps of the same corner, so about 2.2 ps of the -3.64 ps
 comes from the zero-skew frame balancing 2.2 ps higher than the skewed ones, and about 1.5 ps
