@@ -141,11 +141,13 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        with IB_DL into a copy of the delay line's diode. (c) The cal bench drives its controls
        through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input devices
        and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias lines'
-       settling (lines_ns).
+       settling (lines_ns). The logic's outputs into the core in the whole-core decks still
+       come from ideal dac_bridge sources with 50 ps edges, without the 200 ohm.
      - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; (b) the
        pfdwake bench at every corner (row pfd_wake_pairing) and pumpgain; (c) and (d) the cal
        and bias benches
-     - built; the wake row itself is still open
+     - built, but for the logic's output impedance in the whole-core decks; the wake row is met
+       in a design run at slow_cold (142.05 ns)
    * - R5
      - medium
      - The stretch is kept, because gt_pfdcp takes CKC from A7 and B7 both high, and fed from two
@@ -160,6 +162,8 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
        several codes, so it waits for R1 (doc/runs.md). The cal deck without its 10 ps step
        cap took 7 to 12 % more CPU and moved single shares by up to 1.6 points, so the cap
-       stays (doc/runs.md).
+       stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the last word
+       they read. Two zero-skew frames in place of four would have moved the tt offset by
+       0.7 ps (the third frame read one RAW count apart), so four stay.
      - the CPU and wall time .ci/run prints, README
-     - open
+     - open: a settled start of the whole-core runs is not built

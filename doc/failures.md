@@ -230,7 +230,10 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   the lines within 1 mV 60 ns after release at slow_cold (from 230 ns), cal bench unchanged
   within 0.01 ps at slow_cold; the whole core at slow_cold then read a first settled code at
   178 ns at +150 ps, but at -150 ps it cycled through a code outside its two levels to the end
-  of the run (the pump mismatch of the skew_p150 note). Open.
+  of the run (the pump mismatch of the skew_p150 note).
+- Fix: the bias lines now settle 96 ns after release (the 18-unit starve diode) and the loop
+  no longer rings (the compensated decision, "Flash decides before VINT has settled"). The wake
+  bench at slow_cold reads 142.05 ns (+150 ps) and 138.05 ns (-150 ps) (signoff sim, schematic).
 
 ## Whole loop rings at slow_cold (limit cycle of about 6 cycles)
 - Seen: tdc bench at slow_cold (whole `signoff run`, after the PD fixes): at -150 ps the code
@@ -246,8 +249,10 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   pump would alternate 5 and 4 about one in seven. The pump's UP and DN currents differ by about
   60 % at slow_cold (+41 / -26 mV per 100 ps, the PMOS source has 0.43 V of headroom at
   VDDA - VREF), and both are on for the whole reset overlap (about 245 ps at slow_cold), so the
-  overlap injects a code-dependent charge far larger than the pulses it should balance. Open: a
-  replica-biased pump matched at every corner, and a shorter reset overlap.
+  overlap injects a code-dependent charge far larger than the pulses it should balance.
+- Fix of the ring: the compensated decision ("Flash decides before VINT has settled"). Every
+  frame of the tdc bench now spans one code at tt and slow_cold. The pump mismatch is still
+  open (row pump_match).
 
 ## Flash decides before VINT has settled
 - Seen: benches/blocks/pfdcp_decide.sp (design runs, three corners): at the CKC edge VINT is
