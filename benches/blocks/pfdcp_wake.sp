@@ -17,7 +17,10 @@ xcdio ibdl 0 cap_cmim w=8u l=8u m=1
 xw_ibdl ibdl 0 cparasitic c=6f
 xw_ibcp ibcp 0 cparasitic c=6f
 xw_ibota ibota 0 cparasitic c=6f
-xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp
+* CK1 as the line's CLK1 receiver gives it, 0.9 ns before A7
+vck ck_s 0 pulse(0 {vdd} 0.1n 80p 80p 2.82n 4n)
+rck ck_s ck1 200
+xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc ck1 0 0 0 0 0 0 0 gt_pfdcp
 xfl vddf 0 pd vint ckc vref q1 q2 q3 q4 q5 q6 q7 gt_flash
 .subckt qload a vdda vssa
 XMP y a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -32,7 +35,7 @@ xl6 q6 vddf 0 qload
 xl7 q7 vddf 0 qload
 .ic v(xdut.dn)={vdd} v(xdut.qbb)=0 v(xdut.hq)={vdd}
 .option method=gear reltol=1e-4
-.save v(a7) v(b7) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
+.save v(a7) v(b7) v(ck1) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
 .tran 2p 40n
 .control
 run
@@ -54,7 +57,7 @@ meas tran vint32 find v(vint) at=32.9n
 let dvint_mv_per_cycle = (vint32 - vint12) / 5 * 1000
 echo "dvint_mv_per_cycle = $&dvint_mv_per_cycle"
 * CKC delay from the later input (B7) to CKC
-meas tran ckc_ps trig v(b7) val=0.6 rise=5 targ v(ckc) val=0.6 rise=5
+meas tran ckc_ps trig v(ck1) val=0.6 rise=5 targ v(ckc) val=0.6 rise=5
 let ckc_delay_ps = ckc_ps * 1e12
 echo "ckc_delay_ps = $&ckc_delay_ps"
 meas tran iavg avg i(vdda) from=13n to=37n
