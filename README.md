@@ -50,49 +50,50 @@ doc/runs.md.
 
 ## Results
 
-The figures below come from the last whole CI run, `signoff run` of each configuration as
-.ci/run runs it on a fresh clone with an empty HOME on 8 cores (commit ba39e6f). gt_osc is
-simulated from its extracted layout (capacitance only) in every bench; the other blocks run on
-their schematics. Design runs are in doc/runs.md. The real-number model, the calibration
-sequencer and the logic's flow are not built yet, and the drawn gt_dline is not yet used by
-these benches; their rows stand in signoff/pending.
+The figures below come from the whole CI runs of this step, `signoff run` of each
+configuration as .ci/run runs it on a fresh clone with an empty HOME on 8 cores. The gigtick
+rows are from the run of commit e32df43, which stopped at the pfdwake bench (its deck tied CK1
+low, so a CKC delay it prints found no edge; doc/failures.md); the run of 5c3ef9a, with that
+deck fixed, is in the paragraph below the table. gt_osc is simulated from its extracted layout
+(capacitance only) in every bench; the other blocks run on their schematics. Design runs are
+in doc/runs.md. The real-number model, the calibration sequencer and the logic's flow are not
+built yet; their rows stand in signoff/pending.
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -0.50 ps | tt | schematic, gt_osc extracted | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +2.44 ps | tt | schematic, gt_osc extracted | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -3.11 (fast_hot) .. +0.36 ps | all three | schematic, gt_osc extracted | met |
-| skew_p150: at +150 ps, every corner | +-6 ps | +2.44 .. +6.92 ps (slow_cold) | all three | schematic, gt_osc extracted | unmet at slow_cold, pending |
-| offset: zero-skew reading (reported) | none | 3.06 ps at tt; -17.64 .. +25.63 ps | all three | schematic, gt_osc extracted | reported |
-| power: VDDA power converting | <= 1.5 mW | 1.206 mW | tt | schematic, gt_osc extracted | met |
-| share1..7: oscillator share / direct share - 1 | +-1 % | -1.57 .. +1.81 %; share3 within | all three, 3 mismatch samples | schematic, gt_osc extracted | pending |
-| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.5 ps | all three | schematic, gt_osc extracted | met |
-| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.8 .. 381.5 ps | all three, 3 samples | schematic, gt_osc extracted | met |
-| wake: PD release to first settled code | <= 200 ns | not settled within 320 ns | slow_cold | schematic, gt_osc extracted | pending |
-| pd_current: VDDA current in PD, clocks running | <= 200 nA | 694 nA | fast_hot | schematic, gt_osc extracted | pending |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -3.14 ps | tt | schematic, gt_osc extracted | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +1.79 ps | tt | schematic, gt_osc extracted | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -3.14 (tt) .. -0.95 ps | all three | schematic, gt_osc extracted | met |
+| skew_p150: at +150 ps, every corner | +-6 ps | +1.39 .. +5.48 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
+| offset: zero-skew reading (reported) | none | 1.86 ps at tt; -16.79 .. +20.00 ps | all three | schematic, gt_osc extracted | reported |
+| code_span_m150, code_span_zero, code_span_p150 (project rows): codes of a frame | at most 1 | 1 in every frame | all three | schematic, gt_osc extracted | met |
+| power: VDDA power converting | <= 1.5 mW | 1.237 mW | tt | schematic, gt_osc extracted | met |
+| share1..7: oscillator share / direct share - 1 | +-1 % | -1.78 .. +1.82 %, 17 of 63 outside | all three, 3 mismatch samples | schematic, gt_osc extracted | pending |
+| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.6 ps | all three | schematic, gt_osc extracted | met |
+| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.7 .. 381.7 ps | all three, 3 samples | schematic, gt_osc extracted | met |
+| wake: PD release to first settled code | <= 200 ns | 142.05 ns | slow_cold | schematic, gt_osc extracted | met |
+| pd_current: VDDA current in PD, clocks running | <= 200 nA | 839 nA | fast_hot | schematic, gt_osc extracted | pending |
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
-| stability: phase margin, V/R and integrator | >= 60 deg | 62.81 .. 70.39 deg | all three | schematic | met |
-| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 99.08 .. 102.86 ps | all three | schematic | met |
-| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -21.5 (slow_cold) .. +20.4 % (fast_hot) | all three | schematic | unmet, pending |
+| stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
+| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.28 .. 102.34 ps (run of 5c3ef9a) | all three | schematic | met |
+| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
 
-The same run gives `signoff run signoff/gt_osc.toml` SIGNOFF PASS: zero DRC errors, an LVS
-match, the extraction, the osc bench at three corners (prescaler ratio 16.00, laps of 1281,
-1908 and 3271 ps at fast_hot, tt and slow_cold) and the planted layout fault caught by LVS;
-gt_osc covers 2470 um2.
+The CI run of 5c3ef9a (the pfdwake deck fixed) was started on a fresh clone at 03:13 UTC and
+had not printed its verdict when this page was written; its pfdwake runs read 98.28 (slow_cold),
+101.59 (tt) and 102.34 ps (fast_hot). The run of e32df43 took 3214 s wall and 360.5
+CPU-minutes of user time on 8 cores, against the budget of 30 minutes and 150 CPU-minutes
+(pending row ci_budget); it stopped before signoff/gt_osc.toml and signoff/gt_dline.toml.
 
-`signoff run signoff/gt_dline.toml` (run on this branch, not in CI) gives zero DRC errors, an
-LVS match, the extraction and the planted layout fault caught by LVS; gt_dline covers
-29131 um2. Its row is unmet on the extracted block:
+gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
+extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
+is drawn too: `signoff run signoff/gt_dline.toml --only drc,lvs` on this state gives zero DRC
+errors and an LVS match (29278 um2), and its row is unmet on the extracted block:
 
 | row | limit | extracted | schematic | corners | state |
 |---|---|---|---|---|---|
 | dline_sum (project row): sum of the seven code steps, gt_dline alone | 260..420 ps | 545.7 ps at fast_hot, no value at tt and slow_cold | 327.5 .. 351.9 ps | all three | unmet, pending |
 
-CI time. That run took 3566 s wall (59 min) and 387.8 CPU-minutes of user time (1.0 of
-system) on 8 cores, against the budget of 30 minutes and 150 CPU-minutes (pending row
-ci_budget). It was not run on 2 cores. The run before it, on the last landing, took 3081 s
-wall; its CPU time was not read.
 
 ## Drawn blocks
 

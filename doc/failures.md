@@ -521,3 +521,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   itself is still open. It needs a denser cell with short drain wires (pMOS and nMOS of an
   inverter side by side, the channel only between cells) or a schematic retuned for the
   drawn load (delay and stretch caps), so gt_dline stays on its schematic in gigtick.toml.
+
+## pfdwake bench: no CKC edge in CI
+- Seen: the CI run of e32df43 stopped at the pfdwake bench at every corner: "the measure
+  ckc_ps found nothing", so pfd_wake_pairing had no value.
+- Cause: the deck tied the new CK1 input of gt_pfdcp low, so CKC never rose, and its CKC delay
+  still triggered on B7.
+- Fix: CK1 is driven 0.9 ns before A7 and saved, and the delay reads CK1 to CKC. Design runs
+  (tools/gtsim): first UP - DN 101.6, 98.3 and 102.3 ps at tt, slow_cold and fast_hot, CKC
+  276.6 ps after CK1 at tt.
