@@ -161,9 +161,9 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        corner. A tdc bench started from it with 2 zero-skew frames cut the runs to 308 and
        500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
        several codes, so it waits for R1 (doc/runs.md). The cal deck without its 10 ps step
-       cap took 7 to 12 % more CPU and moved single shares by up to 1.6 points, so the cap
-       stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the last word
-       they read. Two zero-skew frames in place of four would have moved the tt offset by
-       0.7 ps (the third frame read one RAW count apart), so four stay.
+       cap took 7 to 12 % more CPU and moved share5 at tt by 2.2 points (+1.57 to -0.66 %),
+       so the cap stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the
+       last word they read. Two zero-skew frames in place of four would have moved the tt
+       offset by 0.7 ps (the third frame read one RAW count apart), so four stay.
      - the CPU and wall time .ci/run prints, README
      - open: a settled start of the whole-core runs is not built

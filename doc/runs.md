@@ -71,10 +71,10 @@ fast_hot was not run in these design runs; attempt 9 above is the whole CI run o
 
 The cal deck's 10 ps step cap was compared on the same merge (signoff sim, nominal, CPU time
 of the whole command): with the cap, 459 s at tt and 384 s at slow_cold; with a 100 ps print
-step, 515 s and 410 s. The delay sums agreed within 0.4 ps, but single shares moved by up to
-1.6 points (share5 at tt +1.57 % to -0.66 %, share3 at slow_cold +0.83 % to +1.58 %), so the
-cap stays. The same comparison shows that the share figures are near the accuracy to which
-the runs resolve the period differences.
+step, 515 s and 410 s. The delay sums agreed within 0.4 ps, but single shares moved: share5
+at tt by 2.2 points (+1.57 % to -0.66 %) and share3 at slow_cold by 0.75 points (+0.83 % to
++1.58 %), so the cap stays. The same comparison shows that the cal runs do not resolve a share
+to +-1 % (design review S2).
 
 ## Decision timing (design review R1)
 
