@@ -59,6 +59,11 @@ deck fixed, is in the paragraph below the table. gt_osc is simulated from its ex
 in doc/runs.md. The real-number model, the calibration sequencer and the logic's flow are not
 built yet; their rows stand in signoff/pending.
 
+The specification judges share1..7 and delay_sum on the extracted delay line, but
+signoff/gigtick.toml still simulates gt_dline on its schematic (see Drawn blocks). Those rows
+therefore stand on the schematic view only, and delay_sum is not counted as met until the
+drawn line is used in the gigtick benches (pending row layout_dline).
+
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
 | skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -3.14 ps | tt | schematic, gt_osc extracted | met |
@@ -68,9 +73,9 @@ built yet; their rows stand in signoff/pending.
 | offset: zero-skew reading (reported) | none | 1.86 ps at tt; -16.79 .. +20.00 ps | all three | schematic, gt_osc extracted | reported |
 | code_span_m150, code_span_zero, code_span_p150 (project rows): codes of a frame | at most 1 | 1 in every frame | all three | schematic, gt_osc extracted | met |
 | power: VDDA power converting | <= 1.5 mW | 1.237 mW | tt | schematic, gt_osc extracted | met |
-| share1..7: oscillator share / direct share - 1 | +-1 % | -1.78 .. +1.82 %, 17 of 63 outside | all three, 3 mismatch samples | schematic, gt_osc extracted | pending |
-| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.6 ps | all three | schematic, gt_osc extracted | met |
-| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.7 .. 381.7 ps | all three, 3 samples | schematic, gt_osc extracted | met |
+| share1..7: oscillator share / direct share - 1 | +-1 % | -1.78 .. +1.82 %, 17 of 63 outside | all three, 3 mismatch samples | gt_dline schematic (judged extracted), gt_osc extracted | unmet, pending |
+| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.6 ps | all three | gt_dline schematic (judged extracted), gt_osc extracted | within the limit on the schematic, not met until the extracted line is used (pending layout_dline) |
+| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.7 .. 381.7 ps | all three, 3 samples | gt_dline schematic, gt_osc extracted | met on the schematic |
 | wake: PD release to first settled code | <= 200 ns | 142.05 ns | slow_cold | schematic, gt_osc extracted | met |
 | pd_current: VDDA current in PD, clocks running | <= 200 nA | 839 nA | fast_hot | schematic, gt_osc extracted | pending |
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
@@ -102,18 +107,27 @@ stand in two rows around a wiring channel, with a dummy at each row end, and the
 capacitors lie under the VSSA rail. The extracted wiring makes the loop slower: the osc bench's
 lap with an eight-stage stand-in path is 1226 ps on the schematic and 1908 ps extracted at tt,
 and the cal bench's Pa(0) through the line is 1657 ps extracted against about 1237 ps on the
-schematic (osc_loop block bench). 
+schematic (osc_loop block bench).
+
 gt_dline is drawn too (doc/gt_dline_layout.png, from the GDS of `make layout`), by the same
 procedures (layout/common.tcl). All 432 devices stand in one row 674 um long. The front end
 (PD and mode inverters, latch enable, CK1 buffer, receivers around the path-input gates) is
 followed by the eight stages, each with its select logic, between the two halves of the
-18-unit starve diode. Path b's cells repeat path a's at the same offsets, so every b wire has
-the length of its a wire. The four bias-line resistors and caps follow in the order a, b, b, a,
-and dummies end each row. No schematic device was changed. The bias lines run on metal4 tracks
-of their own over the nMOS row. The extracted wiring is about as large as each path node's
-designed load, so a stage takes about twice its schematic delay and the receivers' stretch
-outlasts the cycle at slow_cold (doc/failures.md). signoff/gigtick.toml therefore still
-simulates gt_dline on its schematic.
+18-unit starve diode. Path b's cells repeat path a's at the same offsets. The four bias-line
+resistors and caps follow in the order a, b, b, a, and dummies end each row. No schematic
+device was changed. The bias lines run on metal4 tracks of their own over the nMOS row.
+
+The one-row layout does not work yet. The extracted gt_dline of f502e30 (design review S3) has
+18.8 to 21.4 fF of wire on every pa_k and pb_k, against about 7 fF of designed MIM load, and
+its a and b outputs are not matched (A7 carries 73.2 fF, B7 26.1 fF). A stage therefore takes
+about twice its schematic delay, and the receivers' stretch outlasts the cycle at slow_cold
+(doc/failures.md). signoff/gigtick.toml still simulates gt_dline on its schematic, so the share
+and delay_sum rows above stand on the schematic, while the specification judges them on the
+extracted line. The planned fix is a redraw in facing path-a and path-b rows with the select
+logic beside them, each path node under 3 fF of wire and A7 and B7 within 2 fF of each other,
+with the MIM loads trimmed by the remaining wire. Note that the dline bench on the extracted
+block still takes an ideal IB_DL, ideal controls and light loads (two small inverters and 2 fF
+on each of A7 and B7), so it does not yet drive and load the line as the core does.
 
 ## Layout of the project
 
