@@ -1,11 +1,14 @@
 Design review table
 ===================
 
-Every case raised in the reviews of the plan and of the first whole circuit, with its severity,
-the fix as built or the reason there is none yet, and the test or run that covers it. Cases
-O1 to B5 come from the review of the plan, 1 to 3 from its second reading, and R1 to R6 from
-the review of the first whole circuit. "Open" means the fix is not built, and the item stands
-in signoff/pending. Figures are from the schematics, except those of the drawn gt_osc.
+Every case raised in the reviews of the plan, of the first whole circuit and of the settled
+loop, with its severity, the fix as built or the reason there is none yet, and the test or run
+that covers it. Cases O1 to B5 come from the review of the plan, 1 to 3 from its second
+reading, R1 to R6 from the review of the first whole circuit, and S1 to S6 from the third
+review, of the settled loop and the drawn delay line on f502e30. "Open" means the fix is not
+built, and the item stands in signoff/pending. "In work in this step" means the fix is being
+built in this step, and its figures are added when it lands. Figures are from the schematics,
+except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +170,82 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        offset by 0.7 ps (the third frame read one RAW count apart), so four stay.
      - the CPU and wall time .ci/run prints, README
      - open: a settled start of the whole-core runs is not built
+   * - S1
+     - high
+     - No fix yet, because it needs a new pump (a later step). The pump's UP/DN gain ratio r
+       bends the reading inside every code step by (r - 1) / (2 (r + 1)) of a step (about
+       94 ps), and the bend is zero at every code point, so calibration cannot remove it. At tt
+       the loop balances at -149.40, +2.78 and +150.77 ps on the direct steps, and the
+       zero-skew point sits 2.1 ps above the line through the other two. A behavioural loop
+       estimate in the review with r = 1.08 gives an INL of 1.24 ps against the best line
+       (1.69 ps end points) before any share error. The planned fix makes the charge per cycle
+       linear in the residue with one gain for both signs. Either one polarity is used, with a
+       fixed offset at the PFD of about 1.5 code steps from starved cells that track the line
+       and a matching DC bleed from VG, or both polarities come from the same device type. The
+       model is to carry r at the loop's own VINT levels.
+     - project row loop_balance (balance at 0, +-150 ps and the half-code points linear within
+       0.3 ps at tt and fast_hot); pump_match at the loop's levels; the model's inl and agree
+       rows
+     - open: loop_balance, pump_match
+   * - S2
+     - high
+     - In work in this step. Only the step cap changed and share5 at tt moved from +1.57 to
+       -0.66 % (2.2 points), so the share rows cannot resolve +-1 %. Each Delta(D) is one edge
+       pair after two CLK1 cycles, and each period is a 5-lap mean, with 6 or 7 laps in the
+       whole window at slow_cold, while one percent of a share is about 1 ps of a 97 ps step.
+       The planned fix averages Delta(D) over at least 4 edges and each period over at least 16
+       laps, and tightens the cal run's tolerances until halving the step cap moves no share by
+       more than 0.2 point. Then the share rows judge the circuit.
+     - the cal bench at tt and slow_cold, each run with the two step-cap settings, both
+       recorded; share rows
+     - in work in this step
+   * - S3
+     - high
+     - No fix yet, because the line must be redrawn (a later step). The one-row layout puts
+       18.8 to 21.4 fF of wire on every pa_k and pb_k against about 7 fF of designed MIM load,
+       and A7 carries 73.2 fF against 26.1 fF on B7, so the extracted dline_sum is 545.7 ps at
+       fast_hot and has no value at tt and slow_cold. The one bench on the extracted line
+       (dline_direct) takes an ideal IB_DL, ideal controls and 2 fF loads. Until the redraw,
+       README.md and signoff/pending say that share1..7 and delay_sum stand on the schematic,
+       and delay_sum is not counted as met. The planned fix folds the line into facing path-a
+       and path-b rows with the select logic beside them, each path node under 3 fF of wire and
+       A7 and B7 within 2 fF, trims the MIM loads by the remaining wire, sets gt_dline's layout
+       key in gigtick.toml, and feeds the dline bench from gt_bias with the core's loads.
+     - dline_sum and the cal rows (share1..7, delay_sum) on the extracted line at three
+       corners; benches/blocks/pfdcp_decide.sp with the extracted latency
+     - open: layout_dline, gt_dline:spec:dline_sum
+   * - S4
+     - high
+     - No fix yet, because it needs the margin of the S1 fix. Each skew row is read from one
+       48-cycle frame, where one RAW count is 2 tau / 48, about 2 ps. CI read -3.14 ps at
+       -150 ps and tt against a limit of 4 ps, and a frame one count away reads -5.17 ps. The
+       skew runs are to read at least two frames, with the row taking the worst, inside the CI
+       budget.
+     - tdc rows skew_m150_tt, skew_p150_tt, skew_m150 and skew_p150 at three corners, over two
+       frames
+     - open: skew_frames (the rows are met on one frame)
+   * - S5
+     - high
+     - No fix yet, because every block needs new gating (a later step). A per-block run at
+       fast_hot read gt_dline 373 nA and the other four 319 nA together (gt_pfdcp 135, gt_osc
+       101, gt_flash 72, gt_bias 11 nA) against 200 nA. Off devices leak about 4 nA/um there,
+       so the whole macro can keep only about 50 um of off width across its supply. The planned
+       fix puts PD-gated footers or headers of stacked long-channel devices on each block's
+       logic and cell arrays, sized for a droop that is checked against the shares and the PFD
+       timing, with a per-block PD budget table.
+     - pd row at fast_hot; a per-block pd deck (pd_budget); the cal and pfdcp_timing benches
+       unchanged
+     - open: pd_current, pd_budget
+   * - S6
+     - high
+     - In work in this step. A fresh-clone .ci/run of f502e30 took 70.5 min on 8 cores and
+       451 CPU-minutes, about 52 % in the whole-core runs and 39 % in the sixteen cal-type
+       runs. A machine of the documented kind has 2 cores, where the same run needs close to
+       four hours against CI's 120 minutes. The planned fix starts the whole-core runs from a
+       settled state, starts each cal setting from its own operating point so that a cal-type
+       run takes about 3 CPU-minutes, and chooses each deck's tolerances by comparing its
+       figures before and after (on an 80 ns whole-core run at tt, KLU saved 6 %, trtol = 20
+       saved 15 % and reltol = 3e-3 saved 39 % of the CPU time, power within 0.1 %). The budget
+       is 150 CPU-minutes before the model bench and 200 with it.
+     - the CPU and wall time that .ci/run prints; a table of CPU-minutes per bench in README.md
+     - in work in this step
