@@ -1,6 +1,4 @@
-"""Running ngspice for the project's command benches (tdc, stab): one run, one folder, one
-thread. A run is given the corner header and the cells' netlist that signoff hands the bench
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and the kit's OSDI models through its own .spiceinit."""
+"""ngspice runs of the command benches."""
 
 from __future__ import annotations
 

@@ -1,30 +1,4 @@
-"""Pump gain fit of the gt_pfdcp gain bench: UP and DN gains and the charge at zero skew.
-
-The deck writes pfdcp_gain.txt (ngspice wrdata with a header) with the columns v(vdda), v(a7),
-v(b7), v(intrst), v(tag) and vcint, the voltage across Cint (VINT - VG), which is the pump's
-charge over Cint. Every cycle starts on a rising edge of A7. Its skew is
-s = t(B7 rise) - t(A7 rise), so s > 0 means A7 leads and the pump moves VINT up. Its step is
-vcint SAMPLE_AFTER after its own A7 edge minus the same sample of the cycle before, both taken
-before the falling edges, when the integrator has settled.
-
-The tag voltage, read at the A7 edge, names the VINT level a cycle belongs to (1 mid, 2 high,
-3 low, 0 a cycle the fit leaves out). At a level, each skew step is followed by zero-skew
-cycles, and its charge is the sum of the steps of its own cycle and of those zero-skew cycles:
-the dump node and the bias recover over a few cycles, and that tail is charge the step put on
-Cint too. The UP gain is the least-squares slope of that charge against s over the groups with
-s > 0, the DN gain the same over s < 0, each with its own intercept, so a constant per-cycle
-drift cancels out of both, and
-
-  gain_mismatch_pct = 100 * (up - dn) / ((up + dn) / 2)
-
-The printed gain_mismatch_pct is the level value of largest magnitude, with its sign. The step
-at zero skew is the mean step of the zero-skew cycles before the first level, and
-zero_charge_ps is that step divided by the mid level's mean gain: the skew that would carry the
-same charge.
-
-Usage: python3 -m gtmeas.pump [RUN_DIR]   (default $SIGNOFF_DIR; prints `name = number` lines;
-exits non-zero on bad input)
-"""
+"""Pump gain fit of the gt_pfdcp gain bench."""
 import os
 import sys
 

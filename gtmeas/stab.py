@@ -1,12 +1,4 @@
-"""Loop gain of a feedback amplifier inside a leaf cell, by Middlebrook voltage injection at a gate.
-
-The cell's subckt is copied under a new name with the gate of one named device cut from its net
-and a series AC source inserted: the driver side keeps the old net name, the gate side becomes the
-node STAB_X. With VSTAB_INJ from STAB_X (+) to the driver net (-), the loop gain is
-T = -v(driver side) / v(gate side). At a gate the load is a capacitance much smaller than the
-driver's, so the voltage-injection error is small. The phase margin is 180 deg plus the phase of
-T (unwrapped from DC, where T is positive for negative feedback) at the first |T| = 1 crossing.
-"""
+"""Loop gain by voltage injection at a gate."""
 import math
 import re
 import subprocess

@@ -1,27 +1,4 @@
-"""Corrected TDC readings from the frame files of co-simulated gt_conv runs.
-
-A frame file is written by benches/cosim/gt_conv_cosim.sv in the run folder:
-
-    # gt_conv frames
-    # dk d1 d2 d3 d4 d5 d6 d7
-    # t_ps start_ps valid frame raw word
-    t_ps start_ps valid frame raw word      one line per word, or per fall of VALID
-
-A word counts periods of REFCLK (Tref = 10 ns) over 16 * 2^14 oscillator periods, summed
-over a 48-cycle frame with each d_k about twice its cell delay, so
-
-    skew = WORD * Tref / (2 * 16 * 2^14 * 48)
-
-The tdc bench takes the zero-skew offset as the mean of 4 settled valid frames of the 0 ps run
-and, for the runs at -150 and +150 ps, the error of their first valid frame (skew_frames = 1)
-after subtracting that offset; over more frames it reports the worst (largest magnitude, with
-its sign).
-
-Command line:
-    python3 -m gtmeas.tdc measure --m150 F --zero F --p150 F [--dk d1,..,d7] [--frames 4]
-    python3 -m gtmeas.tdc check F --raw 240 --word 343200 --frames 5 [--dk d1,..,d7]
-print `name = value` figures and exit non-zero on any fault in the files.
-"""
+"""Corrected TDC readings from frame files."""
 
 from __future__ import annotations
 

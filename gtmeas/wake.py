@@ -1,20 +1,4 @@
-"""Wake-up time of the whole converter from the code stream of a co-simulated core run.
-
-A wake run (benches/wake.py) writes core.txt with ngspice wrdata (one time column, vector names
-in the header): v(clk1), v(vint), v(vref), v(q1)..v(q7), v(int_rst). The logic samples the code
-on each CLK1 rising edge, so
-
-    code[n]  = number of Q1..Q7 above VDDA/2 just before CLK1 rising edge n
-    levels   = (c, c + 1) with c = max{D : Delta(D) < T - offset}: the two codes a settled loop
-               alternates between at skew T, from the direct delays Delta(D) = t(A7) - t(B7) of
-               the cal run at the same corner (UP while Delta(code) < T raises the code);
-               offset = -(r(+T) + r(-T)) / 2, with r the mean of Delta(code) over the last
-               codes of the runs at +T and -T
-    wake     = t(edge n0) - t(PD release), n0 the first edge with INT_RST low from which
-               `hold` codes in a row stay on the two levels.
-
-Usage: python3 -m gtmeas.wake CORE_TXT T_PS T_RELEASE_NS DELTA0_PS,..,DELTA7_PS
-"""
+"""Wake-up time from a core run."""
 
 from __future__ import annotations
 
@@ -22,6 +6,7 @@ import sys
 from pathlib import Path
 
 HOLD = 16
+USAGE = "Usage: python3 -m gtmeas.wake CORE_TXT T_PS T_RELEASE_NS DELTA0_PS,..,DELTA7_PS"
 
 
 class WakeError(ValueError):
@@ -116,7 +101,7 @@ def wake_time(edges: list[tuple[float, int, bool]], lv: tuple[int, int], t_relea
 def main(argv: list[str] | None = None) -> int:
     a = sys.argv[1:] if argv is None else argv
     if len(a) != 4:
-        print(__doc__.strip().split("\n")[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         cols = read_core(a[0])

@@ -102,3 +102,15 @@ def test_run_levels_refuse_missing_runs_and_bad_codes():
         wake.run_levels(DELTA, 150.0, {150.0: [5, 6], -150.0: []})
     with pytest.raises(wake.WakeError):
         wake.run_levels(DELTA, 150.0, {150.0: [5, 9], -150.0: [1, 2]})
+
+
+def test_main_usage_and_missing_file(tmp_path, capsys):
+    # wrong argument count: the usage line, exit 2
+    assert wake.main([]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err == wake.USAGE
+    assert err.startswith("Usage: python3 -m gtmeas.wake CORE_TXT T_PS T_RELEASE_NS")
+
+    # a core file that is not there fails
+    delta = ",".join(str(d) for d in DELTA)
+    assert wake.main([str(tmp_path / "core.txt"), "150", "20", delta]) == 1

@@ -25,9 +25,37 @@ gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF
 ## benches/blocks/pfdcp_decide.sp
 
 gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Run it with tools/gtsim; it is a design bench, not in CI.
+
 ## benches/blocks/pfdcp_gain.sp
 
 gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. Note that the levels hold only while the zero-skew charge is small: at slow_cold and fast_hot it walks VINT by 6 to 8 mV a cycle, so the high and low levels there lie 170 to 550 mV from their intended +-4 LSB and their figures are not the gains there (doc/failures.md).
+
+The deck writes pfdcp_gain.txt (ngspice wrdata with a header) with the columns v(vdda), v(a7),
+v(b7), v(intrst), v(tag) and vcint, the voltage across Cint. Every cycle starts on a rising
+edge of A7, and its skew is s = t(B7 rise) - t(A7 rise), so s > 0 means A7 leads and the pump
+moves VINT up. A cycle's step is vcint 2.8 ns after its own A7 edge minus the same sample of
+the cycle before, both taken before the falling edges, when the integrator has settled. The
+tag, read at the A7 edge, names the level of the cycle:
+
+| tag | cycle |
+|---|---|
+| 1 | mid level (VREF) |
+| 2 | high level (about +4 LSB) |
+| 3 | low level (about -4 LSB) |
+| 0 | left out of the fit (the walks between levels) |
+
+Because each group has its own intercept, a constant drift per cycle cancels out of both
+gains, and the mismatch at a level is
+
+    gain_mismatch_pct = 100 * (up - dn) / ((up + dn) / 2)
+
+The zero-skew step is the mean step of the zero-skew cycles before the first level, and
+zero_charge_ps divides it by the mid level's mean gain, which gives the skew that would carry
+the same charge. The fit refuses a cycle with 5 ps <= |s| < 20 ps, an A7 edge without exactly
+one B7 edge within 1 ns, a level with fewer than three skews on a side, and a step with fewer
+than two zero-skew cycles after it. You can rerun the fit on a run folder with
+`python3 -m gtmeas.pump [RUN_DIR]` (default $SIGNOFF_DIR). It prints `name = number` lines and
+exits non-zero on bad input.
 
 ## benches/blocks/pfdcp_settle.sp
 
@@ -65,10 +93,89 @@ gigtick tdc core run: the whole analog core with the conversion logic co-simulat
 
 osim_selftest: gt_conv co-simulated with no transistors (first line dropped by tools/gtsim). Proves the d_cosim harness end to end: CLK1 at 250 MHz and a fixed code 5 of 7 (Q1..Q5 = 1) from sources; unequal d_k 2400, 2450, .., 2700 by plusargs, so that a swapped bit order shows: expected RAW = 5 * 48 = 240 and WORD = 48 * (2 * 12500 - 17850) = 343200 (reversed order would give 391200). A PD pulse at 1.0 .. 1.1 us restarts the wake sequence; the words after it must still use the loaded d_k. Check: make cosim-selftest (mk/logic.mk). Run folder build/dev/NAME: the .vvp is at ../../cosim from there.
 
+## benches/stab.py
+
+stab bench: the phase margin of each feedback amplifier, by breaking its loop at a gate in an
+.ac run (command bench, one run per loop and operating point). The integrator OTA of gt_pfdcp
+is broken at the gate of XMOTA_INN at VINT = VREF - 4.5 LSB, VREF and VREF + 4.5 LSB, and the
+V/R converter of gt_bias at the gate of XMVR_P. pm_deg is printed once per amplifier, at its
+worst operating point.
+
+gtmeas.stab copies the cell's subckt under a new name with the gate of the named device cut
+from its net and a series AC source, VSTAB_INJ, inserted. The driver side keeps the old net
+name and the gate side becomes the node STAB_X. With VSTAB_INJ from STAB_X (+) to the driver
+net (-), the loop gain is
+
+    T = -v(driver side) / v(gate side)
+
+This is Middlebrook's voltage injection. At a gate the load is a capacitance much smaller than
+the driver's, so the injection error is small. The phase margin is 180 deg plus the phase of T
+at the first crossing of |T| = 1, with the phase unwrapped from DC, where T is positive for
+negative feedback.
+
 ## benches/tdc.py
 
 tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
 
+benches/cosim/gt_conv_cosim.sv writes each run's frame file, gt_frames.txt, into the run
+folder. Three comment lines (`# gt_conv frames`, `# dk d1 .. d7` with the loaded registers, and
+the column names) are followed by one line per word, or per fall of VALID:
+
+| column | meaning |
+|---|---|
+| t_ps | CLK1 rise before the word, ps |
+| start_ps | first sample of the word's frame, ps (0 on a fall of VALID) |
+| valid | VALID |
+| frame | FRAME, which toggles with every new word |
+| raw | RAW, the sum of the frame's 48 codes |
+| word | WORD, the corrected reading |
+
+A word counts periods of REFCLK (Tref = 10 ns) over 16 * 2^14 oscillator periods, summed over
+a 48-cycle frame with each d_k about twice its cell delay, so
+
+    skew = WORD * Tref / (2 * 16 * 2^14 * 48)
+
+The offset is the mean of 4 settled valid frames of the 0 ps run. The runs at -150 and +150 ps
+give the error of their first valid frame after that offset is subtracted. Over more frames
+(`--skew-frames`) the worst error is reported, the one of largest magnitude with its sign. You
+can read frame files by hand:
+
+    python3 -m gtmeas.tdc measure --m150 F --zero F --p150 F [--dk d1,..,d7] [--frames 4]
+    python3 -m gtmeas.tdc check F --raw 240 --word 343200 --frames 5 [--dk d1,..,d7]
+
+Both print `name = value` figures and exit non-zero on any fault in the files. The check form
+is the harness self-test of benches/cosim/cosim_selftest.sp.
+
 ## benches/wake.py
 
 wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The cal deck at this corner gives the direct delays Delta(0..7) and the registers. Two whole-core runs at +150 and -150 ps follow in parallel, PD released at 20 ns from a cold start with the logic's wake sequence co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.
+
+Each run writes core.txt with ngspice wrdata (one time column, vector names in the header):
+v(clk1), v(vint), v(vref), v(q1)..v(q7) and v(int_rst). The logic samples the code on each
+CLK1 rising edge, and gtmeas.wake reads it the same way:
+
+    code[n] = number of Q1..Q7 above VDDA/2 just before CLK1 rising edge n
+    levels  = (c, c + 1), c = max{D : Delta(D) < T - offset}
+    offset  = -(r(+T) + r(-T)) / 2, r the mean of Delta(code) over a run's last 32 codes
+    wake    = t(edge n0) - t(PD release)
+
+Here Delta(D) = t(A7) - t(B7) are the direct delays of the cal run at the same corner, and UP
+while Delta(code) < T raises the code. n0 is the first edge with INT_RST low from which 16
+codes in a row stay on the two levels. You can read one run by hand with
+`python3 -m gtmeas.wake CORE_TXT T_PS T_RELEASE_NS DELTA0_PS,..,DELTA7_PS`, which prints the
+lower level and wake_ns. Note that it takes the levels at T_PS itself, so you give it the skew
+less the offset.
+
+## Measurement code
+
+gtmeas/ngspice.py runs ngspice for the tdc and wake benches (through gtmeas.corerun), one run
+to a folder and one thread to a run, and writes the .spiceinit that gtmeas.stab uses for its
+own runs too. The deck of a run is a title, the corner header and the cells' netlist that
+signoff hands the bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), and then the bench body. The kit's
+OSDI models are loaded through the folder's own .spiceinit. A run that exits non-zero or logs
+an error, an abort or a timestep too small fails. The same module reads wrdata files for
+gtmeas.cal and gtmeas.pump, and refuses a missing file or column, a garbled or non-finite line
+and a time that does not rise.
+
+gtmeas/crossings.py turns the logs of `make crossings` into build/crossings/results.txt,
+judging every echoed `name = number` figure against its block's budget.
