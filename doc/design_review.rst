@@ -30,7 +30,8 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - Every stage regenerates both paths, and calibration runs in thermometer settings Pa(D),
        Pb(D) with d_k = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)].
      - cal bench share rows, tdc skew rows
-     - nominal shares within 0.8 %, 6 of 63 mismatch values just outside 1 %
+     - open: 17 of 63 share values outside 1 % in the CI run of e32df43, on gt_dline's
+       schematic (S2, S3)
    * - O3
      - high
      - One-shot start on OSC_EN rising, and a slower falling edge in the buffer chain.
@@ -73,7 +74,7 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - medium
      - The pd row judges VDDA. Clocks gated in PD, gate devices next to the outputs.
      - pd bench, flow leakage
-     - pd_current 692 nA against 200: open
+     - open: pd_current 839 nA against 200 at fast_hot (S5)
    * - B5
      - high
      - Short cal-type runs, whole-core runs in parallel (see R6).
@@ -121,8 +122,9 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        in 3 samples; bias lines within 1 mV 96.3 ns after PD release at slow_cold (from 246).
      - project row delay_sum_samples (cal bench, 3 samples, every corner); bias bench lines_ns;
        wake row
-     - built; two fast_hot samples 281.0 and 272.7 ps, but their shares reach +1.83 % (open);
-       tt samples and the wake row not run in this step
+     - built: delay_sum_samples 272.7 .. 381.7 ps in the CI run of e32df43, on gt_dline's
+       schematic, so delay_sum is not counted as met until the extracted line is used (S3);
+       the wake row is met in a design run at slow_cold (R4)
    * - R3
      - high
      - The gain bench shows the mismatch (3 to 17 % between UP and DN gains at tt and
