@@ -62,7 +62,9 @@ built yet; their rows stand in signoff/pending.
 The specification judges share1..7 and delay_sum on the extracted delay line, but
 signoff/gigtick.toml still simulates gt_dline on its schematic (see Drawn blocks). Those rows
 therefore stand on the schematic view only, and delay_sum is not counted as met until the
-drawn line is used in the gigtick benches (pending row layout_dline).
+drawn line is used in the gigtick benches (pending row layout_dline). Each skew row is read
+from one 48-cycle frame, where one RAW count is about 2 ps, and a frame one count away from the
+one read at -150 ps and tt would give -5.17 ps (design review S4, pending row skew_frames).
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
