@@ -36,7 +36,8 @@ xl7 q7 vddf 0 qload
 .ic v(xdut.dn)={vdd} v(xdut.qbb)=0 v(xdut.hq)={vdd}
 .option method=gear reltol=1e-4
 .save v(a7) v(b7) v(ck1) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
-.tran 2p 40n
+* A 5 ps step cap read the first UP - DN within 0.04 ps of a 2 ps cap at tt, for 40 % of the CPU.
+.tran 5p 40n
 .control
 run
 let half = 0.5 * v(a7)[length(v(a7)) - 1] + 0.3
