@@ -24,7 +24,8 @@ xcq6 q6 0 cparasitic c=2f
 xcq7 q7 0 cparasitic c=2f
 xcod oscdiv 0 cparasitic c=2f
 .option method=gear reltol=1e-4
-.tran 20p 300n uic
+* A 50 ps step cap read 843 nA against 839 nA with 20 ps at fast_hot, for half the CPU.
+.tran 50p 300n uic
 .save i(vdda)
 .control
 run
