@@ -11,13 +11,16 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from gtmeas import cal, corerun, ngspice, tdc, wake  # noqa: E402
 
-# The first valid frame starts at about 202 ns (d_k load, 32 cycles of INT_RST, 17 more);
-# each word leaves 3 cycles after its frame, the first at 402 ns and the fourth at 978 ns, so
-# the runs stop 8 ns after the last word they need.
-FIRST_FRAME = "220n"
-RUNS = {"m150": {"SKEW": "-150p", "STOP": "410n"},
-        "zero": {"SKEW": "0", "STOP": "986n"},
-        "p150": {"SKEW": "150p", "STOP": "410n"}}
+# The runs start from the operating point, so the logic build with a 4-cycle wake hold is
+# used: the product's 30 cycles wait for the bias to start after PD release, which has
+# happened at the operating point. The first valid frame then starts at 98 ns (d_k load at
+# 10 ns, 6 cycles of INT_RST, 17 more). Each word leaves 3 cycles after its frame, the first
+# at 298 ns and the fourth at 874 ns, so the runs stop 8 ns after the last word they need.
+LOGIC = "gt_conv_cosim_hold4.vvp"
+FIRST_FRAME = "98n"
+RUNS = {"m150": {"SKEW": "-150p", "STOP": "306n"},
+        "zero": {"SKEW": "0", "STOP": "882n"},
+        "p150": {"SKEW": "150p", "STOP": "306n"}}
 ZERO_FRAMES, SKEW_FRAMES = 4, 1
 
 
@@ -36,7 +39,7 @@ def main() -> int:
     _delta, dk = corerun.calibrate(ROOT, out, hdr, net)
     print("tdc registers d1..d7: " + " ".join(map(str, dk)))
     runs = {n: dict(f, PD="0", PFROM=FIRST_FRAME) for n, f in RUNS.items()}
-    logs = corerun.core_runs(ROOT, out, hdr, net, dk, runs)
+    logs = corerun.core_runs(ROOT, out, hdr, net, dk, runs, LOGIC)
     r = tdc.measure(out / "m150" / "gt_frames.txt", out / "zero" / "gt_frames.txt",
                     out / "p150" / "gt_frames.txt", dk=tuple(dk), frames=ZERO_FRAMES,
                     skew_frames=SKEW_FRAMES)

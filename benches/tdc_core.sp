@@ -5,9 +5,10 @@
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
 * Use trapezoidal at reltol 1e-3, because gear at 1e-4 costs 2.5 times the CPU (doc/failures.md).
-.option method=trap reltol=1e-3
-* Start from zero with VDDA ramped in 2 ns, as at power-up: the bias starts on its own.
-vdda vdda 0 pwl(0 0 2n {vdd})
+* KLU finds the whole core's operating point at every corner; the sparse solver does not.
+.option method=trap reltol=1e-3 klu
+* Start from the operating point: the bias is up, and in PD the core sits in its PD state.
+vdda vdda 0 {vdd}
 vpd pds 0 @PD@
 rpd pds pd 200
 vc1 c1s 0 pulse(0 {vdd} 2n 80p 80p 1.92n 4n)
@@ -24,7 +25,7 @@ xwc2 clk2 0 cparasitic c=5f
 xwod oscdiv 0 cparasitic c=2f
 .save v(clk1) v(vint) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(int_rst) i(vdda)
 .csparam vddv={vdd}
-.tran 100p @STOP@ uic
+.tran 100p @STOP@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -29,10 +29,12 @@ def calibrate(root: Path, out: Path, hdr: Path, net: Path) -> tuple[list[float],
 
 
 def core_runs(root: Path, out: Path, hdr: Path, net: Path, dk: list[int],
-              runs: dict[str, dict[str, str]]) -> dict[str, str]:
+              runs: dict[str, dict[str, str]],
+              logic: str = "gt_conv_cosim.vvp") -> dict[str, str]:
     """Starts one whole-core run per entry of `runs` (name -> template fields SKEW, STOP, PD,
-    PFROM), all in parallel, and returns their logs; raises if any fails."""
-    vvp = root / "build" / "cosim" / "gt_conv_cosim.vvp"
+    PFROM), all in parallel, with the logic build `logic` of build/cosim, and returns their
+    logs; raises if any fails."""
+    vvp = root / "build" / "cosim" / logic
     if not vvp.is_file():
         raise ngspice.SimError(f"{vvp.name} is not built (make cosim)")
     args = " ".join([f'"{vvp}"'] + [f'"+dk{k}:{v}"' for k, v in enumerate(dk, 1)])

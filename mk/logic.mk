@@ -1,6 +1,7 @@
 # Logic of the CLK1 domain (rtl/gt_conv.sv), its Icarus bench and its d_cosim harness.
 # Included by the top Makefile. Targets:
-#   cosim           build/cosim/gt_conv_cosim.vvp, the top that d_cosim runs (ivlng)
+#   cosim           build/cosim/gt_conv_cosim.vvp, the top that d_cosim runs (ivlng), and
+#                   gt_conv_cosim_hold4.vvp, the same with a 4-cycle wake hold for the tdc runs
 #   logic-test      the self-checking Icarus bench tests/test_conv.sv
 #   cosim-selftest  benches/cosim/cosim_selftest.sp in ngspice (tools/gtsim, tt), then the
 #                   frame file checked: 5 words of RAW 240, WORD 343200 with the loaded d_k
@@ -8,16 +9,23 @@ IVERILOG   ?= iverilog
 IVFLAGS    := -g2012 -Wall
 CONV_RTL   := rtl/gt_conv.sv
 COSIM_VVP  := build/cosim/gt_conv_cosim.vvp
+COSIM_HOLD4 := build/cosim/gt_conv_cosim_hold4.vvp
 PYTHON_LOGIC ?= python3
 
 .PHONY: cosim logic-test cosim-selftest
 
-cosim: $(COSIM_VVP)
+cosim: $(COSIM_VVP) $(COSIM_HOLD4)
 
 # -s names the root: ivlng connects the d_cosim vectors to the first top module's ports.
 $(COSIM_VVP): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -o $@ $^
+
+# The tdc runs start from the operating point, where the bias is already up, so the hold
+# before INT_RST falls only has to outlast the register load.
+$(COSIM_HOLD4): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -Pgt_conv_cosim.WAKE_HOLD=4 -o $@ $^
 
 build/cosim/test_conv.vvp: $(CONV_RTL) tests/test_conv.sv
 	@mkdir -p $(@D)
