@@ -21,8 +21,9 @@ $(COSIM_VVP): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -o $@ $^
 
-# The tdc runs start from the operating point, where the bias is already up, so the hold
-# before INT_RST falls only has to outlast the register load.
+# The tdc runs start from the operating point, where the bias is already up, so 4 cycles of
+# INT_RST are enough: they outlast the register load and let the first CKC edges set the
+# flash latches, which the operating point can leave at mid-rail.
 $(COSIM_HOLD4): $(CONV_RTL) benches/cosim/gt_conv_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s gt_conv_cosim -Pgt_conv_cosim.WAKE_HOLD=4 -o $@ $^

@@ -67,8 +67,8 @@ osim_selftest: gt_conv co-simulated with no transistors (first line dropped by t
 
 ## benches/tdc.py
 
-tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, from the core's operating point, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1. The logic is the build with a 4-cycle wake hold (build/cosim/gt_conv_cosim_hold4.vvp), because the product's 30 cycles wait for a bias that is already up at the operating point. The first frame then starts at 98 ns and its word leaves at 298 ns; the skew runs stop at 306 ns and the zero-skew run, with 4 frames, at 882 ns; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
 
 ## benches/wake.py
 
-wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The cal deck at this corner gives the direct delays Delta(0..7) and the registers. Two whole-core runs at +150 and -150 ps follow in parallel, PD released at 20 ns from a cold start with the logic's wake sequence co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.
+wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The cal deck at this corner gives the direct delays Delta(0..7) and the registers. Two whole-core runs at +150 and -150 ps follow in parallel, each from the core's operating point in PD, with PD released at 20 ns and the product's wake sequence (WAKE_HOLD 30) co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.

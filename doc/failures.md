@@ -123,9 +123,11 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   (wake bench) failed the same way, with NaN on the resistors' thermal nodes as well.
 - Cause: the solver loses the operating point of the dynamic TSPC nodes at -40 C.
 - Fix: `.option klu` in the cal deck (no .noise analysis there, which KLU breaks), where the
-  operating point then converges. The whole core fails with KLU too: the whole-core and pd
-  decks start from zero (uic) with VDDA ramped up in 2 ns, as at power-up, and the bias starts
-  on its own start-up circuit.
+  operating point then converges. The whole core failed with KLU too at first, so the
+  whole-core and pd decks started from zero (uic) with VDDA ramped up in 2 ns. Since the
+  floating nodes of gt_dline and gt_flash were tied off in PD, the whole core's operating
+  point converges with KLU at every corner (after dynamic gmin stepping), in PD and out of
+  it, and benches/tdc_core.sp starts from it. The pd deck still starts from zero.
 
 ## gt_flash: a stuck comparator output (hysteresis)
 - Seen: flash block bench at tt: each comparator gave the same Q every cycle for +-1 mV.
@@ -530,3 +532,19 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Fix: CK1 is driven 0.9 ns before A7 and saved, and the delay reads CK1 to CKC. Design runs
   (tools/gtsim): first UP - DN 101.6, 98.3 and 102.3 ps at tt, slow_cold and fast_hot, CKC
   276.6 ps after CK1 at tt.
+
+## Whole-core runs at a looser reltol: the slow_cold +150 ps frame moves
+- Seen: the tdc runs from the operating point with fixed registers (design runs, schematic,
+  gt_osc extracted): at reltol 3e-3 and trtol 20 every word at tt was unchanged and the runs
+  took 43 % less CPU, but at slow_cold the +150 ps frame read RAW 256 against 246 at
+  reltol 1e-3 (about +22 ps) and the -150 ps frame 110 against 108. The +150 ps frame alone
+  read 256 at reltol 3e-3, 251 at 2e-3 and 246 at 1e-3 and at 3e-4. trtol 20 at reltol
+  1e-3 left it at 246.
+- Cause, not traced further: the share of code 6 at +150 ps went from one cycle in 8 to one
+  in 3, so the error is in the charge integrated every cycle, not in one decision. At
+  slow_cold the loop balances against the pump's large zero-skew charge (about 23 ps, design
+  review R3), which comes from UP and DN overlapping through the PFD reset, and a looser
+  reltol most likely integrates those short overlapping pulses less exactly. tt, with a
+  small zero-skew charge, kept every word.
+- Fix: the whole-core deck keeps reltol 1e-3, the loosest setting whose slow_cold frames agree
+  with those at 3e-4. The CPU saving that reltol 3e-3 would give is not taken (doc/runs.md).
