@@ -5,10 +5,9 @@
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
 * Use trapezoidal at reltol 1e-3, because gear at 1e-4 costs 2.5 times the CPU (doc/failures.md).
-* Keep reltol at 1e-3: a looser one moves the slow_cold frames, while trtol 20 and a 1 ns
-* step cap move no row (doc/runs.md).
+* Keep reltol at 1e-3, because a looser one moves the slow_cold frames (doc/failures.md).
 * KLU finds the whole core's operating point at every corner; the sparse solver does not.
-.option method=trap reltol=1e-3 trtol=20 klu
+.option method=trap reltol=1e-3 klu
 * Start from the operating point: the bias is up, and in PD the core sits in its PD state.
 vdda vdda 0 {vdd}
 vpd pds 0 @PD@
@@ -27,7 +26,7 @@ xwc2 clk2 0 cparasitic c=5f
 xwod oscdiv 0 cparasitic c=2f
 .save v(clk1) v(vint) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(int_rst) i(vdda)
 .csparam vddv={vdd}
-.tran 1n @STOP@
+.tran 100p @STOP@
 .control
 set wr_singlescale
 set wr_vecnames
