@@ -11,11 +11,11 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from gtmeas import cal, corerun, ngspice, tdc, wake  # noqa: E402
 
-# The runs start from the operating point, so the logic build with a 4-cycle wake hold is
-# used: the product's 30 cycles wait for the bias to start after PD release, which has
-# happened at the operating point. The first valid frame then starts at 98 ns (d_k load at
-# 10 ns, 6 cycles of INT_RST, 17 more). Each word leaves 3 cycles after its frame, the first
-# at 298 ns and the fourth at 874 ns, so the runs stop 8 ns after the last word they need.
+# Use the logic build with a 4-cycle wake hold, because the runs start from the operating
+# point, where the bias that the product's 30 cycles wait for is already up. The first frame
+# then starts at 98 ns (d_k load at 10 ns, INT_RST until 28 ns, 17 dropped samples). Each
+# word leaves 3 cycles after its frame, the first at 298 ns and the fourth at 874 ns, so the
+# runs stop 8 ns after the last word they need.
 LOGIC = "gt_conv_cosim_hold4.vvp"
 FIRST_FRAME = "98n"
 RUNS = {"m150": {"SKEW": "-150p", "STOP": "306n"},

@@ -59,7 +59,7 @@ gigtick pd bench: the whole analog core in power-down with every clock running. 
 
 ## benches/tdc_core.sp
 
-gigtick tdc core run: the whole analog core with the conversion logic co-simulated. Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later than CLK1 at the macro pins. The logic's outputs (INT_RST, CALS, CSEL1..CSEL7, CPATH, OSC_EN) reach the core with 80 ps edges through 200 ohm, as the other controls do (benches/cosim/gt_conv_cosim.spice). Each run starts from the whole core's operating point, which KLU finds at every corner, so the bias is already up when the first clock edge comes. In the tdc runs PD is low from the start; in the wake runs it is high, so the operating point is the core in PD, and it is released after 20 ns. The logic runs its wake sequence (INT_RST, then 17 dropped samples) and frames follow back to back; it writes each word to gt_frames.txt, and the deck writes the code and CLK1 to core.txt. Integration is trapezoidal at the tolerances on the deck's .option line, which were chosen by comparing the tdc rows at tt and slow_cold (doc/runs.md).
+gigtick tdc core run: the whole analog core with the conversion logic co-simulated. Body of one run of the tdc and wake benches (benches/tdc.py and benches/wake.py fill the fields SKEW, STOP, PD, PFROM and SIMARGS: the .vvp and the d_k registers from the calibration run at this corner). CLK1 and CLK2 at 250 MHz, 80 ps edges through 200 ohm, CLK2 SKEW later than CLK1 at the macro pins. The logic's outputs (INT_RST, CALS, CSEL1..CSEL7, CPATH, OSC_EN) reach the core with 80 ps edges through 200 ohm, as the other controls do (benches/cosim/gt_conv_cosim.spice). Each run starts from the whole core's operating point, which KLU finds at every corner, so the bias is already up when the first clock edge comes. In the tdc runs PD is low from the start; in the wake runs it is high, so the operating point is the core in PD, and it is released after 20 ns. The logic runs its wake sequence (INT_RST, then 17 dropped samples) and frames follow back to back; it writes each word to gt_frames.txt, and the deck writes the code and CLK1 to core.txt. Integration is trapezoidal at reltol 1e-3, the loosest reltol that leaves the tdc rows at slow_cold unchanged (doc/runs.md).
 
 ## benches/cosim/cosim_selftest.sp
 

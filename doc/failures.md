@@ -314,7 +314,8 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Cause: the loop still spreads over 2 to 4 codes a frame (design review R1), so one frame's
   residue and a 2-frame offset are each worth a few ps; the shorter bench reads them unaveraged.
 - Fix: the tdc bench keeps its cold-start runs and 4 zero-skew frames until R1 is mended; the
-  settled start waits for it.
+  settled start waits for it. With R1 mended it is used, and at tt every word reads as from
+  the cold start (doc/runs.md).
 
 ## gt_osc extracted: the pulse dies in a short loop
 - Seen: osc bench on the extracted gt_osc at tt with a four-inverter stand-in path (about
@@ -536,7 +537,7 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 ## Whole-core runs at a looser reltol: the slow_cold +150 ps frame moves
 - Seen: the tdc runs from the operating point with fixed registers (design runs, schematic,
   gt_osc extracted): at reltol 3e-3 and trtol 20 every word at tt was unchanged and the runs
-  took 43 % less CPU, but at slow_cold the +150 ps frame read RAW 256 against 246 at
+  took 39 % fewer time points, but at slow_cold the +150 ps frame read RAW 256 against 246 at
   reltol 1e-3 (about +22 ps) and the -150 ps frame 110 against 108. The +150 ps frame alone
   read 256 at reltol 3e-3, 251 at 2e-3 and 246 at 1e-3 and at 3e-4. trtol 20 at reltol
   1e-3 left it at 246.
@@ -547,4 +548,4 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   reltol most likely integrates those short overlapping pulses less exactly. tt, with a
   small zero-skew charge, kept every word.
 - Fix: the whole-core deck keeps reltol 1e-3, the loosest setting whose slow_cold frames agree
-  with those at 3e-4. The CPU saving that reltol 3e-3 would give is not taken (doc/runs.md).
+  with those at 3e-4. The saving that reltol 3e-3 would give is not taken (doc/runs.md).
