@@ -3,8 +3,8 @@ Design review table
 
 Every case raised in the reviews of the plan and of the first whole circuit, with its severity,
 the fix as built or the reason there is none yet, and the test or run that covers it. Cases
-O1 to B5 come from the review of the plan, 1 to 3 from its second reading, and R1 to R6 from
-the review of the first whole circuit. "Open" means the fix is not built, and the item stands
+O1 to B5 come from the review of the plan, 1 to 3 from its second reading, R1 to R6 from
+the review of the first whole circuit, and S6 from the review of the settled loop. "Open" means the fix is not built, and the item stands
 in signoff/pending. Figures are from the schematics, except those of the drawn gt_osc.
 
 .. list-table::
@@ -141,13 +141,13 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        with IB_DL into a copy of the delay line's diode. (c) The cal bench drives its controls
        through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input devices
        and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias lines'
-       settling (lines_ns). The logic's outputs into the core in the whole-core decks still
-       come from ideal dac_bridge sources with 50 ps edges, without the 200 ohm.
+       settling (lines_ns). (e) In the whole-core decks the logic's outputs reach the core
+       through 200 ohm with 80 ps edges, as the other controls do.
      - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; (b) the
        pfdwake bench at every corner (row pfd_wake_pairing) and pumpgain; (c) and (d) the cal
-       and bias benches
-     - built, but for the logic's output impedance in the whole-core decks; the wake row is met
-       in a design run at slow_cold (142.05 ns)
+       and bias benches; (e) the tdc and wake rows
+     - built; the wake row is met in a design run at slow_cold (146.05 ns, from the operating point in PD) and the tdc rows at
+       tt and slow_cold in design runs (doc/runs.md)
    * - R5
      - medium
      - The stretch is kept, because gt_pfdcp takes CKC from A7 and B7 both high, and fed from two
@@ -164,6 +164,20 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        cap took 7 to 12 % more CPU and moved single shares by up to 1.6 points, so the cap
        stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the last word
        they read. Two zero-skew frames in place of four would have moved the tt offset by
-       0.7 ps (the third frame read one RAW count apart), so four stay.
+       0.7 ps (the third frame read one RAW count apart), so four stay. The whole-core runs
+       now start from the operating point (see S6).
      - the CPU and wall time .ci/run prints, README
-     - open: a settled start of the whole-core runs is not built
+     - see S6
+   * - S6
+     - high
+     - The whole-core runs start from the core's operating point, which KLU finds at every
+       corner, in PD for the wake runs. The tdc runs take a logic build with a 4-cycle wake
+       hold, because the bias is already up, so they stop at 306 and 882 ns (from 410 and
+       986 ns). The wake runs keep the product's hold. The deck's tolerances were chosen by
+       comparing the tdc rows at tt and slow_cold. reltol 3e-3 kept every tt word with 39 %
+       fewer time points but moved the slow_cold +150 ps frame by 10 counts, so reltol stays
+       1e-3 (doc/failures.md). trtol 20 and a 1 ns step cap left the time points within
+       0.2 %, so the deck keeps the defaults.
+     - the CPU and wall time .ci/run prints; the CPU of each whole-core run (doc/runs.md)
+     - open: the whole-core runs take 132 CPU-minutes in design runs on a shared machine
+       (target well under 60)

@@ -55,7 +55,7 @@ the zero-skew run, with 2 frames, at 500 ns (from 458 and 1034 ns). The same des
 The whole bench in that form (signoff sim, schematic) read at tt -150 ps +1.83, +150 ps +4.59
 (limit 4), offset 1.82 ps, power 1.158 mW, code spreads 2 to 4; at slow_cold +0.66, +3.88,
 offset 21.24 ps, spreads 3 to 4. The tt row was met with the present bench, so the settled
-start was not kept (doc/failures.md).
+start was not kept (doc/failures.md). With R1 fixed it is now used (the last section).
 
 ## The new starve mirror with the extracted gt_osc
 
@@ -283,3 +283,112 @@ At tt the loop itself balances at a mean Delta of -149.40 ps (-150 ps), +2.78 ps
 +150.77 ps (+150 ps) on the direct steps of the same corner, so about 2.2 ps of the -3.64 ps
 comes from the zero-skew frame balancing 2.2 ps higher than the skewed ones, and about 1.5 ps
 from the registers against the direct steps (shares).
+
+## Settled start, 200 ohm drives and tolerances of the whole-core runs (design review S6, R4)
+
+The whole-core runs now start from the core's operating point, which KLU found after dynamic
+gmin stepping in every run here (tt, slow_cold and fast_hot with PD low, slow_cold in PD), and
+the logic drives INT_RST, CALS, CSEL1..CSEL7, CPATH and OSC_EN into the core through 200 ohm
+with 80 ps edges. The tdc runs use the logic build with a 4-cycle wake hold, because at the
+operating point the bias has already started, and the product's 30 cycles only wait for it.
+Their first frame then starts at 98 ns and its word leaves at 298 ns, so the skew runs stop at
+306 ns and the zero-skew run at 882 ns (410 and 986 ns before). Four cycles are kept rather than
+none because the operating point can leave the flash's SR latches at mid-rail (D1..D7 at 0.57 V
+at slow_cold, set at tt), and the first CKC edges under INT_RST set them before the loop runs. A
+shorter hold would save at most 16 ns a run. The wake runs start from the operating point in PD
+and keep the product's hold (WAKE_HOLD 30), PD release at 20 ns and 340 ns.
+
+The runs below are design runs on the schematics with gt_osc extracted. A design script under
+build/ replaced the cal step of benches/tdc.py and benches/wake.py with the registers and
+Delta(D) of one cal run per corner and left the rest of each bench as committed. The registers
+are those that the cal deck gives at each corner, the same as the bench computes (tt: 2595 2521
+2543 2548 2588 2510 2543; slow_cold: 2789 2785 2818 2767 2801 2813 2767; fast_hot: 2202 2075
+2110 2104 2098 2085 2142). CPU is each ngspice process's user and system time, one thread a run,
+on an 8-core machine shared with other runs (a load of 4 to 8), so it may read somewhat higher
+than on an idle machine.
+
+The 'before' rows are the present bench (cold start with a 2 ns VDDA ramp, 50 ps drives without
+resistance, WAKE_HOLD 30). For tt they are the CI run of e32df43 (README). For slow_cold a
+fresh `signoff sim signoff/gigtick.toml tdc --corner slow_cold` of f502e30 was run in this
+step, because the README gives only the worst of each row, and it read the CI figures exactly.
+
+| state | corner | err_m150_ps | err_p150_ps | offset_ps | code spans (-150, 0, +150) | power_mw |
+|---|---|---|---|---|---|---|
+| before | tt | -3.14 | +1.79 | 1.86 | 1, 1, 1 | 1.237 |
+| before | slow_cold | -0.95 | +5.48 | 20.00 | 1, 1, 1 | 0.903 |
+| settled start, reltol 1e-3 | tt | -3.14 | +1.79 | 1.86 | 1, 1, 1 | 1.238 |
+| settled start, reltol 1e-3 | slow_cold | -3.19 | +3.25 | 20.00 | 1, 1, 1 | 0.904 |
+
+At tt every word is that of the cold start (-150 ps: RAW 93; zero skew: 5960, 5960, 864 and
+5960; +150 ps: RAW 243). At slow_cold the four zero-skew words are unchanged (50334 each), and
+each skew frame reads one RAW count lower (108 against 109 at -150 ps, 246 against 247 at
++150 ps), 2.24 ps in each reading. The loop enters its one frame in another state when the
+bias is already up, and one count is the resolution of a one-frame reading (design review S4).
+Every row stays met.
+
+Tolerances were then compared on the settled start, each against the run at reltol 1e-3,
+trtol 7 (the default) and a 100 ps .tran step. A setting passes when the rows at tt and
+slow_cold move by less than 0.3 ps and the code spans are unchanged. One RAW count in a frame
+is about 2 ps, so in practice the frames' words must stay. The time points of each run (the
+rows of its core.txt) measure its work apart from the machine's load. The CPU of the same work
+varied by up to about 20 % from run to run here, because other runs shared the machine.
+
+| setting | tt words | slow_cold words | tt: time points, CPU s (-150, 0, +150) | slow_cold: time points, CPU s (-150, 0, +150) |
+|---|---|---|---|---|
+| reltol 1e-3 | reference | reference | 19770, 51429, 19870; 616.9, 1550.0, 612.2 | 16240, 43738, 16580; 429.8, 1175.5, 437.6 |
+| reltol 3e-3, trtol 20 | all unchanged | -150 ps RAW 110, +150 ps RAW 256 | 12441, 31572, 12528; 335.5, 902.6, 345.6 | 10447, stopped, 10616; 296.1, stopped, 296.9 |
+| reltol 1e-2, trtol 20 | RAW 81 and 252 | not run | 6417, not run, 6401; 178.6, not run, 169.6 | not run |
+| reltol 3e-3 | not run | +150 ps RAW 256 | not run | +150 ps 10616; 274.0 |
+| reltol 2e-3 | not run | +150 ps RAW 251 | not run | +150 ps 12818; 310.8 |
+| reltol 3e-4 | not run | +150 ps unchanged | not run | +150 ps 25615; 601.8 |
+| trtol 20 | not run | all unchanged, power the same to 6 digits | not run | 16240, 43738, 16580; 375.1, 1046.5, 413.2 |
+| trtol 20, .tran step 1 ns | rows unchanged, zero-skew frames 2 and 3 swapped | rows unchanged, zero-skew frames 3 and 4 read 44800 and 55868 (mean 50334) | 19773, 51415, 19825; 458.3, 1272.9, 468.4 | 16221, 43689, 16565; 401.5, 1070.2, 385.5 |
+
+reltol 3e-3 kept every tt word and took 39 % fewer time points, but at slow_cold it moved the
++150 ps frame by 10 counts (about +22 ps) and the -150 ps frame by 2, and reltol 2e-3 moved the
++150 ps frame by 5. reltol 3e-4 gave the word of reltol 1e-3, so the slow_cold frames are
+converged at 1e-3 and no looser reltol keeps them (doc/failures.md). trtol 20 gave exactly the
+time points of trtol 7, and the 1 ns step changed them by under 0.2 % in the tdc runs (3.5 %
+fewer in the wake runs), so the step size while converting is set neither by the truncation
+error that trtol scales nor by the step cap. The CPU that those two settings seemed to save in
+the tdc runs (up to 21 %) is the machine's load. The deck keeps reltol 1e-3, trtol 7 and the 100
+ps step.
+
+With the deck as committed, the tdc runs at the three corners read:
+
+| corner | err_m150_ps | err_p150_ps | offset_ps | code spans | power_mw | time points (-150, 0, +150) | CPU, s (-150, 0, +150) | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | -3.14 | +1.79 | 1.86 | 1, 1, 1 | 1.238 | 19770, 51429, 19870 | 616.9, 1550.0, 612.2 | 46.3 |
+| slow_cold | -3.19 | +3.25 | 20.00 | 1, 1, 1 | 0.904 | 16240, 43738, 16580 | 429.8, 1175.5, 437.6 | 34.0 |
+| fast_hot | -0.47 | +1.39 | -16.79 | 1, 1, 1 | 1.698 | 20905, 53022, 20754 | 538.1, 1349.0, 538.7 | 40.4 |
+
+The skew runs simulate 306 ns and the zero-skew run 882 ns, 1494 ns a corner against 1806 ns
+before. fast_hot was not compared with its own cold start here. Its offset and +150 ps error
+are those of the CI run (-16.79 and +1.39 ps), and the README gives no fast_hot figure at
+-150 ps. A run with trtol 20 and the 1 ns step read the same rows there. The wake bench as
+committed was also run end to end (`signoff sim signoff/gigtick.toml wake --corner
+slow_cold`, with its own cal run) and read 146.051 ns, met.
+
+For the cold start at slow_cold, the zero-skew run (986 ns) took 1545 s of CPU, against
+1175.5 s for the settled run of 882 ns. The CPU of its two skew runs was not taken apart from
+the cal run's: the whole command took 54.7 CPU-minutes.
+
+| wake run at slow_cold | wake_p150_ns | wake_m150_ns | wake_ns | time points (+150, -150) | CPU, s (+150, -150) |
+|---|---|---|---|---|---|
+| before: cold start (README; -150 ps from doc/failures.md) | 142.05 | 138.05 | 142.05 | not recorded | not recorded |
+| operating point in PD, 200 ohm drives | 146.05 | 142.06 | 146.05 | 15371, 15149 | 343.6, 334.2 |
+| the same with trtol 20 and the 1 ns step | 146.05 | 142.06 | 146.05 | 14839, 14593 | 371.7, 365.0 |
+| operating point in PD, drives as before (50 ps, no resistance) | 154.04 | 142.05 | 154.04 | 15379, 15095 | 384.1, 388.3 |
+
+Each wake run simulates 340 ns, 20 ns of them in PD. The first settled code moves by a few
+cycles with the start and the drives (the settled start alone read 154.04 ns at +150 ps, and the
+200 ohm drives 146.05 ns), most likely because it depends on where the loop's path first meets
+its two levels. Every reading stays under the 200 ns of the row, and the wake bench as committed
+reads 146.05 ns.
+
+In all, the whole-core runs of the tdc bench at three corners and of the wake bench at slow_cold
+take 132 CPU-minutes in these design runs (46.3, 34.0 and 40.4 for the tdc corners, 11.3 for the
+wake bench), against the target of well under about 60. The simulated time of the tdc bench is
+now the 4 zero-skew frames, one frame per skew and the 98 ns before the first frame, and the
+per-ns cost is set by reltol, which slow_cold does not let go. At tt alone, reltol 3e-3 would
+take 39 % fewer time points, but the same deck runs at every corner.
