@@ -146,13 +146,13 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        with IB_DL into a copy of the delay line's diode. (c) The cal bench drives its controls
        through 200 ohm and loads A7 and B7 with gt_osc, gt_pfdcp's PFD and CKC input devices
        and 8 fF. (d) The bias bench feeds IB_DL into gt_dline and prints the bias lines'
-       settling (lines_ns). The logic's outputs into the core in the whole-core decks still
-       come from ideal dac_bridge sources with 50 ps edges, without the 200 ohm.
+       settling (lines_ns). (e) In the whole-core decks the logic's outputs reach the core
+       through 200 ohm with 80 ps edges, as the other controls do.
      - tests/test_wake.py (known answers, a dead line, missing runs); the wake row; (b) the
        pfdwake bench at every corner (row pfd_wake_pairing) and pumpgain; (c) and (d) the cal
-       and bias benches
-     - built, but for the logic's output impedance in the whole-core decks; the wake row is met
-       in a design run at slow_cold (142.05 ns)
+       and bias benches; (e) the tdc and wake rows
+     - built; the wake row is met in a design run at slow_cold (146.05 ns, from the operating point in PD) and the tdc rows at
+       tt and slow_cold in design runs (doc/runs.md)
    * - R5
      - medium
      - The stretch is kept, because gt_pfdcp takes CKC from A7 and B7 both high, and fed from two
@@ -169,9 +169,10 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        cap took 7 to 12 % more CPU and moved share5 at tt by 2.2 points (+1.57 to -0.66 %),
        so the cap stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the
        last word they read. Two zero-skew frames in place of four would have moved the tt
-       offset by 0.7 ps (the third frame read one RAW count apart), so four stay.
+       offset by 0.7 ps (the third frame read one RAW count apart), so four stay. The
+       whole-core runs now start from the operating point (see S6).
      - the CPU and wall time .ci/run prints, README
-     - open: a settled start of the whole-core runs is not built
+     - see S6
    * - S1
      - high
      - No fix yet, because it needs a new pump (a later step). The pump's UP/DN gain ratio r
@@ -240,14 +241,14 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - open: pd_current, pd_budget
    * - S6
      - high
-     - In work in this step. A fresh-clone .ci/run of f502e30 took 70.5 min on 8 cores and
-       451 CPU-minutes, about 52 % in the whole-core runs and 39 % in the sixteen cal-type
-       runs. A machine of the documented kind has 2 cores, where the same run needs close to
-       four hours against CI's 120 minutes. The planned fix starts the whole-core runs from a
-       settled state, starts each cal setting from its own operating point so that a cal-type
-       run takes about 3 CPU-minutes, and chooses each deck's tolerances by comparing its
-       figures before and after (on an 80 ns whole-core run at tt, KLU saved 6 %, trtol = 20
-       saved 15 % and reltol = 3e-3 saved 39 % of the CPU time, power within 0.1 %). The budget
-       is 150 CPU-minutes before the model bench and 200 with it.
-     - the CPU and wall time that .ci/run prints; a table of CPU-minutes per bench in README.md
-     - in work in this step
+     - The whole-core runs start from the core's operating point, which KLU finds at every
+       corner, in PD for the wake runs. The tdc runs take a logic build with a 4-cycle wake
+       hold, because the bias is already up, so they stop at 306 and 882 ns (from 410 and
+       986 ns). The wake runs keep the product's hold. The deck's tolerances were chosen by
+       comparing the tdc rows at tt and slow_cold. reltol 3e-3 kept every tt word with 39 %
+       fewer time points but moved the slow_cold +150 ps frame by 10 counts, so reltol stays
+       1e-3 (doc/failures.md). trtol 20 and a 1 ns step cap left the time points within
+       0.2 %, so the deck keeps the defaults.
+     - the CPU and wall time .ci/run prints; the CPU of each whole-core run (doc/runs.md)
+     - open: the whole-core runs take 132 CPU-minutes in design runs on a shared machine
+       (target well under 60)
