@@ -1,5 +1,4 @@
-"""Shared steps of the whole-core command benches (tdc, wake): the calibration run that gives
-the registers, and whole-core runs with the logic co-simulated, one ngspice process each."""
+"""Shared steps of the whole-core command benches."""
 
 from __future__ import annotations
 
@@ -13,19 +12,30 @@ def body(path: Path) -> str:
     return path.read_text().split("\n", 1)[1]
 
 
+def oscillator_deck(text: str) -> str:
+    """The cal deck with its direct settings turned off."""
+    if text.count("let direct = 1") != 1:
+        raise cal.CalError("the cal deck has no single 'let direct = 1' line")
+    return text.replace("let direct = 1", "let direct = 0")
+
+
 def calibrate(root: Path, out: Path, hdr: Path, net: Path) -> tuple[list[float], list[int]]:
-    """Runs the cal deck at this corner: Delta(0..7) in ps and the registers d1..d7 as the logic
-    counts them (gtmeas.cal). Raises on a failed run or a stopped oscillator."""
+    """Runs the oscillator settings of the cal deck at this corner and returns the code levels
+    in ps and the registers d1..d7 as the logic counts them (gtmeas.cal). The levels are the
+    oscillator-derived steps (gtmeas.cal.oscillator_delta), not the direct Delta(D): they differ
+    from it by a constant and by the share errors, and the wake bench's levels do not depend on
+    a constant. Raises on a failed run, a stopped oscillator or too few laps."""
     cdir = out / "cal"
-    ngspice.deck(cdir, root, hdr, net, body(root / "benches" / "cal.sp"))
+    ngspice.deck(cdir, root, hdr, net, oscillator_deck(body(root / "benches" / "cal.sp")))
     ngspice.finish(ngspice.start(cdir), cdir)
-    delta, per, _laps = cal.measure(cal.read_wrdata(str(cdir / "cal.txt")))
-    stopped = [s for s in per if per[s] is None]
-    if stopped:
-        raise cal.CalError(f"oscillator stopped in settings {stopped}")
-    figs = dict(cal.figures(delta, [per[8 + d] for d in range(8)],
-                            [per[16 + d] for d in range(8)]))
-    return [d * 1e12 for d in delta], [int(figs[f"d{k}"]) for k in range(1, 8)]
+    _delta, per, laps = cal.measure(str(cdir), direct=False)
+    short = cal.short_settings(per, laps)
+    if short:
+        raise cal.CalError(f"oscillator stopped or ran too few laps in {short}")
+    dk = cal.registers([per[s] for s in cal.PATH_A], [per[s] for s in cal.PATH_B])
+    if not sum(dk) > 0:
+        raise cal.CalError(f"registers {dk} do not add up to a positive sum")
+    return [v * 1e12 for v in cal.oscillator_delta(dk)], dk
 
 
 def core_runs(root: Path, out: Path, hdr: Path, net: Path, dk: list[int],

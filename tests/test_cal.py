@@ -1,28 +1,37 @@
 """Tests of gtmeas.cal.
 
-tests/cases/cal_synth/cal.txt is a synthetic run (20 ps linear edges, VDDA 1.2 V) written with
-Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps, Pb(D) = 1000 + 60 (7 - D) ps, each loop pulse
-starting 0.3 ns after OSC_EN rises, and both receiver outputs a copy of CLK1 (2.0 ns high); so
-sum_ps = 350, every code step is 1/7 of the span, and each
-d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44).
+tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps
+linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and
+Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each
+d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges
+of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 %
+long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
 """
 
-import math
+import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
-from gtmeas import cal
+from gtmeas import cal, corerun, wake
 
 CASES = Path(__file__).parent / "cases"
 SYNTH = CASES / "cal_synth"
 T = 10e-9 / (16 * 2 ** 14)          # one count of R, in seconds
 
+_spec = importlib.util.spec_from_file_location("make_cal_synth", CASES / "make_cal_synth.py")
+make = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make)
+
 
 def per(counts):
     """Periods whose counts are exactly these integers (half a count above, so floor is exact)."""
     return [(r + 0.5) * T for r in counts]
+
+
+def figures_of(out):
+    return dict(line.split(" = ") for line in out.strip().splitlines())
 
 
 def test_count_of_a_period():
@@ -83,6 +92,38 @@ def test_figures_swapped_osc_paths_raise():
         cal.figures(delta, per(ra), per(rb))
 
 
+def test_registers_known_answer():
+    ra = [100000 + 60 * k for k in range(8)]
+    rb = [100000 + 40 * (7 - k) + (5 if k >= 4 else 0) for k in range(8)]
+    # cell 4 loses 5 counts of path b's fall: d4 = 60 + 40 - 5
+    assert cal.registers(per(ra), per(rb)) == [100, 100, 100, 95, 100, 100, 100]
+
+
+def test_oscillator_delta_known_answer():
+    dk = [2600, 2500, 2700, 2600, 2600, 2400, 2800]
+    lv = cal.oscillator_delta(dk)
+    total = sum(dk) * T
+    assert lv[0] == pytest.approx(-total / 2, abs=1e-18)
+    assert lv[7] == pytest.approx(total / 2, abs=1e-18)
+    for k in range(1, 8):
+        assert lv[k] - lv[k - 1] == pytest.approx(dk[k - 1] * T, abs=1e-18)   # one count each
+    assert lv[3] - lv[2] > lv[2] - lv[1]                                      # steps in order
+
+
+def test_oscillator_delta_stands_in_for_direct_in_wake_levels():
+    # The wake bench's levels depend only on the steps of Delta: the oscillator-derived levels
+    # give the same codes as direct ones with the same steps and any constant offset.
+    dk = [2464, 2461, 2460, 2441, 2459, 2452, 2463]
+    osc = [v * 1e12 for v in cal.oscillator_delta(dk)]
+    direct = [v + 37.5 for v in osc]
+    tails = {150.0: [5, 6, 5, 6, 6], -150.0: [1, 2, 2, 1, 1]}
+    for skew in (150.0, -150.0):
+        assert wake.run_levels(osc, skew, tails) == wake.run_levels(direct, skew, tails)
+    # the steps themselves matter: halved steps move the levels
+    half = [v / 2 for v in osc]
+    assert wake.run_levels(half, 150.0, tails) != wake.run_levels(osc, 150.0, tails)
+
+
 def test_crossings_rising_and_falling():
     t = [0.0, 1.0, 2.0, 3.0, 4.0]
     x = [0.0, 1.0, 1.0, 0.0, 0.0]
@@ -91,20 +132,53 @@ def test_crossings_rising_and_falling():
     assert cal.crossings(t, x, 0.25, True, t0=0.5) == []
 
 
+def test_direct_delta_skips_the_first_edges():
+    cols = cal.read_setting(str(SYNTH), "direct3")
+    delta, used = cal.direct_delta(cols)
+    assert delta == pytest.approx(270e-12, abs=1e-15)       # not 270 + (60 + 20 + 8) / 7
+    assert len(used) == 4
+    assert used[0] == pytest.approx(12.5e-9, abs=1e-13)     # the fourth CLK1 edge
+
+
+def test_direct_delta_sign():
+    # A7 before B7 reads negative: the swapped paths show as a negative Delta
+    delta, _used = cal.direct_delta(cal.read_setting(str(SYNTH), "direct0"))
+    assert delta == pytest.approx(-30e-12, abs=1e-15)
+
+
+def test_direct_delta_too_few_edges(tmp_path):
+    lines = (SYNTH / "direct2.txt").read_text().splitlines()
+    cut = lines[:1] + [ln for ln in lines[1:] if float(ln.split()[0]) < 16e-9]
+    (tmp_path / "direct2.txt").write_text("\n".join(cut) + "\n")
+    with pytest.raises(cal.CalError):
+        cal.direct_delta(cal.read_setting(str(tmp_path), "direct2"))
+
+
 def test_measure_synthetic_run():
-    delta, per_, laps = cal.measure(cal.read_wrdata(str(SYNTH / "cal.txt")))
+    delta, per_, laps = cal.measure(str(SYNTH))
     for d in range(8):
         assert delta[d] == pytest.approx((100 * d - 30) * 1e-12, abs=1e-15)
-        assert per_[8 + d] == pytest.approx((1000 + 40 * d) * 1e-12, abs=1e-15)
-        assert per_[16 + d] == pytest.approx((1000 + 60 * (7 - d)) * 1e-12, abs=1e-15)
-    assert laps[8] == 20          # pulses at 0.3 + n ns, n = 0..19, inside the 20 ns window
-    assert laps[16] == 14         # Pb(0) = 1.42 ns: 0.3 + 1.42 n < 20, n = 0..13
+        assert per_["pa%d" % d] == pytest.approx((1000 + 40 * d) * 1e-12, abs=1e-15)
+        assert per_["pb%d" % d] == pytest.approx((1000 + 60 * (7 - d)) * 1e-12, abs=1e-15)
+        assert laps["pa%d" % d] == 18          # 20 laps less the two discarded
+    assert cal.short_settings(per_, laps) == []
+
+
+def test_measure_oscillator_only(tmp_path):
+    # the tdc and wake benches' run writes no direct settings
+    make.write_run(str(tmp_path), skip=["direct%d" % d for d in range(8)])
+    delta, per_, _laps = cal.measure(str(tmp_path), direct=False)
+    assert delta is None
+    assert per_["pb0"] == pytest.approx(1420e-12, abs=1e-15)
+    with pytest.raises(cal.CalError):
+        cal.measure(str(tmp_path))
 
 
 def test_run_prints_figures(capsys):
     cal.run(str(SYNTH))
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    out = figures_of(capsys.readouterr().out)
     assert float(out["sum_ps"]) == pytest.approx(350.0)
+    assert float(out["delta0_ps"]) == pytest.approx(-30.0)
     assert float(out["pa7_ps"]) == pytest.approx(1280.0)
     assert float(out["pb0_ps"]) == pytest.approx(1420.0)
     for k in range(1, 8):
@@ -118,151 +192,80 @@ def test_missing_run_fails(tmp_path):
         cal.run(str(tmp_path))
 
 
+def test_missing_setting_fails(tmp_path):
+    make.write_run(str(tmp_path), skip=["pb4"])
+    with pytest.raises(cal.CalError):
+        cal.run(str(tmp_path))
+
+
 def test_garbled_file_fails(tmp_path):
-    text = (SYNTH / "cal.txt").read_text().splitlines()
-    text[100] = text[100].replace("1.2000", "1.2x00")
-    (tmp_path / "cal.txt").write_text("\n".join(text) + "\n")
+    shutil.copytree(SYNTH, tmp_path, dirs_exist_ok=True)
+    text = (SYNTH / "pa3.txt").read_text().splitlines()
+    text[20] = text[20].replace("1.200000", "1.2x0000", 1)
+    (tmp_path / "pa3.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(cal.CalError):
         cal.run(str(tmp_path))
 
 
 def test_missing_column_fails(tmp_path):
-    lines = (SYNTH / "cal.txt").read_text().splitlines()
-    cut = [" ".join(l.split()[:6] + l.split()[7:]) for l in lines]   # drop v(osc_en)
-    (tmp_path / "cal.txt").write_text("\n".join(cut) + "\n")
+    shutil.copytree(SYNTH, tmp_path, dirs_exist_ok=True)
+    lines = (SYNTH / "pa1.txt").read_text().splitlines()
+    cut = [" ".join(ln.split()[:5] + ln.split()[6:]) for ln in lines]   # drop v(osc_en)
+    (tmp_path / "pa1.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(cal.CalError):
         cal.run(str(tmp_path))
 
 
 def test_stopped_oscillator_fails(tmp_path, capsys):
-    # Pb(3) never oscillates: the loop node stays low in tag 19; laps print 0 and the run fails
-    lines = (SYNTH / "cal.txt").read_text().splitlines()
-    out = [lines[0]]
-    for l in lines[1:]:
-        f = l.split()
-        if int(round(float(f[5]))) == 19:
-            f[3] = "0.000000"
-        out.append(" ".join(f))
-    (tmp_path / "cal.txt").write_text("\n".join(out) + "\n")
+    # Pb(3) dies after 8 edges: its laps print and the run fails
+    make.write_run(str(tmp_path), stop_after={"pb3": 8})
     assert cal.main([str(tmp_path)]) == 1
-    assert "laps_pb3 = 0" in capsys.readouterr().out
+    out = figures_of(capsys.readouterr().out)
+    assert out["laps_pb3"] == "5"
+    assert "pb3_ps" not in out
+    assert "share1_err_pct" not in out
 
 
-def pulse_cols(osc_edges):
-    """In-memory run: 24 settings of 22 ns each; direct settings D have CLK1 at +1 ns, A7 at
-    +1.1 ns + 50 D ps, B7 at +1.1 ns; oscillator setting s has OSC_EN high from +1 ns to +21 ns
-    and 10 ps wide loop pulses (20 ps edges) at the times osc_edges(s) gives, relative to OSC_EN."""
-    ev = []                                   # (time, column, value) steps with 20 ps ramps
-
-    def pulse(col, t0, width=100e-12):
-        ev.append((t0 - 10e-12, col, 0.0)); ev.append((t0 + 10e-12, col, 1.2))
-        ev.append((t0 + width - 10e-12, col, 1.2)); ev.append((t0 + width + 10e-12, col, 0.0))
-
-    for s in range(24):
-        base = 22e-9 * s
-        ev.append((base + 1e-12, 'v(tag)', float(s)))
-        if s < 8:
-            pulse('v(clk1)', base + 1e-9, 1e-9)
-            pulse('v(a7)', base + 1.1e-9 + 50e-12 * s, 1e-9)
-            pulse('v(b7)', base + 1.1e-9, 1e-9)
-        else:
-            ev.append((base + 0.99e-9, 'v(osc_en)', 0.0)); ev.append((base + 1.01e-9, 'v(osc_en)', 1.2))
-            ev.append((base + 20.99e-9, 'v(osc_en)', 1.2)); ev.append((base + 21.01e-9, 'v(osc_en)', 0.0))
-            node = 'v(a7)' if s < 16 else 'v(b7)'
-            for e in osc_edges(s):
-                pulse(node, base + 1e-9 + e)
-    names = ['v(vdda)', 'v(a7)', 'v(b7)', 'v(clk1)', 'v(tag)', 'v(osc_en)']
-    cur = {n: 0.0 for n in names}
-    cur['v(vdda)'] = 1.2
-    cols = {n: [] for n in ['time'] + names}
-    cols['time'].append(0.0)
-    for n in names:
-        cols[n].append(cur[n])
-    for t, n, v in sorted(ev):
-        for m in names:                       # hold every column to t, then step this one
-            cols[m].append(cur[m])
-        cols['time'].append(t)
-        cur[n] = v
-        cols['time'].append(t + 1e-15)
-        for m in names:
-            cols[m].append(cur[m])
-    return cols
+def test_too_few_laps_fail(tmp_path, capsys):
+    # Pa(6) runs to the end, but 15 laps after the discarded ones are not enough
+    make.write_run(str(tmp_path), laps={"pa6": 17})
+    assert cal.main([str(tmp_path)]) == 1
+    out = figures_of(capsys.readouterr().out)
+    assert out["laps_pa6"] == "15"
+    assert float(out["pa6_ps"]) == pytest.approx(1240.0)
 
 
-def test_period_is_the_settled_end_of_the_window():
-    # Pa(0): the first 6 laps run at 1.2 ns, then 1.0 ns to the end; other settings 1.1 ns
-    def edges(s):
-        if s == 8:
-            e = [0.3e-9 + 1.2e-9 * n for n in range(7)]
-            return e + [e[-1] + 1.0e-9 * n for n in range(1, 13)]
-        return [0.3e-9 + 1.1e-9 * n for n in range(17)]
-    delta, per_, laps = cal.measure(pulse_cols(edges))
-    assert per_[8] == pytest.approx(1.0e-9, abs=1e-15)      # not 1.2 ns, not a mix
-    assert per_[9] == pytest.approx(1.1e-9, abs=1e-15)
-    assert delta[3] == pytest.approx(150e-12, abs=1e-15)
-
-
-def test_loop_that_dies_in_the_window_is_stopped():
-    # Pb(2) runs 8 laps of 1.1 ns and stops 10 ns before OSC_EN falls; Pb(3) runs to the end
-    def edges(s):
-        n = 8 if s == 18 else 17
-        return [0.3e-9 + 1.1e-9 * k for k in range(n)]
-    delta, per_, laps = cal.measure(pulse_cols(edges))
-    assert per_[18] is None
-    assert laps[18] == 8
-    assert per_[19] == pytest.approx(1.1e-9, abs=1e-15)
-
-
-def rx_cols(high1, high2, stuck=None):
-    """Direct part only: 8 settings of 8 ns, two 4 ns cycles each, receivers rising at 1 ns of
-    each cycle with 20 ps edges; receiver K high highK(n) ns in cycle n; stuck = K holds it high."""
-    t, tag, rx1, rx2 = [], [], [], []
-    highs = (high1, high2)
-    for n in range(16):
-        base = 4e-9 * n
-        pts = [0.0, 0.99e-9, 1.01e-9]
-        for h in highs:
-            pts += [0.99e-9 + h(n) * 1e-9, 1.01e-9 + h(n) * 1e-9]
-        for p in sorted(set(pts)):
-            tt = base + p
-            t.append(tt)
-            tag.append(float(n // 2))
-            vals = []
-            for k, h in enumerate(highs, 1):
-                r, f = base + 1e-9, base + 1e-9 + h(n) * 1e-9
-                up = min(max((tt - r + 10e-12) / 20e-12, 0.0), 1.0)
-                down = min(max((tt - f + 10e-12) / 20e-12, 0.0), 1.0)
-                v = 1.2 * (up - down)
-                if stuck == k and tt > 1.1e-9:
-                    v = 1.2
-                vals.append(v)
-            rx1.append(vals[0])
-            rx2.append(vals[1])
-    return {'time': t, 'v(vdda)': [1.2] * len(t), 'v(tag)': tag,
-            'v(xdl.rx1)': rx1, 'v(xdl.rx2)': rx2}
-
-
-def test_rx_high_known_answer():
-    # receiver 1 high 2.6 ns except 3.1 ns in cycle 9; receiver 2 high 2.0 ns
-    high = cal.rx_high(rx_cols(lambda n: 3.1 if n == 9 else 2.6, lambda n: 2.0))
-    assert high[0] == pytest.approx(3.1e-9, abs=1e-13)      # the longest cycle, not the mean
+def test_rx_high_known_answer_and_early_pulses(tmp_path):
+    # receiver 1 high 2.6 ns in the fifth cycle of direct5, and 3.5 ns in the first cycle of
+    # direct2, which comes before the averaged edges and is not counted
+    long1 = [2.0e-9] * 4 + [2.6e-9] + [2.0e-9] * 2
+    early = [3.5e-9] + [2.0e-9] * 6
+    make.write_run(str(tmp_path), rx1_high={"direct5": long1, "direct2": early})
+    high = cal.rx_high(str(tmp_path))
+    assert high[0] == pytest.approx(2.6e-9, abs=1e-13)
     assert high[1] == pytest.approx(2.0e-9, abs=1e-13)
 
 
-def test_rx_high_both_orders():
-    a = cal.rx_high(rx_cols(lambda n: 2.2, lambda n: 2.9))
-    b = cal.rx_high(rx_cols(lambda n: 2.9, lambda n: 2.2))
-    assert a == pytest.approx([2.2e-9, 2.9e-9], abs=1e-13)
-    assert b == pytest.approx([2.9e-9, 2.2e-9], abs=1e-13)
+def test_rx_high_both_orders(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    make.write_run(str(a), rx1_high={"direct1": [2.2e-9] * 7}, rx2_high={"direct1": [2.9e-9] * 7})
+    make.write_run(str(b), rx1_high={"direct1": [2.9e-9] * 7}, rx2_high={"direct1": [2.2e-9] * 7})
+    assert cal.rx_high(str(a)) == pytest.approx([2.2e-9, 2.9e-9], abs=1e-13)
+    assert cal.rx_high(str(b)) == pytest.approx([2.9e-9, 2.2e-9], abs=1e-13)
 
 
-def test_rx_missing_column_fails():
-    cols = rx_cols(lambda n: 2.6, lambda n: 2.6)
-    del cols['v(xdl.rx2)']
+def test_rx_missing_column_fails(tmp_path):
+    shutil.copytree(SYNTH, tmp_path, dirs_exist_ok=True)
+    lines = (SYNTH / "direct4.txt").read_text().splitlines()
+    cut = [" ".join(ln.split()[:7]) for ln in lines]                   # drop v(xdl.rx2)
+    (tmp_path / "direct4.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(cal.CalError):
-        cal.rx_high(cols)
+        cal.rx_high(str(tmp_path))
 
 
-def test_rx_stuck_high_fails():
+def test_oscillator_deck_turns_the_direct_part_off():
+    text = (Path(__file__).parent.parent / "benches" / "cal.sp").read_text()
+    osc = corerun.oscillator_deck(text)
+    assert "let direct = 0" in osc and "let direct = 1" not in osc
     with pytest.raises(cal.CalError):
-        cal.rx_high(rx_cols(lambda n: 2.6, lambda n: 2.6, stuck=2))
+        corerun.oscillator_deck(text.replace("let direct = 1", "let direct=1"))
