@@ -97,8 +97,9 @@ end
 
 * run Pa(0..7), then Pb(0..7)
 * Each run lasts 21 laps of the last one's period, which leaves room for a loop up to 10 %
-* slower than the last; the first is long enough for the slowest loop at slow_cold.
-set tstop = 52n
+* slower than the last. The first is long enough for 16 laps of 3 ns (Pa(0) is 2.79 ns at
+* slow_cold with the drawn gt_osc).
+set tstop = 62n
 foreach p 0 1
   foreach d 0 1 2 3 4 5 6 7
     alterparam code = $d

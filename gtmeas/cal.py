@@ -65,10 +65,12 @@ def direct_delta(cols):
     edges used. Each edge must be answered by A7 and B7 before the next CLK1 edge."""
     t = cols['time']
     vh = half_supply(cols)
+    # find the CLK1 edges and the clock period
     clk = crossings(t, cols['v(clk1)'], vh)
     if len(clk) < EDGE_DISCARD + MIN_EDGES:
         raise CalError('%d CLK1 edges, need %d' % (len(clk), EDGE_DISCARD + MIN_EDGES))
     period = (clk[-1] - clk[0]) / (len(clk) - 1)
+    # pair each kept edge with the first A7 and B7 rise of its cycle
     rise_a = crossings(t, cols['v(a7)'], vh)
     rise_b = crossings(t, cols['v(b7)'], vh)
     diffs = []
@@ -93,12 +95,15 @@ def loop_period(cols, node):
     en = crossings(t, cols['v(osc_en)'], vh)
     if not en:
         raise CalError('OSC_EN never rises')
+    # drop the first laps and average the rest
     edges = crossings(t, cols[node], vh, True, en[0])
     use = edges[LAP_DISCARD:]
     laps = max(len(use) - 1, 0)
     if laps < 1:
         return None, laps
     p = (use[-1] - use[0]) / laps
+
+    # check that the loop still runs at the end
     if t[-1] - use[-1] > STOP_LAPS * p:
         return None, laps
     return p, laps
@@ -189,6 +194,7 @@ def figures(delta, pa, pb):
 def run(rundir):
     delta, per, laps = measure(rundir)
     high = rx_high(rundir)
+    # print what was measured, then fail on a short setting before the figures
     lines = []
     for d in range(8):
         lines.append(('delta%d_ps' % d, delta[d] * 1e12))

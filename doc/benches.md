@@ -43,7 +43,50 @@ gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads 
 
 ## benches/cal.sp
 
-cal: gt_dline + gt_osc + bias in one ngspice run (one mismatch draw): direct delays and oscillator periods. 1. Direct (0 to 67.6 ns): CALS = 0, CLK1 and CLK2 at 250 MHz with the same edge time, 80 ps edges through 200 ohm; Q = thermometer D, stepped at 8D + 3.6 ns (all path nodes high), held two cycles; Delta(D) = t(A7 rise) - t(B7 rise) after the last CLK1 edge of the setting. 2. Oscillator (68 to 420 ns): CALS = 1; 16 settings of 22 ns: Pa(D) (CPATH = 0) then Pb(D) (CPATH = 1), CSEL = cells 1..D in path a; Pb in the order D = 7..0, so each setting adds one starved cell to the loop, as Pa(D) does (no jump in starve-bias load); CSEL and CPATH change while OSC_EN is low; OSC_EN high 1 to 21.5 ns. The node tag carries the setting index as a voltage (0..7 direct D, 8..15 Pa(D), 16..23 Pb(D)); it is a bench marker and drives nothing. gtmeas.cal reads cal.txt (wrdata) and prints the figures; a period is the mean of the last 5 laps before OSC_EN falls (the starve bias settles over a few ns after a change). IB_DL from gt_bias (proportional to VDDA/R_rppd); IB_CP and IB_OTA end in a diode NMOS each, as the real loads. Q, CSEL, CALS, CPATH, OSC_EN and PD come from sources through 200 ohm, as the logic's output drivers. A7 and B7 are loaded as in the core: gt_osc's own inputs, the PFD input devices of gt_pfdcp as three inverters of their sizes (6.7 um of gate on each), and the 8 fF wire. Besides the delays, periods, sum and shares, the bench prints rx1_high_ns, rx2_high_ns and rx_high_ns, the longest high phase of each receiver output over the direct part.
+cal: gt_dline, gt_osc and gt_bias in one ngspice run, so that the direct delays and the
+oscillator periods see one mismatch draw. The deck's control section runs 24 settings one after
+another. For each one it sets the parameters code (D), osc and cpath with alterparam, reloads the
+circuit with reset, which keeps the run's mismatch draw, and runs a transient from that
+setting's own operating point. No select or path change happens inside a transient, so the
+starve bias is not kicked while a setting is measured.
+
+| setting | file | CALS | Q | CSEL | CPATH | OSC_EN | transient |
+|---|---|---|---|---|---|---|---|
+| direct D = 0..7 | directD.txt | 0 | thermometer D | low | 0 | low | 27.5 ns, seven CLK1 edges |
+| Pa(D), D = 0..7 | paD.txt | 1 | all high | cells 1..D | 0 | rises at 0.5 ns | see below |
+| Pb(D), D = 0..7 | pbD.txt | 1 | all high | cells 1..D | 1 | rises at 0.5 ns | see below |
+
+CLK1 and CLK2 run at 250 MHz in every setting, with the same edge time, 80 ps edges through
+200 ohm, the first rising edge at 0.5 ns. Q, CSEL, CALS, CPATH, OSC_EN and PD come from sources
+through 200 ohm, as the logic's output drivers. IB_DL comes from gt_bias, and IB_CP and IB_OTA
+end in a diode NMOS each, as the real loads. A7 and B7 are loaded as in the core: gt_osc's own
+inputs, the PFD input devices of gt_pfdcp as three inverters of their sizes (6.7 um of gate on
+each) and the 8 fF wire. The oscillator settings run in the order Pa(0..7), Pb(0..7). Pa(0)
+lasts 62 ns, long enough for 16 laps of a loop of 3 ns (Pa(0) is 2.79 ns at slow_cold), and every later one lasts 0.5 ns
+plus 21 periods of the one before, measured on OSC_IN (the deck's lap_start and lap_end
+lines). The transients use trapezoidal integration, reltol 1e-4 and a 10 ps step cap, with KLU.
+
+gtmeas.cal reads the 24 files (ngspice wrdata, one time column, a header of vector names:
+v(vdda), v(a7), v(b7), v(clk1), v(osc_en), and in the direct files v(xdl.rx1) and v(xdl.rx2)).
+Run it as `python3 -m gtmeas.cal RUN_DIR`, or with no argument under signoff ($SIGNOFF_DIR).
+It prints `name = number` lines and exits 1 on a missing file, setting or column, a garbled
+line, a stopped loop or too few edges or laps. Crossings are taken at VDDA/2.
+
+| figure | definition |
+|---|---|
+| deltaD_ps | Delta(D) = t(A7 rise) - t(B7 rise), mean over the CLK1 edges after the first three (four edges), each answered within its own cycle |
+| laps_paD, laps_pbD | laps measured, after the first two laps from OSC_EN; at least 16 are needed |
+| paD_ps, pbD_ps | mean loop period over those laps, from A7 (Pa) or B7 (Pb); a loop whose last edge is more than 3 periods before the end has stopped and prints no period |
+| dK | d_k = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)], with R(P) = floor(16 * 2^14 * P / 10 ns), the count the logic makes with REFCLK at 100 MHz |
+| shareK_err_pct | 100 * ((d_k / sum d) / ((Delta(k) - Delta(k-1)) / (Delta(7) - Delta(0))) - 1) |
+| sum_ps | (Delta(7) - Delta(0)) / 2 |
+| rxK_high_ns, rx_high_ns | longest high phase of receiver K's output over the direct settings, from the pulses that rise after the third CLK1 edge; rx_high_ns is the longer of the two |
+
+The tdc and wake benches run the same deck with its direct settings turned off (`let direct = 0`,
+gtmeas.corerun.oscillator_deck), so their calibration costs the 16 oscillator settings alone.
+Their registers d1..d7 come from those settings. The wake bench's code levels come from the
+running sum of the d_k in ps (gtmeas.cal.oscillator_delta), which differs from the direct
+Delta(D) by a constant and by the share errors, and its levels do not depend on a constant.
 
 ## benches/osc.sp
 
@@ -67,8 +110,8 @@ osim_selftest: gt_conv co-simulated with no transistors (first line dropped by t
 
 ## benches/tdc.py
 
-tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the cal deck (benches/cal.sp: dline + osc + bias) at this corner; its oscillator periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the oscillator settings of the cal deck (benches/cal.sp: dline + osc + bias) at this corner; their periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
 
 ## benches/wake.py
 
-wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The cal deck at this corner gives the direct delays Delta(0..7) and the registers. Two whole-core runs at +150 and -150 ps follow in parallel, PD released at 20 ns from a cold start with the logic's wake sequence co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.
+wake bench: PD release to the first valid code, whole core, wake sequence co-simulated. One command run per corner (the row is at slow_cold). The oscillator settings of the cal deck at this corner give the registers and, from their running sum, the code levels Delta(0..7). Two whole-core runs at +150 and -150 ps follow in parallel, PD released at 20 ns from a cold start with the logic's wake sequence co-simulated. The two code levels of a settled loop at each skew come from Delta(D) at the skew less the loop's static offset, which is minus the mean of the two runs' readings (the mean of Delta(code) over each run's last 32 codes). wake_ns is the later of the two runs' first codes from which 16 codes in a row stay on those levels. A run that never settles gives its run length after release, a lower bound, with a note.
