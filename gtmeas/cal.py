@@ -88,23 +88,27 @@ def direct_delta(cols):
 
 
 def loop_period(cols, node):
-    """Mean loop period over every lap after the discarded ones, and that lap count. The period
-    is None when the loop stops before the end of the run."""
+    """Mean loop period over the laps after the discarded ones, and that lap count. The count
+    is even, because the period alternates from lap to lap by a few ps (Pa(7) at tt reads about
+    2032 and 2037 ps in turn), and the logic's count over 16 * 2^14 laps averages that out. The
+    period is None when the loop stops before the end of the run."""
     t = cols['time']
     vh = half_supply(cols)
     en = crossings(t, cols['v(osc_en)'], vh)
     if not en:
         raise CalError('OSC_EN never rises')
-    # drop the first laps and average the rest
+    # drop the first laps and average an even number of the rest
     edges = crossings(t, cols[node], vh, True, en[0])
     use = edges[LAP_DISCARD:]
     laps = max(len(use) - 1, 0)
-    if laps < 1:
+    if laps < 2:
         return None, laps
-    p = (use[-1] - use[0]) / laps
+    last = use[-1]
+    laps -= laps % 2
+    p = (use[laps] - use[0]) / laps
 
     # check that the loop still runs at the end
-    if t[-1] - use[-1] > STOP_LAPS * p:
+    if t[-1] - last > STOP_LAPS * p:
         return None, laps
     return p, laps
 

@@ -217,21 +217,21 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_stopped_oscillator_fails(tmp_path, capsys):
-    # Pb(3) dies after 8 edges: its laps print and the run fails
+    # Pb(3) dies after 8 edges (5 laps after the discarded two, 4 used): the run fails
     make.write_run(str(tmp_path), stop_after={"pb3": 8})
     assert cal.main([str(tmp_path)]) == 1
     out = figures_of(capsys.readouterr().out)
-    assert out["laps_pb3"] == "5"
+    assert out["laps_pb3"] == "4"
     assert "pb3_ps" not in out
     assert "share1_err_pct" not in out
 
 
 def test_too_few_laps_fail(tmp_path, capsys):
-    # Pa(6) runs to the end, but 15 laps after the discarded ones are not enough
+    # Pa(6) runs to the end, but 15 laps after the discarded ones give 14 used, too few
     make.write_run(str(tmp_path), laps={"pa6": 17})
     assert cal.main([str(tmp_path)]) == 1
     out = figures_of(capsys.readouterr().out)
-    assert out["laps_pa6"] == "15"
+    assert out["laps_pa6"] == "14"
     assert float(out["pa6_ps"]) == pytest.approx(1240.0)
 
 
@@ -269,3 +269,17 @@ def test_oscillator_deck_turns_the_direct_part_off():
     assert "let direct = 0" in osc and "let direct = 1" not in osc
     with pytest.raises(cal.CalError):
         corerun.oscillator_deck(text.replace("let direct = 1", "let direct=1"))
+
+
+def test_alternating_laps_average_over_an_even_count(tmp_path):
+    # 1000 and 1010 ps laps in turn, 17 laps after the discarded two: the mean of 16 is 1005 ps,
+    # where all 17 would read 1005.3 ps
+    edges = [make.EN_RISE + make.FIRST_LAP]
+    for n in range(19):
+        edges.append(edges[-1] + (1000e-12 if n % 2 == 0 else 1010e-12))
+    path = tmp_path / "pa0.txt"
+    make.write(str(path), {"v(osc_en)": make.step(make.EN_RISE), "v(a7)": make.pulses(edges, 0.1e-9)},
+               edges[-1] + 0.5e-9)
+    p, laps = cal.loop_period(cal.read_setting(str(tmp_path), "pa0"), "v(a7)")
+    assert laps == 16
+    assert p == pytest.approx(1005e-12, abs=1e-16)

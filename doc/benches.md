@@ -75,7 +75,7 @@ line, a stopped loop or too few edges or laps. Crossings are taken at VDDA/2.
 | figure | definition |
 |---|---|
 | deltaD_ps | Delta(D) = t(A7 rise) - t(B7 rise), mean over the CLK1 edges after the first three (four edges), each answered within its own cycle |
-| laps_paD, laps_pbD | laps measured, after the first two laps from OSC_EN; at least 16 are needed |
+| laps_paD, laps_pbD | laps measured, after the first two laps from OSC_EN, as an even count (the period alternates by a few ps from lap to lap, which the logic's count of 16 * 2^14 laps averages out); at least 16 are needed |
 | paD_ps, pbD_ps | mean loop period over those laps, from A7 (Pa) or B7 (Pb); a loop whose last edge is more than 3 periods before the end has stopped and prints no period |
 | dK | d_k = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)], with R(P) = floor(16 * 2^14 * P / 10 ns), the count the logic makes with REFCLK at 100 MHz |
 | shareK_err_pct | 100 * ((d_k / sum d) / ((Delta(k) - Delta(k-1)) / (Delta(7) - Delta(0))) - 1) |
