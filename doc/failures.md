@@ -530,3 +530,23 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Fix: CK1 is driven 0.9 ns before A7 and saved, and the delay reads CK1 to CKC. Design runs
   (tools/gtsim): first UP - DN 101.6, 98.3 and 102.3 ps at tt, slow_cold and fast_hot, CKC
   276.6 ps after CK1 at tt.
+
+## cal bench: share figures moved by the step cap
+- Seen: with only the cal deck's step cap changed (10 ps to a 100 ps print step), share5 at tt
+  moved from +1.57 to -0.66 % (2.2 points) and share3 at slow_cold from +0.83 to +1.58 %
+  (signoff sim, nominal, the merge of the new starve mirror with the drawn gt_osc).
+- Cause: the runs did not resolve the shares. A select change kicked the starve bias inside the
+  one transient, and each period was the mean of 5 laps two laps later, with 6 or 7 laps in a
+  window at slow_cold. Each Delta(D) was one edge pair. Gear at reltol 1e-4 with the default
+  charge tolerance (chgtol 1e-14 C, far above reltol times the charge of a few-fF node) left
+  the step to the cap, and in short design runs at slow_cold its periods moved by 4 to 10 ps
+  between a 10 and a 100 ps cap, and by 5 ps between 10 and 5 ps.
+- Fix: each setting runs from its own operating point in one ngspice run (alterparam and reset
+  keep the mismatch draw), Delta(D) is the mean of four CLK1 edges after three, each period the
+  mean of an even number of laps, at least 16, after two, and the transients use trapezoidal
+  integration with the 10 ps cap, which at slow_cold reads the periods of gear with a 5 ps cap
+  within 0.3 ps (doc/runs.md). reltol 1e-3, tried for time, let the periods wander by 40 ps
+  from lap to lap.
+- Also seen: the first oscillator setting's 52 ns gave Pa(0) 15 laps at slow_cold with the
+  drawn gt_osc (2.79 ns a lap). It now runs 62 ns, and every later setting 21 periods of the
+  one before.
