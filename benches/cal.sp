@@ -83,13 +83,16 @@ set wr_vecnames
 let direct = 1
 
 * run the direct settings, seven CLK1 edges each
+* The direct settings take half the step cap and the tolerances of the oscillator settings,
+* because at tt the 10 ps cap read the sum 0.5 ps short of a run at 5 ps.
 if direct
   foreach d 0 1 2 3 4 5 6 7
     alterparam code = $d
     alterparam osc = 0
     alterparam cpath = 0
     reset
-    tran 10p 27.5n 0 10p
+    option reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-15
+    tran 5p 27.5n 0 5p
     wrdata direct{$d}.txt v(VDDA) v(A7) v(B7) v(CLK1) v(OSC_EN) v(xdl.rx1) v(xdl.rx2)
     destroy all
   end

@@ -64,7 +64,10 @@ inputs, the PFD input devices of gt_pfdcp as three inverters of their sizes (6.7
 each) and the 8 fF wire. The oscillator settings run in the order Pa(0..7), Pb(0..7). Pa(0)
 lasts 62 ns, long enough for 16 laps of a loop of 3 ns (Pa(0) is 2.79 ns at slow_cold), and every later one lasts 0.5 ns
 plus 21 periods of the one before, measured on OSC_IN (the deck's lap_start and lap_end
-lines). The transients use trapezoidal integration, reltol 1e-4 and a 10 ps step cap, with KLU.
+lines). The oscillator settings use trapezoidal integration, reltol 1e-4 and a 10 ps step cap,
+with KLU. The direct settings use a 5 ps cap and half the tolerances (reltol 5e-5, abstol
+0.5 pA, vntol 0.5 uV, chgtol 5e-15 C), set after each reset, because the 10 ps cap read the sum
+0.5 ps short at tt.
 
 gtmeas.cal reads the 24 files (ngspice wrdata, one time column, a header of vector names:
 v(vdda), v(a7), v(b7), v(clk1), v(osc_en), and in the direct files v(xdl.rx1) and v(xdl.rx2)).
