@@ -167,3 +167,16 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        0.7 ps (the third frame read one RAW count apart), so four stay.
      - the CPU and wall time .ci/run prints, README
      - open: a settled start of the whole-core runs is not built
+   * - S2
+     - high
+     - The cal deck runs each of its 24 settings from the setting's own operating point in one
+       ngspice run (alterparam and reset keep the mismatch draw), so no select change kicks the
+       starve bias inside a measurement. Delta(D) is the mean of four CLK1 edges after three,
+       each period the mean of an even number of laps, at least 16, after two. The oscillator
+       settings use trapezoidal integration at a 10 ps step cap, the direct settings a 5 ps cap
+       and half the tolerances. Halving the cap and the tolerances again moved no share by more
+       than 0.14 point and the sum by at most 0.18 ps at tt and slow_cold (doc/runs.md).
+     - cal bench share rows at every corner; tests/test_cal.py; the halved design runs in
+       doc/runs.md
+     - open: at tt nominal share1, share5 and share7 read -1.32, +1.20 and -1.11 %
+       (doc/failures.md); a cal run costs about 18 CPU-minutes at tt, not 3

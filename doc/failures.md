@@ -550,3 +550,21 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Also seen: the first oscillator setting's 52 ns gave Pa(0) 15 laps at slow_cold with the
   drawn gt_osc (2.79 ns a lap). It now runs 62 ns, and every later setting 21 periods of the
   one before.
+
+## cal bench: three shares outside 1 % at tt
+- Seen: with the settled cal deck, share1, share5 and share7 read -1.32, +1.20 and -1.11 % at tt
+  (nominal), while every share at slow_cold is within 0.4 % (design runs in doc/runs.md).
+  Halving the step cap and the tolerances moves them by at most 0.11 point, so they are the
+  circuit's.
+- Cause, as far as traced: cell 1 is on the direct side. Its direct step is 98.49 ps against
+  96.29 to 96.74 ps for cells 2 to 7, while its oscillator step (97.54 ps) is within 0.5 ps of
+  the others' mean (97.03 ps). Cell 1 is the first starved cell after stage 0, so in direct mode
+  its input edge comes from the receiver through stage 0, in oscillator mode from OSC_IN's mux;
+  stage 0 does not make the two edges alike at tt. Cells 5 and 7 are on the oscillator side,
+  mostly in path a: Pa(5) - Pa(4) is 49.61 ps against a mean of 48.39 ps for the other cells,
+  and Pa(7) - Pa(6) is 46.84 ps against 48.85 ps, while their path-b steps (48.29 and 49.02 ps)
+  are within 0.6 ps of the others' mean, and their direct steps are ordinary. Neither the
+  starve-bias kick (every setting now starts settled, and its laps agree from the first one)
+  nor the integration explains them. The edge shape at A7 with cell 7 starved, and what in path
+  a differs from path b at cell 5, were not traced further.
+- Fix: none yet; the share rows stay pending with these figures.

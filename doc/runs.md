@@ -69,12 +69,12 @@ stretch and cal bench loads of gt_dline with the drawn gt_osc (extracted, capaci
 
 fast_hot was not run in these design runs; attempt 9 above is the whole CI run of the same state. The power at tt rose from 1.156 mW by the 20 uA more of IB_DL.
 
-The cal deck's 10 ps step cap was compared on the same merge (signoff sim, nominal, CPU time
-of the whole command): with the cap, 459 s at tt and 384 s at slow_cold; with a 100 ps print
-step, 515 s and 410 s. The delay sums agreed within 0.4 ps, but single shares moved by up to
-1.6 points (share5 at tt +1.57 % to -0.66 %, share3 at slow_cold +0.83 % to +1.58 %), so the
-cap stays. The same comparison shows that the share figures are near the accuracy to which
-the runs resolve the period differences.
+The old cal deck (one 420 ns transient through all 24 settings) was run with and without its
+10 ps step cap on the same merge (signoff sim, nominal, CPU time of the whole command): with
+the cap, 459 s at tt and 384 s at slow_cold; with a 100 ps print step, 515 s and 410 s. The
+delay sums agreed within 0.4 ps, but the step cap alone moved share5 at tt by 2.2 points
+(+1.57 % to -0.66 %) and share3 at slow_cold by 0.75 point (+0.83 % to +1.58 %), so those runs
+did not resolve the shares. The deck was rebuilt (below, design review S2).
 
 ## Decision timing (design review R1)
 
@@ -283,3 +283,89 @@ At tt the loop itself balances at a mean Delta of -149.40 ps (-150 ps), +2.78 ps
 +150.77 ps (+150 ps) on the direct steps of the same corner, so about 2.2 ps of the -3.64 ps
 comes from the zero-skew frame balancing 2.2 ps higher than the skewed ones, and about 1.5 ps
 from the registers against the direct steps (shares).
+
+## Cal bench from each setting's operating point (design review S2)
+
+benches/cal.sp now runs each of its 24 settings as a transient from that setting's own
+operating point, one after another in one ngspice run, so no select change kicks the starve
+bias inside a measurement (doc/benches.md). From the operating point the first CLK1 edge reads
+the same Delta at every code, because the select latches are loaded by it, and Delta then
+settles within 0.1 ps by the fourth edge. The loops run at their settled period from the
+first lap, and alternate by a few ps from lap to lap at the longer settings (Pa(7) at tt about
+2032 and 2037 ps in turn), so the periods are taken over an even number of laps.
+
+### Integration settings
+
+Short design runs at slow_cold with tools/gtsim (schematic, gt_osc too, nominal) of three
+settings from their own operating points: direct D = 7 for 28 ns, then Pa(7) and Pa(0) for
+42 ns each. Delta(7) is the mean of the fourth to seventh CLK1 edges and each period the mean
+over the laps after the first two. CPU is the whole ngspice run.
+
+| integration | CPU, s | Delta(7), ps | Pa(0), ps | Pa(7), ps | Pa(7) - Pa(0), ps |
+|---|---|---|---|---|---|
+| gear, reltol 1e-4, cap 10 ps (the old deck's) | 132.0 | 371.78 | 2087.89 | 2462.24 | 374.35 |
+| gear, reltol 1e-4, cap 100 ps | 136.0 | 371.87 | 2091.60 | 2472.72 | 381.12 |
+| gear, reltol 5e-5, cap 5 ps | 203.3 | 372.89 | 2082.27 | 2457.47 | 375.20 |
+| gear, reltol 1e-4, chgtol 1e-16, cap 100 ps | 319.2 | 372.74 | 2081.97 | 2458.13 | 376.16 |
+| gear, reltol 3e-4, cap 100 ps | 99.7 | 370.12 | 2106.28 | 2491.95 | 385.66 |
+| gear, reltol 1e-3, cap 100 ps | 63.6 | 362.61 | 2146.06 | 2537.72 | 391.66 |
+| trap, reltol 1e-3, cap 100 ps | 46.6 | 341.92 | 2154.22 | 2553.79 | 399.57 |
+| trap, reltol 3e-4, cap 100 ps | 84.4 | 369.72 | 2094.72 | 2481.05 | 386.34 |
+| trap, reltol 1e-4, chgtol 1e-16, cap 100 ps | 261.4 | 373.14 | 2081.07 | 2456.98 | 375.91 |
+| trap, reltol 1e-4, cap 10 ps (chosen for the oscillator settings) | 135.5 | 372.93 | 2082.20 | 2457.42 | 375.22 |
+| trap, reltol 5e-5, abstol 0.5 pA, vntol 0.5 uV, chgtol 5e-15 C, cap 5 ps | 222.9 | 373.11 | 2080.86 | 2456.23 | 375.37 |
+
+At reltol 1e-3 the periods wandered by up to 40 ps from lap to lap. Trapezoidal integration at
+a 10 ps cap reads what gear reads at a 5 ps cap for the CPU time of gear at 10 ps.
+
+### Chosen settings against halved ones
+
+The committed deck runs the oscillator settings with trap, reltol 1e-4 and a 10 ps cap, and
+the direct settings with a 5 ps cap and half the tolerances. Halved means half the cap and
+half of reltol, abstol, vntol and chgtol again in both parts. The runs are signoff's decks of
+the cal bench at tt and slow_cold (nominal, schematic but for the drawn gt_osc, extracted),
+changed by hand for the settings and run with ngspice in build/dev: a signoff sim run of
+bdd5abb (every setting at 10 ps), the same deck with everything halved, and a run of its
+direct settings alone at 2.5 ps and a quarter of the tolerances. Because every setting starts
+from its own operating point, a setting's waveforms depend only on its own settings, so the
+chosen figures combine the halved run's direct files with the oscillator files of the signoff
+sim run, and the halved figures the 2.5 ps direct files with the halved run's oscillator
+files. The tt runs ran Pa(0) for 52 ns (26 laps); the deck now runs it 62 ns.
+
+| figure | tt chosen | tt halved | change | slow_cold chosen | slow_cold halved | change |
+|---|---|---|---|---|---|---|
+| sum_ps | 338.626 | 338.805 | +0.179 | 373.128 | 373.193 | +0.065 |
+| share1_err_pct | -1.317 | -1.347 | -0.030 | +0.078 | -0.024 | -0.102 |
+| share2_err_pct | -0.009 | +0.106 | +0.115 | -0.013 | +0.044 | +0.057 |
+| share3_err_pct | +0.584 | +0.544 | -0.040 | -0.204 | -0.192 | +0.012 |
+| share4_err_pct | +0.324 | +0.321 | -0.003 | +0.023 | +0.057 | +0.034 |
+| share5_err_pct | +1.204 | +1.098 | -0.106 | -0.083 | -0.109 | -0.026 |
+| share6_err_pct | +0.350 | +0.485 | +0.135 | +0.391 | +0.406 | +0.015 |
+| share7_err_pct | -1.106 | -1.175 | -0.069 | -0.192 | -0.181 | +0.011 |
+
+Every share moved by less than 0.14 point and the sum by less than 0.18 ps, so the figures now
+judge the circuit. With the direct settings at 10 ps as well, halving moved the sum at tt by
+0.51 ps (338.114 to 338.626 ps) and shares by up to 0.17 point, and at slow_cold the sum by
+0.24 ps, which is why the direct settings take the finer step. rx_high_ns reads 2.43 ns at tt
+and 2.70 ns at slow_cold.
+
+### CPU time
+
+The CPU time of each ngspice process was read from /proc every 5 s, and a run's direct part
+is its CPU time when it wrote direct7.txt. The oscillator part is what the tdc and wake
+benches run (the same 16 settings with `let direct = 0`); it was not run on its own here.
+
+| run | tt | slow_cold |
+|---|---|---|
+| cal bench of bdd5abb, every setting at 10 ps (signoff sim, nominal) | 928 s | 1218 s |
+| its direct part / its oscillator part | 258 s / 670 s | 229 s / 989 s |
+| every setting halved (by hand) | 1505 s | 1893 s |
+| its direct part, which is the committed deck's | 411 s | 359 s |
+| direct settings alone at 2.5 ps | 654 s | 649 s |
+| committed cal bench, direct at 5 ps and oscillator at 10 ps (sum of the parts) | about 1080 s | about 1350 s |
+| oscillator settings alone, as in the tdc and wake benches | about 670 s | about 990 s |
+
+A cal-type run therefore costs about 18 CPU-minutes at tt and 22 at slow_cold, against the
+3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
+540 ns of loop at tt and 860 ns at slow_cold, at about 1 CPU-second a ns at these settings,
+and a looser reltol or step cap moved the periods by more than the shares can bear.
