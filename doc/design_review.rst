@@ -160,9 +160,8 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        serial multiply), and the whole core's operating point converges with KLU at every
        corner. A tdc bench started from it with 2 zero-skew frames cut the runs to 308 and
        500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
-       several codes, so it waits for R1 (doc/runs.md). The cal deck without its 10 ps step
-       cap took 7 to 12 % more CPU and moved single shares by up to 1.6 points, so the cap
-       stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the last word
+       several codes, so it waits for R1 (doc/runs.md). The cal deck now runs each setting
+       from its own operating point (S2), and costs more CPU, not less (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the last word
        they read. Two zero-skew frames in place of four would have moved the tt offset by
        0.7 ps (the third frame read one RAW count apart), so four stay.
      - the CPU and wall time .ci/run prints, README
@@ -178,5 +177,6 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
        than 0.14 point and the sum by at most 0.18 ps at tt and slow_cold (doc/runs.md).
      - cal bench share rows at every corner; tests/test_cal.py; the halved design runs in
        doc/runs.md
-     - open: at tt nominal share1, share5 and share7 read -1.32, +1.20 and -1.11 %
-       (doc/failures.md); a cal run costs about 18 CPU-minutes at tt, not 3
+     - open: at tt nominal share1, share5 and share7 read -1.32, +1.20 and -1.11 %, at
+       fast_hot share4 +1.37 % (doc/failures.md); a cal run costs about 17 CPU-minutes at tt,
+       not 3

@@ -353,7 +353,8 @@ and 2.70 ns at slow_cold.
 
 The CPU time of each ngspice process was read from /proc every 5 s, and a run's direct part
 is its CPU time when it wrote direct7.txt. The oscillator part is what the tdc and wake
-benches run (the same 16 settings with `let direct = 0`); it was not run on its own here.
+benches run (the same 16 settings with `let direct = 0`); that run was not made on its own
+here, so its figures are the oscillator parts of full runs.
 
 | run | tt | slow_cold |
 |---|---|---|
@@ -362,10 +363,13 @@ benches run (the same 16 settings with `let direct = 0`); it was not run on its 
 | every setting halved (by hand) | 1505 s | 1893 s |
 | its direct part, which is the committed deck's | 411 s | 359 s |
 | direct settings alone at 2.5 ps | 654 s | 649 s |
-| committed cal bench, direct at 5 ps and oscillator at 10 ps (sum of the parts) | about 1080 s | about 1350 s |
-| oscillator settings alone, as in the tdc and wake benches | about 670 s | about 990 s |
+| committed cal bench (signoff sim of 6cd085d, nominal) | 1036 s | @SC@ |
+| its direct part / its oscillator part | 361 s / 675 s | @SCSPLIT@ |
 
-A cal-type run therefore costs about 18 CPU-minutes at tt and 22 at slow_cold, against the
-3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
+At fast_hot the committed deck took 964 s and 910 s in two mismatch samples (signoff sim of
+6cd085d, samples 1 and 2), of which 374 s and 358 s were the direct part and 590 s and 552 s the
+oscillator part. A cal-type run therefore costs about 17 CPU-minutes at tt, @SCMIN@ at
+slow_cold and 15 at fast_hot, and the oscillator-only run of the tdc and wake benches about 11,
+@SCOSCMIN@ and 9 CPU-minutes, against the 3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
 540 ns of loop at tt and 860 ns at slow_cold, at about 1 CPU-second a ns at these settings,
 and a looser reltol or step cap moved the periods by more than the shares can bear.
