@@ -62,8 +62,8 @@ through 200 ohm, as the logic's output drivers. IB_DL comes from gt_bias, and IB
 end in a diode NMOS each, as the real loads. A7 and B7 are loaded as in the core: gt_osc's own
 inputs, the PFD input devices of gt_pfdcp as three inverters of their sizes (6.7 um of gate on
 each) and the 8 fF wire. The oscillator settings run in the order Pa(0..7), Pb(0..7). Pa(0)
-lasts 62 ns, long enough for 16 laps of a loop of 3 ns (Pa(0) is 2.79 ns at slow_cold), and every later one lasts 0.5 ns
-plus 21 periods of the one before, measured on OSC_IN (the deck's lap_start and lap_end
+lasts 62 ns, long enough for 16 laps of a loop of 3 ns (Pa(0) is 2.79 ns at slow_cold), and
+every later one lasts 0.5 ns plus 21 periods of the one before, measured on OSC_IN (the deck's lap_start and lap_end
 lines). The oscillator settings use trapezoidal integration, reltol 1e-4 and a 10 ps step cap,
 with KLU. The direct settings use a 5 ps cap and half the tolerances (reltol 5e-5, abstol
 0.5 pA, vntol 0.5 uV, chgtol 5e-15 C), set after each reset, because the 10 ps cap read the sum
@@ -83,7 +83,7 @@ line, a stopped loop or too few edges or laps. Crossings are taken at VDDA/2.
 | dK | d_k = [Ra(k) - Ra(k-1)] + [Rb(k-1) - Rb(k)], with R(P) = floor(16 * 2^14 * P / 10 ns), the count the logic makes with REFCLK at 100 MHz |
 | shareK_err_pct | 100 * ((d_k / sum d) / ((Delta(k) - Delta(k-1)) / (Delta(7) - Delta(0))) - 1) |
 | sum_ps | (Delta(7) - Delta(0)) / 2 |
-| rxK_high_ns, rx_high_ns | longest high phase of receiver K's output over the direct settings, from the pulses that rise after the third CLK1 edge; rx_high_ns is the longer of the two |
+| rxK_high_ns, rx_high_ns | longest high phase of receiver K's output over the direct settings, from the pulses that rise from the fourth CLK1 edge on; rx_high_ns is the longer of the two |
 
 The tdc and wake benches run the same deck with its direct settings turned off (`let direct = 0`,
 gtmeas.corerun.oscillator_deck), so their calibration costs the 16 oscillator settings alone.
