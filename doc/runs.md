@@ -324,13 +324,16 @@ The committed deck runs the oscillator settings with trap, reltol 1e-4 and a 10 
 the direct settings with a 5 ps cap and half the tolerances. Halved means half the cap and
 half of reltol, abstol, vntol and chgtol again in both parts. The runs are signoff's decks of
 the cal bench at tt and slow_cold (nominal, schematic but for the drawn gt_osc, extracted),
-changed by hand for the settings and run with ngspice in build/dev: a signoff sim run of
-bdd5abb (every setting at 10 ps), the same deck with everything halved, and a run of its
+changed by hand for the settings and run with ngspice in build/dev: a signoff sim run with
+every setting at 10 ps (tt on be9d6dc, slow_cold on bdd5abb, read with the gtmeas.cal of
+6cd085d), the same deck with everything halved, and a run of its
 direct settings alone at 2.5 ps and a quarter of the tolerances. Because every setting starts
 from its own operating point, a setting's waveforms depend only on its own settings, so the
 chosen figures combine the halved run's direct files with the oscillator files of the signoff
 sim run, and the halved figures the 2.5 ps direct files with the halved run's oscillator
-files. The tt runs ran Pa(0) for 52 ns (26 laps); the deck now runs it 62 ns.
+files. The tt runs ran Pa(0) for 52 ns (26 laps); the deck now runs it 62 ns. The committed
+deck (signoff sim of 6cd085d, nominal) then read exactly the chosen figures at tt and
+slow_cold, so the combination is the deck's own reading.
 
 | figure | tt chosen | tt halved | change | slow_cold chosen | slow_cold halved | change |
 |---|---|---|---|---|---|---|
@@ -358,18 +361,18 @@ here, so its figures are the oscillator parts of full runs.
 
 | run | tt | slow_cold |
 |---|---|---|
-| cal bench of bdd5abb, every setting at 10 ps (signoff sim, nominal) | 928 s | 1218 s |
+| cal bench with every setting at 10 ps (signoff sim, nominal, tt on be9d6dc, slow_cold on bdd5abb) | 928 s | 1218 s |
 | its direct part / its oscillator part | 258 s / 670 s | 229 s / 989 s |
 | every setting halved (by hand) | 1505 s | 1893 s |
 | its direct part, which is the committed deck's | 411 s | 359 s |
 | direct settings alone at 2.5 ps | 654 s | 649 s |
-| committed cal bench (signoff sim of 6cd085d, nominal) | 1036 s | @SC@ |
-| its direct part / its oscillator part | 361 s / 675 s | @SCSPLIT@ |
+| committed cal bench (signoff sim of 6cd085d, nominal) | 1036 s | 1342 s |
+| its direct part / its oscillator part | 361 s / 675 s | 367 s / 975 s |
 
-At fast_hot the committed deck took 964 s and 910 s in two mismatch samples (signoff sim of
-6cd085d, samples 1 and 2), of which 374 s and 358 s were the direct part and 590 s and 552 s the
-oscillator part. A cal-type run therefore costs about 17 CPU-minutes at tt, @SCMIN@ at
+At fast_hot the committed deck took 987 s nominal and 964 s and 910 s in mismatch samples 1
+and 2 (signoff sim of 6cd085d), of which 389, 374 and 358 s were the direct part and 598, 590
+and 552 s the oscillator part. A cal-type run therefore costs about 17 CPU-minutes at tt, 22 at
 slow_cold and 15 at fast_hot, and the oscillator-only run of the tdc and wake benches about 11,
-@SCOSCMIN@ and 9 CPU-minutes, against the 3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
+16 and 9 CPU-minutes, against the 3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
 540 ns of loop at tt and 860 ns at slow_cold, at about 1 CPU-second a ns at these settings,
 and a looser reltol or step cap moved the periods by more than the shares can bear.
