@@ -178,5 +178,5 @@ in signoff/pending. Figures are from the schematics, except those of the drawn g
      - cal bench share rows at every corner; tests/test_cal.py; the halved design runs in
        doc/runs.md
      - open: at tt nominal share1, share5 and share7 read -1.32, +1.20 and -1.11 %, at
-       fast_hot share4 +1.37 % (doc/failures.md); a cal run costs about 17 CPU-minutes at tt,
+       fast_hot 3 of 21 sample values (share4 up to +1.37 %, share5 +1.08 %) (doc/failures.md); a cal run costs about 17 CPU-minutes at tt,
        not 3

@@ -567,7 +567,8 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   starve-bias kick (every setting now starts settled, and its laps agree from the first one)
   nor the integration explains them. The edge shape at A7 with cell 7 starved, and what in path
   a differs from path b at cell 5, were not traced further.
-- Also seen: share4 reads +1.37 and +1.35 % at fast_hot in mismatch samples 1 and 2 (signoff
-  sim, every other share within 0.84 %), so it is the corner's and not the draw's. The halving
-  test was not run at fast_hot, and this one was not traced.
+- Also seen: at fast_hot (signoff sim, 3 mismatch samples) share4 reads +1.37 and +1.35 % in
+  samples 1 and 2, +0.27 % in sample 3 and +0.97 % nominal, and share5 +1.08 % in sample 3;
+  every other value is within 0.84 %. The halving test was not run at fast_hot, and these were
+  not traced.
 - Fix: none yet; the share rows stay pending with these figures.

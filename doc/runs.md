@@ -352,6 +352,12 @@ judge the circuit. With the direct settings at 10 ps as well, halving moved the 
 0.24 ps, which is why the direct settings take the finer step. rx_high_ns reads 2.43 ns at tt
 and 2.70 ns at slow_cold.
 
+At fast_hot the committed deck (signoff sim of 6cd085d, `--samples 3`) read sum_ps 278.25 ps
+nominal and 274.32 to 282.61 ps in the samples. Every nominal share was within 0.97 %; in the
+samples share4 read +1.37, +1.35 and +0.27 % and share5 up to +1.08 %, every other value within
+0.84 %. tt and slow_cold were not run with samples on this deck, and fast_hot was not run
+halved.
+
 ### CPU time
 
 The CPU time of each ngspice process was read from /proc every 5 s, and a run's direct part
