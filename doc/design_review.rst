@@ -165,9 +165,10 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        serial multiply), and the whole core's operating point converges with KLU at every
        corner. A tdc bench started from it with 2 zero-skew frames cut the runs to 308 and
        500 ns but missed the tt row at +150 ps (+4.59 ps) while the loop still spreads over
-       several codes, so it waits for R1 (doc/runs.md). The cal deck without its 10 ps step
-       cap took 7 to 12 % more CPU and moved share5 at tt by 2.2 points (+1.57 to -0.66 %),
-       so the cap stays (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the
+       several codes, so it waits for R1 (doc/runs.md). The old cal deck without its 10 ps
+       step cap took 7 to 12 % more CPU and moved share5 at tt by 2.2 points (+1.57 to
+       -0.66 %). The cal deck now runs each setting from its own operating point (S2), and
+       costs more CPU, not less (doc/runs.md). With R1 fixed, the tdc runs now stop 8 ns after the
        last word they read. Two zero-skew frames in place of four would have moved the tt
        offset by 0.7 ps (the third frame read one RAW count apart), so four stay. The
        whole-core runs now start from the operating point (see S6).
@@ -192,16 +193,18 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - open: loop_balance, pump_match
    * - S2
      - high
-     - In work in this step. Only the step cap changed and share5 at tt moved from +1.57 to
-       -0.66 % (2.2 points), so the share rows cannot resolve +-1 %. Each Delta(D) is one edge
-       pair after two CLK1 cycles, and each period is a 5-lap mean, with 6 or 7 laps in the
-       whole window at slow_cold, while one percent of a share is about 1 ps of a 97 ps step.
-       The planned fix averages Delta(D) over at least 4 edges and each period over at least 16
-       laps, and tightens the cal run's tolerances until halving the step cap moves no share by
-       more than 0.2 point. Then the share rows judge the circuit.
-     - the cal bench at tt and slow_cold, each run with the two step-cap settings, both
-       recorded; share rows
-     - in work in this step
+     - The cal deck runs each of its 24 settings from the setting's own operating point in one
+       ngspice run (alterparam and reset keep the mismatch draw), so no select change kicks the
+       starve bias inside a measurement. Delta(D) is the mean of four CLK1 edges after three,
+       each period the mean of an even number of laps, at least 16, after two. The oscillator
+       settings use trapezoidal integration at a 10 ps step cap, the direct settings a 5 ps cap
+       and half the tolerances. Halving the cap and the tolerances again moved no share by more
+       than 0.14 point and the sum by at most 0.18 ps at tt and slow_cold (doc/runs.md).
+     - cal bench share rows at every corner; tests/test_cal.py; the halved design runs in
+       doc/runs.md
+     - open: at tt nominal share1, share5 and share7 read -1.32, +1.20 and -1.11 %, at
+       fast_hot 3 of 21 sample values (share4 up to +1.37 %, share5 +1.08 %) (doc/failures.md); a cal run costs about 17 CPU-minutes at tt,
+       not 3
    * - S3
      - high
      - No fix yet, because the line must be redrawn (a later step). The one-row layout puts

@@ -549,3 +549,45 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   small zero-skew charge, kept every word.
 - Fix: the whole-core deck keeps reltol 1e-3, the loosest setting whose slow_cold frames agree
   with those at 3e-4. The saving that reltol 3e-3 would give is not taken (doc/runs.md).
+
+## cal bench: share figures moved by the step cap
+- Seen: with only the cal deck's step cap changed (10 ps to a 100 ps print step), share5 at tt
+  moved from +1.57 to -0.66 % (2.2 points) and share3 at slow_cold from +0.83 to +1.58 %
+  (signoff sim, nominal, the merge of the new starve mirror with the drawn gt_osc).
+- Cause: the runs did not resolve the shares. A select change kicked the starve bias inside the
+  one transient, and each period was the mean of 5 laps two laps later, with 6 or 7 laps in a
+  window at slow_cold. Each Delta(D) was one edge pair. Gear at reltol 1e-4 with the default
+  charge tolerance (chgtol 1e-14 C, far above reltol times the charge of a few-fF node) left
+  the step to the cap, and in short design runs at slow_cold its periods moved by 4 to 10 ps
+  between a 10 and a 100 ps cap, and by 5 ps between 10 and 5 ps.
+- Fix: each setting runs from its own operating point in one ngspice run (alterparam and reset
+  keep the mismatch draw), Delta(D) is the mean of four CLK1 edges after three, each period the
+  mean of an even number of laps, at least 16, after two, and the transients use trapezoidal
+  integration with the 10 ps cap, which at slow_cold reads the periods of gear with a 5 ps cap
+  within 0.3 ps (doc/runs.md). reltol 1e-3, tried for time, let the periods wander by 40 ps
+  from lap to lap.
+- Also seen: the first oscillator setting's 52 ns gave Pa(0) 15 laps at slow_cold with the
+  drawn gt_osc (2.79 ns a lap). It now runs 62 ns, and every later setting 21 periods of the
+  one before.
+
+## cal bench: three shares outside 1 % at tt
+- Seen: with the settled cal deck, share1, share5 and share7 read -1.32, +1.20 and -1.11 % at tt
+  (nominal), while every share at slow_cold is within 0.4 % (design runs in doc/runs.md).
+  Halving the step cap and the tolerances moves them by at most 0.11 point, so they are the
+  circuit's.
+- Cause, as far as traced: cell 1 is on the direct side. Its direct step is 98.49 ps against
+  96.29 to 96.74 ps for cells 2 to 7, while its oscillator step (97.54 ps) is within 0.5 ps of
+  the others' mean (97.03 ps). Cell 1 is the first starved cell after stage 0, so in direct mode
+  its input edge comes from the receiver through stage 0, in oscillator mode from OSC_IN's mux;
+  stage 0 does not make the two edges alike at tt. Cells 5 and 7 are on the oscillator side,
+  mostly in path a: Pa(5) - Pa(4) is 49.61 ps against a mean of 48.39 ps for the other cells,
+  and Pa(7) - Pa(6) is 46.84 ps against 48.85 ps, while their path-b steps (48.29 and 49.02 ps)
+  are within 0.6 ps of the others' mean, and their direct steps are ordinary. Neither the
+  starve-bias kick (every setting now starts settled, and its laps agree from the first one)
+  nor the integration explains them. The edge shape at A7 with cell 7 starved, and what in path
+  a differs from path b at cell 5, were not traced further.
+- Also seen: at fast_hot (signoff sim, 3 mismatch samples) share4 reads +1.37 and +1.35 % in
+  samples 1 and 2, +0.27 % in sample 3 and +0.97 % nominal, and share5 +1.08 % in sample 3;
+  every other value is within 0.84 %. The halving test was not run at fast_hot, and these were
+  not traced.
+- Fix: none yet; the share rows stay pending with these figures.
