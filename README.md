@@ -50,47 +50,41 @@ doc/runs.md.
 
 ## Results
 
-The figures below come from the whole CI runs of this step, `signoff run` of each
-configuration as .ci/run runs it on a fresh clone with an empty HOME on 8 cores. The gigtick
-rows are from the run of commit e32df43, which stopped at the pfdwake bench (its deck tied CK1
-low, so a CKC delay it prints found no edge; doc/failures.md); the run of 5c3ef9a, with that
-deck fixed, is in the paragraph below the table. gt_osc is simulated from its extracted layout
-(capacitance only) in every bench; the other blocks run on their schematics. Design runs are
-in doc/runs.md. The real-number model, the calibration sequencer and the logic's flow are not
-built yet; their rows stand in signoff/pending.
+The figures below come from one whole `.ci/run` of commit ac93c2e on a fresh clone with an
+empty HOME on 8 cores (`signoff run` of each configuration). gt_osc is simulated from its
+extracted layout (capacitance only) in every bench, and the other blocks run on their
+schematics. The whole-core runs start from the operating point, the logic drives the core
+through 200 ohm, and each cal setting runs from its own operating point (doc/runs.md). The
+real-number model, the calibration sequencer and the logic's flow are not built yet, and their
+rows stand in signoff/pending. Verdicts: gigtick SIGNOFF OPEN (every failing item pending),
+gt_osc SIGNOFF PASS, gt_dline SIGNOFF OPEN (dline_sum on the extracted block).
 
 The specification judges share1..7 and delay_sum on the extracted delay line, but
 signoff/gigtick.toml still simulates gt_dline on its schematic (see Drawn blocks). Those rows
 therefore stand on the schematic view only, and delay_sum is not counted as met until the
 drawn line is used in the gigtick benches (pending row layout_dline). Each skew row is read
 from one 48-cycle frame, where one RAW count is about 2 ps, and a frame one count away from the
-one read at -150 ps and tt would give -5.17 ps (design review S4, pending row skew_frames).
+one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design review S4, pending row skew_frames).
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -3.14 ps | tt | schematic, gt_osc extracted | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +1.79 ps | tt | schematic, gt_osc extracted | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -3.14 (tt) .. -0.95 ps | all three | schematic, gt_osc extracted | met |
-| skew_p150: at +150 ps, every corner | +-6 ps | +1.39 .. +5.48 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
-| offset: zero-skew reading (reported) | none | 1.86 ps at tt; -16.79 .. +20.00 ps | all three | schematic, gt_osc extracted | reported |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -3.72 ps | tt | schematic, gt_osc extracted | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +0.98 ps | tt | schematic, gt_osc extracted | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -3.72 (tt) .. -0.04 ps | all three | schematic, gt_osc extracted | met |
+| skew_p150: at +150 ps, every corner | +-6 ps | +0.98 .. +3.62 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
+| offset: zero-skew reading (reported) | none | 1.99 ps at tt; -17.32 .. +20.11 ps | all three | schematic, gt_osc extracted | reported |
 | code_span_m150, code_span_zero, code_span_p150 (project rows): codes of a frame | at most 1 | 1 in every frame | all three | schematic, gt_osc extracted | met |
-| power: VDDA power converting | <= 1.5 mW | 1.237 mW | tt | schematic, gt_osc extracted | met |
-| share1..7: oscillator share / direct share - 1 | +-1 % | -1.78 .. +1.82 %, 17 of 63 outside | all three, 3 mismatch samples | gt_dline schematic (judged extracted), gt_osc extracted | unmet, pending |
-| delay_sum: sum of the seven delays | 260..420 ps | 276.7 .. 371.6 ps | all three | gt_dline schematic (judged extracted), gt_osc extracted | within the limit on the schematic, not met until the extracted line is used (pending layout_dline) |
-| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 272.7 .. 381.7 ps | all three, 3 samples | gt_dline schematic, gt_osc extracted | met on the schematic |
-| wake: PD release to first settled code | <= 200 ns | 142.05 ns | slow_cold | schematic, gt_osc extracted | met |
-| pd_current: VDDA current in PD, clocks running | <= 200 nA | 839 nA | fast_hot | schematic, gt_osc extracted | pending |
+| power: VDDA power converting | <= 1.5 mW | 1.238 mW | tt | schematic, gt_osc extracted | met |
+| share1..7: oscillator share / direct share - 1 | +-1 % | -1.54 .. +1.54 %, 8 of 63 outside (resolved to 0.2 point) | all three, 3 mismatch samples | gt_dline schematic (judged extracted), gt_osc extracted | unmet, pending |
+| delay_sum: sum of the seven delays | 260..420 ps | 278.3 .. 373.1 ps | all three | gt_dline schematic (judged extracted), gt_osc extracted | within the limit on the schematic, not met until the extracted line is used (pending layout_dline) |
+| delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 274.3 .. 383.2 ps | all three, 3 samples | gt_dline schematic, gt_osc extracted | met on the schematic |
+| wake: PD release to first settled code | <= 200 ns | 146.05 ns | slow_cold | schematic, gt_osc extracted | met |
+| pd_current: VDDA current in PD, clocks running | <= 200 nA | 843 nA | fast_hot | schematic, gt_osc extracted | pending |
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
-| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.28 .. 102.34 ps (run of 5c3ef9a) | all three | schematic | met |
+| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.31 .. 102.40 ps | all three | schematic | met |
 | pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
 | agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
-
-The CI run of 5c3ef9a (the pfdwake deck fixed) was started on a fresh clone at 03:13 UTC and
-had not printed its verdict when this page was written; its pfdwake runs read 98.28 (slow_cold),
-101.59 (tt) and 102.34 ps (fast_hot). The run of e32df43 took 3214 s wall and 360.5
-CPU-minutes of user time on 8 cores, against the budget of 30 minutes and 150 CPU-minutes
-(pending row ci_budget); it stopped before signoff/gt_osc.toml and signoff/gt_dline.toml.
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
 extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
@@ -101,6 +95,33 @@ errors and an LVS match (29278 um2), and its row is unmet on the extracted block
 |---|---|---|---|---|---|
 | dline_sum (project row): sum of the seven code steps, gt_dline alone | 260..420 ps | 545.7 ps at fast_hot, no value at tt and slow_cold | 327.5 .. 351.9 ps | all three | unmet, pending |
 
+
+## CI cost
+
+CI must finish within 30 minutes on 8 cores and 150 CPU-minutes in all (200 with the model
+bench, so that a 2-core machine still finishes inside CI's 120 minutes). .ci/run prints its
+wall time and the CPU-minutes of its commands at the end. The table gives each bench's part,
+from design runs of this step (user CPU of each ngspice process, one thread, on an 8-core
+machine shared with other runs), against the share planned for it.
+
+| bench | runs in CI | CPU-minutes a run | CPU-minutes in CI | planned share | state |
+|---|---|---|---|---|---|
+| make test, netlists, logic, layout | 1 | 0.5 | 0.5 | 1 | within |
+| bias (and the fault bias_startup_open) | 3 + 3 | 0.45 | 2.6 | 3 | within |
+| cal | 12 (3 corners, nominal and 3 samples) | 17 (tt), 22 (slow_cold), 15 (fast_hot) | about 220 | 36 | over: 16 settings of 16 whole laps each resolve the shares (S2), at about 1 CPU-second a ns |
+| stab | 3 | 0.13 | 0.4 | 1 | within |
+| tdc: oscillator settings of the cal deck | 3 | 11, 16, 9 | 36 | 9 | over: as cal |
+| tdc: whole-core runs (-150, 0, +150 ps) | 3 | 46.3, 34.0, 40.4 | 121 | 50 | over: reltol 1e-3 is the loosest that holds the slow_cold frames; 4 zero-skew frames |
+| wake: oscillator settings and two whole-core runs | 1 (slow_cold) | 16 + 11.3 | 27 | 12 | over: as cal and tdc |
+| pd | 1 (fast_hot) | 2.3 | 2.3 | 3 | within |
+| pfdwake | 3 | 1.1 | 3.2 | 3 | within |
+| pumpgain | 3 | 5.8 | 17 | 18 | within |
+| gt_osc.toml (DRC, LVS, extraction, osc bench, fault) | 1 | 3.4 | 3.4 | 7 | within |
+| gt_dline.toml (DRC, LVS, extraction, dline bench, fault) | 1 | 3.9 | 3.9 | 7 | within |
+| all | | | about 440 | 150 | over (pending row ci_budget) |
+
+The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
+55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes.
 
 ## Drawn blocks
 

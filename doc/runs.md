@@ -491,3 +491,29 @@ slow_cold and 15 at fast_hot, and the oscillator-only run of the tdc and wake be
 16 and 9 CPU-minutes, against the 3 CPU-minutes asked. The oscillator settings alone need 16 settings of at least 18 laps, about
 540 ns of loop at tt and 860 ns at slow_cold, at about 1 CPU-second a ns at these settings,
 and a looser reltol or step cap moved the periods by more than the shares can bear.
+
+## Bench costs
+
+The shorter benches were run again with a coarser step where the figures allowed it. Each pair
+below is a design run with tools/gtsim on the schematics (gt_osc extracted where the bench uses
+it), nominal, one thread, user CPU of the ngspice process, on the state of f502e30.
+
+| bench | corner | before | CPU, s | after | CPU, s | figures before / after |
+|---|---|---|---|---|---|---|
+| bias | tt | 20 ps cap, 1020 ns | 246 | 100 ps cap, 520 ns, settled values over 420..500 ns | 26 | start_ns 67.024 / 67.049, vr_start_ns 39.704 / 39.697, lines_ns 62.306 / 62.300 |
+| bias | slow_cold | as above | 237 | as above | 27 | start_ns 63.475 / 63.483, vr_start_ns 70.242 / 70.242, lines_ns 96.268 / 96.264 |
+| bias | fast_hot | not run | | as above | 26 | start_ns 34.957 (CI of e32df43: 35.0) |
+| pfdwake | tt | 2 ps cap | 155 | 5 ps cap | 64 | first_up_minus_dn_ps 101.59 / 101.63 (10 ps: 101.36 in 40 s) |
+| pd | fast_hot | 20 ps cap | 278 | 50 ps cap | 136 | idd_na 839.0 / 843.3 (100 ps: 856.4 in 119 s) |
+| pumpgain | tt | default solver | 368 | KLU | 346 | every gain and mismatch the same to 4 digits |
+
+The bias deck has no clock, so its steps are set by the start-up alone. pumpgain did not take
+a coarser step: at 20 ps its mid-level mismatch read 4.41 % against 3.25 % at 10 ps, and
+trapezoidal integration moved its zero-skew charge from 2.25 to 1.47 ps, so only KLU was
+kept. The bias fault (bias_startup_open) reruns the bias bench at every corner, so the bias
+change counts twice in CI.
+
+The costs of the whole sign-off, per bench, are in README.md. The cal runs and the whole-core
+runs take most of it (the sections above), and neither came down to its planned cost: a cal run
+that resolves its shares averages 16 laps of whole prescaler cycles in each of 16 oscillator
+settings, and the whole-core runs hold their slow_cold frames only at reltol 1e-3.
