@@ -253,5 +253,6 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        1e-3 (doc/failures.md). trtol 20 and a 1 ns step cap left the time points within
        0.2 %, so the deck keeps the defaults.
      - the CPU and wall time .ci/run prints; the CPU of each whole-core run (doc/runs.md)
-     - open: the whole-core runs take 132 CPU-minutes in design runs on a shared machine
-       (target well under 60)
+     - open: the fresh-clone .ci/run of ac93c2e took 65 min and 435.5 CPU-minutes on 8 cores;
+       the settled cal deck costs 15 to 22 CPU-minutes a run and the whole-core runs about 132
+       in all (README.md, CI cost; pending ci_budget)
