@@ -1,9 +1,6 @@
 * cal: gt_dline + gt_osc + bias, each setting from its own operating point in one run
 .option method=trap reltol=1e-4 klu
-* trap with a 10 ps step cap: at slow_cold it gives the periods and the direct Delta of gear
-* with a 5 ps cap (within 0.3 ps) for the CPU time of gear with a 10 ps cap.
-* KLU: with the default sparse solver the operating point of this deck fails at slow_cold
-* (NaN in the prescaler); KLU converges. This deck has no .noise analysis, which KLU breaks.
+* KLU, because the default solver's operating point fails at slow_cold (doc/benches.md)
 .param code=0 osc=0 cpath=0
 vdd VDDA 0 {vdd}
 vss VSSA 0 0

@@ -4,9 +4,7 @@
 .model gt_conv_logic d_cosim simulation="ivlng" delay=1p
 + sim_args=[@SIMARGS@]
 .param skew=@SKEW@
-* Use trapezoidal at reltol 1e-3, because gear at 1e-4 costs 2.5 times the CPU (doc/failures.md).
-* Keep reltol at 1e-3, because a looser one moves the slow_cold frames (doc/failures.md).
-* Use KLU, which finds the whole core's operating point at every corner (doc/failures.md).
+* Keep trap at reltol 1e-3, because a looser one moves the slow_cold frames (doc/benches.md).
 .option method=trap reltol=1e-3 klu
 * Start from the operating point: the bias is up, and in PD the core sits in its PD state.
 vdda vdda 0 {vdd}

@@ -1,12 +1,4 @@
-"""Tests of gtmeas.cal.
-
-tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps
-linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and
-Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each
-d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges
-of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 %
-long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
-"""
+"""Tests of gtmeas.cal."""
 
 import importlib.util
 import shutil

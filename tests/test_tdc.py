@@ -1,10 +1,4 @@
-"""Tests of gtmeas.tdc on frame files in tests/cases/tdc_*.txt.
-
-The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps
-(mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the
-+150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count
-(0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.
-"""
+"""Tests of gtmeas.tdc."""
 
 from pathlib import Path
 

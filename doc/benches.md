@@ -226,3 +226,19 @@ and a time that does not rise.
 
 gtmeas/crossings.py turns the logs of `make crossings` into build/crossings/results.txt,
 judging every echoed `name = number` figure against its block's budget.
+
+## Integration settings of the cal and tdc_core decks
+
+The cal deck runs trapezoidal integration with a 10 ps step cap, which at slow_cold gives the
+periods and the direct Delta of gear with a 5 ps cap (within 0.3 ps) for the CPU time of gear
+with a 10 ps cap. It uses KLU because the default sparse solver's operating point fails at
+slow_cold (NaN in the prescaler), and the deck has no .noise analysis, which KLU breaks. The
+tdc_core deck uses trapezoidal integration at reltol 1e-3, because gear at 1e-4 costs 2.5 times
+the CPU, and keeps reltol at 1e-3 because a looser one moves the slow_cold frames. KLU finds
+the whole core's operating point at every corner (doc/failures.md).
+
+## Test cases of the measurement code
+
+tests/test_cal.py: tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 % long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
+
+tests/test_tdc.py: The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps (mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the +150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count (0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.
