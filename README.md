@@ -108,7 +108,7 @@ machine shared with other runs), against the share planned for it.
 |---|---|---|---|---|---|
 | make test, netlists, logic, layout | 1 | 0.5 | 0.5 | 1 | within |
 | bias (and the fault bias_startup_open) | 3 + 3 | 0.45 | 2.6 | 3 | within |
-| cal | 12 (3 corners, nominal and 3 samples) | 17 (tt), 22 (slow_cold), 15 (fast_hot) | about 220 | 36 | over: 16 settings of 16 whole laps each resolve the shares (S2), at about 1 CPU-second a ns |
+| cal | 12 (3 corners, nominal and 3 samples) | 17 (tt), 22 (slow_cold), 15 (fast_hot) | about 220 | 36 | over: 16 settings of 16 whole laps each resolve the shares (S2), at about 1.2 CPU-seconds a ns set by the 10 ps step and the PSP evaluations; at least 11 CPU-minutes a run at tt (doc/runs.md) |
 | stab | 3 | 0.13 | 0.4 | 1 | within |
 | tdc: oscillator settings of the cal deck | 3 | 11, 16, 9 | 36 | 9 | over: as cal |
 | tdc: whole-core runs (-150, 0, +150 ps) | 3 | 46.3, 34.0, 40.4 | 121 | 50 | over: reltol 1e-3 is the loosest that holds the slow_cold frames; 4 zero-skew frames |
@@ -122,6 +122,10 @@ machine shared with other runs), against the share planned for it.
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
 55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes.
+
+The budget cannot be kept while CI runs every locked row. A cal-type run that resolves its
+shares needs at least 11 CPU-minutes at tt and 16 at slow_cold (doc/runs.md, where a cal-type
+run spends its time), and the locked rows call for twelve of them.
 
 ## Drawn blocks
 

@@ -517,3 +517,65 @@ The costs of the whole sign-off, per bench, are in README.md. The cal runs and t
 runs take most of it (the sections above), and neither came down to its planned cost: a cal run
 that resolves its shares averages 16 laps of whole prescaler cycles in each of 16 oscillator
 settings, and the whole-core runs hold their slow_cold frames only at reltol 1e-3.
+
+## Where a cal-type run spends its time
+
+These design runs look for a cheaper way to time the oscillator settings. Each is a deck made
+from benches/cal.sp with tools/gtsim at tt on the schematics (gt_osc on its schematic too, so the
+periods are shorter than in the signoff runs), nominal, one thread, on the state of ce7d333.
+
+### Profile of one setting
+
+Pa(3) ran for 20 ns from its own operating point, and `rusage all` printed the counts. Every
+run with the 10 ps cap takes 2068 time points, so the step is set by the cap and not by the
+truncation error. Newton takes about four iterations a point at every tolerance tried. Of 24.4 s
+of analysis, 21.4 s is spent loading the matrix (the PSP evaluations), 0.8 s factoring and 0.3 s
+solving.
+
+| settings (trap) | time points | iterations | analysis, s | four laps from lap 3, ps |
+|---|---|---|---|---|
+| reltol 1e-4, cap 10 ps (the deck's) | 2068 | 8154 | 24.4 | 5718.43 |
+| the same, trtol 20 | 2068 | 8151 | 27.7 | 5718.58 |
+| the same, chgtol 1e-13 | 2068 | 8151 | 24.6 | 5718.58 |
+| the same, abstol 10 pA, vntol 10 uV | 2068 | 7964 | 25.2 | 5718.43 |
+| reltol 2e-4, cap 10 ps | 2068 | 8073 | 21.8 | 5718.58 |
+| reltol 3e-4, cap 10 ps | 2068 | 8041 | 21.9 | 5718.58 |
+| reltol 1e-3, trtol 0.7, cap 10 ps | 2068 | 7803 | 20.6 | 5718.38 |
+| reltol 1e-4, cap 20 ps | 2310 | 9162 | 24.3 | 5724.44 |
+| reltol 1e-4, cap 50 ps | 2317 | 9316 | 24.5 | 5724.50 |
+
+Looser Newton tolerances save at most 16 % because the iteration count hardly moves. Where the
+truncation error sets the step, it takes more points than the cap and reads each lap about
+1.5 ps longer.
+
+### Larger steps against the shares
+
+Pa(0), Pa(3) and Pa(7) ran for 38 ns each in one run, and each period is the mean of the 16
+laps after the first two. The ratio (Pa(3) - Pa(0)) / (Pa(7) - Pa(0)) stands in for a share,
+whose 0.2 point is 0.2 % of this ratio. CPU is the whole ngspice run.
+
+| settings | CPU, s | Pa(0), ps | Pa(3) - Pa(0), ps | Pa(7) - Pa(0), ps | ratio | change |
+|---|---|---|---|---|---|---|
+| trap, reltol 1e-4, cap 10 ps (the deck's) | 122 | 1283.68 | 146.42 | 342.68 | 0.42729 | |
+| halved: reltol 5e-5, abstol, vntol and chgtol halved, cap 5 ps | 227 | 1280.98 | 146.71 | 343.27 | 0.42740 | +0.03 % |
+| trap, trtol 20, cap 50 ps | 97 | 1291.17 | 146.45 | 350.37 | 0.41797 | -2.2 % |
+| trap, trtol 50, cap 100 ps | 70 | 1311.27 | 147.37 | 370.49 | 0.39777 | -6.9 % |
+| gear, trtol 20, cap 50 ps | 132 | 1299.44 | 145.22 | 345.70 | 0.42006 | -1.7 % |
+| trap, reltol 3e-4, trtol 2, cap 50 ps | 138 | 1284.69 | 146.59 | 344.84 | 0.42509 | -0.5 % |
+
+Only the deck's settings and the halved ones agree within 0.2 %. Every setting that takes a
+longer step moves the ratio by 0.5 to 7 %, so it cannot judge a share.
+
+### What a cal-type run costs at least
+
+A run needs about 1.2 CPU-seconds a ns for the oscillator settings and 1.6 for the direct
+ones. Its 16 oscillator settings of 18 laps each simulate at least 540 ns at tt and 810 ns at
+slow_cold. Its 8 direct settings of 7 CLK1 edges simulate 220 ns, and the edges cannot be cut
+either, because the longest steps still settle: in signoff's cal run of ac93c2e at tt, Delta(0)
+read -338.56 ps at the third edge and -339.03 ps at the sixth, and Delta(7) +337.85 and
++338.32 ps. That gives at least 11 CPU-minutes at tt and 16 at
+slow_cold, where the design plans 3. The loop has to be timed over 16 whole laps, the device
+evaluations take 88 % of the time, and no tolerance that holds the shares takes fewer points,
+so the plan's 3 CPU-minutes is out of reach on this simulator by a factor of about four. The
+locked share rows run 12 such runs and the inl rows will run 18 more, so the CI budget of 150
+(200 with the model bench) cannot be kept while CI runs every locked row (pending ci_budget).
