@@ -255,4 +255,8 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - the CPU and wall time .ci/run prints; the CPU of each whole-core run (doc/runs.md)
      - open: the fresh-clone .ci/run of ac93c2e took 65 min and 435.5 CPU-minutes on 8 cores;
        the settled cal deck costs 15 to 22 CPU-minutes a run and the whole-core runs about 132
-       in all (README.md, CI cost; pending ci_budget)
+       in all (README.md, CI cost; pending ci_budget). A profile of the cal deck found the
+       step set by its 10 ps cap, about four Newton iterations a point at every tolerance,
+       and 88 % of the time in the PSP evaluations, and every longer step moved a share-like
+       ratio by 0.5 to 7 %, so a cal-type run needs at least 11 CPU-minutes at tt against
+       the 3 planned (doc/runs.md, where a cal-type run spends its time)
