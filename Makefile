@@ -60,3 +60,14 @@ test: $(VENV)/.ok
 signoff: all
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
+
+# ---- datasheet plots from a sign-off run (PLOT_RUN, PLOT_LABEL name it), outside CI
+PLOT_RUN   ?= build/signoff/gigtick/spec
+PLOT_LABEL ?= signoff run of this tree
+.PHONY: plots
+$(VENV)/.plots: $(VENV)/.ok
+	$(VENV)/bin/pip install -q matplotlib==3.10.3
+	touch $@
+
+plots: $(VENV)/.plots
+	$(VENV)/bin/python tools/plots.py $(PLOT_RUN) doc "$(PLOT_LABEL)"

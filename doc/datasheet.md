@@ -1,0 +1,120 @@
+# gigtick datasheet
+
+gigtick is a hard macro in IHP SG13G2 that reads the time offset T = t(CLK2) - t(CLK1) between
+two 250 MHz clocks. A first-order, 3-bit sigma-delta loop steers seven current-starved delay
+cells into the CLK1 or the CLK2 path. A phase detector and charge pump integrate the difference
+between the two delayed edges on a MIM capacitor, and a 3-bit flash quantises that voltage into
+the thermometer code Q[7:1] that sets the cells for the next cycle. Averaged over a frame of 48
+cycles, the delays that the loop switches in balance the skew.
+
+The logic counts how often each cell was switched in and weighs each count with that cell's
+measured delay, so the output word follows the cells' real delays rather than their nominal
+ones. The delays come from a self-calibration. A rise-delay oscillator loops through the delay
+line in sixteen settings, and counters time each setting against your reference clock. The
+difference between two settings with and without one cell gives that cell's delay.
+
+Comparator offsets are shaped by the loop and need no calibration. The static offset at zero
+skew is not trimmed, so you subtract a zero-skew reading of your own.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.2 V (1.08 to 1.32 V) |
+| VDDD | supply | logic supply, tracks VDDA |
+| CLK1, CLK2 | in | the two 250 MHz clocks whose skew is read; CLK1 also clocks the conversion logic |
+| REFCLK | in | 100 MHz reference for the calibration |
+| RST_N | in | asynchronous reset, low active; loads nominal delays and clears CAL_DONE |
+| PD | in | power-down, asynchronous; keeps the delay registers |
+| CAL_START | in | a rising edge starts a calibration |
+| CAL_DONE | out | high once a calibration has completed and its delays are in use |
+| WORD[23:0] | out | corrected skew word, signed |
+| RAW[8:0] | out | raw count of the last frame, 0 to 336 |
+| VALID | out | high from the first settled frame after reset, wake or calibration |
+| FRAME | out | toggles with every new word |
+
+## Registers
+
+The seven delay registers d_1 to d_7 hold twice each cell's delay in counts of
+Tref / 2^18 (38.15 fs at 100 MHz). RST_N loads the nominal value 2464 (94 ps) into each. A
+calibration writes all seven only after it has timed all sixteen settings, so an aborted
+calibration leaves the previous values in place.
+
+## Power-up and wake
+
+Hold RST_N low until VDDA, VDDD and the clocks are stable, then release it. With PD low the
+bias starts, and the logic holds the integrator in reset for 32 CLK1 cycles. VALID rises with
+the first full frame that starts at least 16 cycles after that, so no word carries the loop's
+climb to its operating point.
+
+PD stops the analog blocks at once and gates CLK1, CLK2 and REFCLK inside the macro. The delay
+registers keep their values across power-down. After PD falls, the same wake sequence runs.
+The loop must settle on its codes within 200 ns, and the wake bench reads 146 ns at slow_cold.
+
+## Calibration
+
+Start a calibration with a rising edge on CAL_START while PD is low. The sequencer times the
+sixteen settings in turn, each over 2^14 prescaled oscillator periods after one discarded
+window, which takes about 3.4 ms. It then copies the new delays into the conversion logic while
+conversion is held, and raises CAL_DONE. VALID stays low across that handover, and the first
+word after it uses the new delays.
+
+A calibration stops without changing the registers when PD rises or when a setting takes
+longer than twice the longest window expected at the slow corner. Calibrate again after a
+change of supply or temperature, because the delays move by about 0.02 % per kelvin.
+
+## Reading the skew
+
+Each frame of 48 cycles gives
+
+    RAW  = sum_k n_k
+    WORD = 2 sum_k d_k n_k - 48 sum_k d_k
+
+where n_k is the number of cycles in which cell k was in the CLK1 path. One count of WORD is
+Tref / (2 * 2^18 * 48), so at 100 MHz
+
+    T = WORD * 10 ns / (2 * 2^18 * 48)
+
+Subtract the word that you read at zero skew. A single frame resolves about 2 ps, and the mean
+of several frames resolves less.
+
+## Results
+
+Every figure names the run that made it. "Schematic" means the xschem netlists of the five
+blocks with gt_osc extracted from its layout. The specification judges the delay sum and the
+shares on the extracted delay line, which the benches do not use yet, so those figures are
+not counted as met.
+
+| figure | limit | schematic (signoff run of ac93c2e) | extracted | model |
+|---|---|---|---|---|
+| reading at -150 ps, tt | within 4 ps | -3.72 ps | not run | not built yet |
+| reading at +150 ps, tt | within 4 ps | +0.98 ps | not run | not built yet |
+| reading at -150 ps, every corner | within 6 ps | -3.72 to -0.04 ps | not run | not built yet |
+| reading at +150 ps, every corner | within 6 ps | +0.98 to +3.62 ps | not run | not built yet |
+| zero-skew offset (reported) | | +1.99 ps (tt), -17.32 to +20.11 ps | not run | not built yet |
+| sum of the seven delays | 260 to 420 ps | 278.3 to 373.1 ps | gt_dline alone at fast_hot 545.7 ps (gt_dline.toml, ac93c2e) | |
+| shares within 1 % | 63 values | 8 outside, worst -1.54 and +1.54 % | not run | |
+| active power, tt | at most 1.5 mW | 1.238 mW | not run | |
+| power-down current, fast_hot | at most 200 nA | 843 nA | not run | |
+| wake from PD, slow_cold | at most 200 ns | 146.05 ns | not run | |
+| bias start | at most 200 ns | 34.96 to 67.05 ns | not run | |
+| phase margin | at least 60 deg | 64.08 to 70.39 deg | not run | |
+| oscillator lap, Pa(0) | | | 1281 to 3271 ps (gt_osc.toml, ac93c2e) | |
+| INL after calibration | at most 1.5 ps | | | not built yet |
+
+The shares, the pump's UP/DN match and the power-down current are not met yet. The list of
+open items in signoff/pending gives each with its reason.
+
+![Share errors of the seven cells](shares.png)
+
+![Wake from power-down](wake.png)
+
+## Layout
+
+gt_osc and gt_dline are drawn in Magic and pass DRC and LVS. The drawn gt_dline puts about
+20 fF of wire on every path node and is being redrawn in facing rows, so its extracted delay
+sum is out of range today.
+
+![gt_osc layout](gt_osc_layout.png)
+
+![gt_dline layout](gt_dline_layout.png)
