@@ -21,7 +21,7 @@ RUNS = {
                          "args": [],
                          "figure": "unknown_outputs"},
 }
-# The bench simulates about 21 ms and takes about 70 CPU-seconds.
+# The bench simulates about 37 ms and takes about 130 CPU-seconds.
 TIMEOUT_S = 900
 
 

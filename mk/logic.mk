@@ -4,7 +4,7 @@
 #   cosim           build/cosim/gt_conv_cosim.vvp, the top that d_cosim runs (ivlng), and
 #                   gt_conv_cosim_hold4.vvp, the same with a 4-cycle wake hold for the tdc runs
 #   logic-test      the self-checking Icarus bench tests/test_conv.sv of gt_conv alone
-#   logic-bench     tests/test_logic.sv: the whole logic around the core model (about 70 s)
+#   logic-bench     tests/test_logic.sv: the whole logic around the core model (about 130 s)
 #   logic-reset     tests/test_logic_reset.sv: no output unknown after RST_N
 #   rtl             both, as the rtl bench of signoff runs them (benches/rtl.py)
 #   cosim-selftest  benches/cosim/cosim_selftest.sp in ngspice (tools/gtsim, tt), then the

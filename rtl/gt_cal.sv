@@ -219,11 +219,9 @@ module gt_cal #(
   // CAL_DONE falls when a pass starts and rises when its d_k are in the shadow. An abort
   // leaves it low; PD alone keeps it.
   always_ff @(posedge REFCLK or negedge RST_N)
-    if (!RST_N) CAL_DONE <= 1'b0;
-    else if (!seq_reset) begin
-      if (state == IDLE && start)                 CAL_DONE <= 1'b0;
-      else if (state == LEAVE && passed && !cal_acked) CAL_DONE <= 1'b1;
-    end
+    if (!RST_N)                                      CAL_DONE <= 1'b0;
+    else if (state == IDLE && start)                 CAL_DONE <= 1'b0;
+    else if (state == LEAVE && passed && !cal_acked) CAL_DONE <= 1'b1;
 
   assign DK_OUT = {dk[7][15:0], dk[6][15:0], dk[5][15:0], dk[4][15:0],
                    dk[3][15:0], dk[2][15:0], dk[1][15:0]};

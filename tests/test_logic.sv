@@ -216,8 +216,8 @@ module test_logic;
     // calibration, then conversion on the new registers
     $display("test_logic: calibration");
     pulse_cal_start();
-    wait (CALS === 1'b1);
-    check(CAL_DONE === 1'b0, "CAL_DONE low while calibrating");
+    for (int i = 0; i < 1000 && CALS !== 1'b1; i++) @(posedge REFCLK);
+    check(CALS === 1'b1 && CAL_DONE === 1'b0, "CALS high and CAL_DONE low while calibrating");
     wait_cal_done("first calibration");
     check(setting == 16, $sformatf("sixteen settings (%0d)", setting));
     for (int k = 1; k <= 7; k++) begin
@@ -236,7 +236,7 @@ module test_logic;
 
     // power-down in the middle of a frame
     $display("test_logic: PD in a frame");
-    wait (FRAME !== frame_seen);
+    for (int i = 0; i < 100 && FRAME === frame_seen; i++) @(posedge CLK1);
     repeat (20) @(posedge CLK1);
     #700 PD = 1'b1;
     #1;
@@ -265,6 +265,19 @@ module test_logic;
     wait_words(3, "reading after PD in a window");
     check_registers(1'b0, "after PD in a window");
 
+    // a cell that shortens path a: d_4 would be negative, so the pass is discarded
+    $display("test_logic: a pass with d_4 out of range");
+    core.pa[4] = core.pa[3] - 60.0;
+    pulse_cal_start();
+    wait_setting(1);
+    for (int i = 0; i < 2_000_000 && CALS !== 1'b0; i++) @(posedge REFCLK);
+    repeat (8) @(posedge REFCLK);   // CAL_DONE would follow CALS by the synchroniser
+    check(CALS === 1'b0 && setting == 16, $sformatf("d_4 out of range: whole pass (%0d settings)", setting));
+    check(CAL_DONE === 1'b0, "d_4 out of range: CAL_DONE stays low");
+    check_registers(1'b0, "d_4 out of range");
+    core.pa[4] = pa[4];
+    wait_words(3, "reading after the discarded pass");
+
     // a stopped oscillator: the watchdog aborts and the registers stay
     $display("test_logic: stopped oscillator");
     pulse_cal_start();
@@ -276,9 +289,10 @@ module test_logic;
     $display("test_logic: oscillator stopped at %0.3f us in setting %0d", t0 / 1e6, setting);
     for (int i = 0; i < 200_000 && CALS !== 1'b0; i++) @(posedge REFCLK);
     $display("test_logic: calibration ended %0.3f us later", ($realtime - t0) / 1e6);
+    check($realtime - t0 < (131072 + 100) * TREF,
+          $sformatf("watchdog within 2^17 REFCLK cycles (%0.3f ms)", ($realtime - t0) / 1e9));
+    repeat (8) @(posedge REFCLK);
     check(CALS === 1'b0, "watchdog ends the calibration");
-    check($realtime - t0 < 1.32e9 + 1e6, $sformatf("watchdog within 2^17 REFCLK cycles (%0.3f ms)",
-                                                    ($realtime - t0) / 1e9));
     check(CAL_DONE === 1'b0, "watchdog: CAL_DONE stays low");
     check_registers(1'b0, "watchdog");
     wait_words(3, "reading after the watchdog");

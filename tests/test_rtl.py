@@ -1,5 +1,6 @@
 """rtl bench: figure parsing, and the reset test against an output left without reset."""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -27,10 +28,10 @@ def test_figure_bad_log_fails(case):
 def test_reset_test_counts_unreset_output(tmp_path):
     """CAL_DONE with its reset removed must count as one unknown output."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    source = (ROOT / "rtl/gt_cal.sv").read_text()
-    reset = "if (!RST_N) CAL_DONE <= 1'b0;"
-    assert source.count(reset) == 1
-    (tmp_path / "gt_cal.sv").write_text(source.replace(reset, "if (!RST_N) ;"))
+    source, n = re.subn(r"if \(!RST_N\)\s+CAL_DONE <= 1'b0;", "if (!RST_N) ;",
+                        (ROOT / "rtl/gt_cal.sv").read_text())
+    assert n == 1
+    (tmp_path / "gt_cal.sv").write_text(source)
     vvp = tmp_path / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "test_logic_reset", "-o", str(vvp),
                     str(ROOT / "rtl/gt_conv.sv"), str(tmp_path / "gt_cal.sv"),

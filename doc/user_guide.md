@@ -134,8 +134,9 @@ The logic bench (tests/test_logic.sv) runs the logic around the core model (mode
 with tests/cases/model/nominal.params) in Icarus, with the full 2^14 window. It checks every
 word bit for bit against the codes the model produced and the registers in use, and the reading
 against the applied skew within 4 ps. It covers conversion on the nominal registers, a
-calibration and the handover to conversion, PD in a frame and in a calibration window, a
-stopped oscillator caught by the watchdog, and RST_N. On the pins it checks the sixteen
+calibration and the handover to conversion, PD in a frame and in a calibration window, a pass
+discarded because a cell of the model shortens path a (d_4 negative), a stopped oscillator
+caught by the watchdog, and RST_N. On the pins it checks the sixteen
 settings in order, steady settings while OSC_EN is high, two whole windows a setting, VALID low
 and INT_RST high under CALS, and no clock edge behind the gates in power-down. The reset test
 (tests/test_logic_reset.sv) counts the output bits that are ever unknown once RST_N is
@@ -151,4 +152,4 @@ asserted, with Q unknown until after the release. The rtl bench of signoff runs 
 | settled readings after calibration at +100 ps | +100.15 ps |
 | settled readings at -150 ps and +150 ps | -149.27 and -151.23 ps, +149.27 and +151.23 ps |
 | watchdog abort after the oscillator stopped | 1.21 ms |
-| CPU time of the bench | about 70 s |
+| CPU time of the bench | about 130 s |
