@@ -143,7 +143,7 @@ and INT_RST high under CALS, and no clock edge behind the gates in power-down. T
 asserted, with Q unknown until after the release. The rtl bench of signoff runs both
 (benches/rtl.py, `make rtl`).
 
-| result (`signoff sim signoff/gigtick.toml rtl` and the bench's log, model with nominal parameters, commit 0b16878) | value |
+| result (`signoff sim signoff/gigtick.toml rtl` and the bench's log, model with nominal parameters, commit 64cac8d) | value |
 |---|---|
 | failures of the logic bench | 0 |
 | unknown outputs after RST_N | 0 |
