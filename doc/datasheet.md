@@ -55,7 +55,7 @@ The loop must settle on its codes within 200 ns, and the wake bench reads 146 ns
 
 Start a calibration with a rising edge on CAL_START while PD is low. The sequencer times the
 sixteen settings in turn, each over 2^14 prescaled oscillator periods after one discarded
-window, which takes about 3.4 ms. It then copies the new delays into the conversion logic while
+window, which takes about 15 ms (logic bench, model periods of 1.66 to 1.99 ns). It then copies the new delays into the conversion logic while
 conversion is held, and raises CAL_DONE. VALID stays low across that handover, and the first
 word after it uses the new delays.
 
