@@ -23,7 +23,7 @@ xl5 q5 vdda 0 qload
 xl6 q6 vdda 0 qload
 xl7 q7 vdda 0 qload
 .option method=gear reltol=1e-4
-.save v(vdda) v(vint) v(ckc) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(vdda) v(vint) v(vint_s) v(ckc) v(vref) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xf.t1) v(xf.t2) v(xf.t3) v(xf.t5) v(xf.t6) v(xf.t7)
 .control
 op
@@ -35,12 +35,17 @@ let t5v = v(xf.t5)
 let t6v = v(xf.t6)
 let t7v = v(xf.t7)
 set taps = ( "$&t1v" "$&t2v" "$&t3v" "$&t4v" "$&t5v" "$&t6v" "$&t7v" )
+echo "taps_v = $taps[1] $taps[2] $taps[3] $taps[4] $taps[5] $taps[6] $taps[7]"
+set wr_vecnames
+set wr_singlescale
 let vddx = v(vdda)
 set vddv = "$&vddx"
 set ss = 0
 foreach k 1 2 3 4 5 6 7
   alter vb dc = $taps[$k]
   tran 5p 68n
+  * the source current of every cycle gives the kickback charge (gtmeas.flash)
+  wrdata flash_k{$k}.txt v(vdda) v(vint) v(vint_s) v(ckc) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
   let half = 0.5 * $vddv
   let os = 99
   let n = 16
