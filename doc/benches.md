@@ -16,7 +16,7 @@ gt_flash block bench: every comparator k = 1..7 at +-2 mV and +-1 mV, decision t
 
 ## benches/blocks/flash_offset.sp
 
-gt_flash block bench: input-referred offset of each comparator (run with MISMATCH=1 and a few SEEDs). For each k, VINT = Tk + d (T4 = VREF) through 2 kohm, d a staircase from -12 mV up in 1.5 mV steps, one step per 4 ns CKC cycle (CKC rising at 1 + 4n ns, VINT steps at 4n ns). os_k is the midpoint between the last step that gave Qk = 0 and the first that gave Qk = 1 (read at 4n + 3.9 ns, CKC low); os_k = 99 if Qk never went to 1 and -99 if it was 1 from the first step. Printed: os_1 .. os_7 in mV and their rms.
+gt_flash block bench: input-referred offset of each comparator (run with MISMATCH=1 and a few SEEDs). For each k, VINT = Tk + d (T4 = VREF) through 2 kohm, d a staircase from -12 mV up in 1.5 mV steps, one step per 4 ns CKC cycle (CKC rising at 1 + 4n ns, VINT steps at 4n ns). os_k is the midpoint between the last step that gave Qk = 0 and the first that gave Qk = 1 (read at 4n + 3.9 ns, CKC low); os_k = 99 if Qk never went to 1 and -99 if it was 1 from the first step. Printed: os_1 .. os_7 in mV and their rms. The deck also prints the ladder taps from its operating point (`taps_v = T1 .. T7`, in V) and writes each comparator's staircase run to flash_kK.txt (wrdata with a header: v(vdda), v(vint), v(vint_s), v(ckc), v(q1)..v(q7)), from which gtmeas.flash reads the kickback for the model bench.
 
 ## benches/blocks/flash_pd.sp
 
@@ -118,6 +118,47 @@ gtmeas.corerun.oscillator_deck), so their calibration costs the 16 oscillator se
 Their registers d1..d7 come from those settings. The wake bench's code levels come from the
 running sum of the d_k in ps (gtmeas.cal.oscillator_delta), which differs from the direct
 Delta(D) by a constant and by the share errors, and its levels do not depend on a constant.
+
+## benches/model.py
+
+model bench: the real-number model (model/gt_model.sv) with its parameters from block runs at the bench's corner and sample, then its linearity sweep. One command run per corner and sample (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR). Three ngspice runs start in parallel, one process each, and the bench exits non-zero if any fails:
+
+| run | deck | parameters |
+|---|---|---|
+| cal | benches/cal.sp as it is (direct and oscillator settings) | delta0_ps .. delta7_ps, pa0_ps .. pb7_ps, and the registers d1..d7 as the logic counts them (gtmeas.cal) |
+| pump | benches/blocks/pfdcp_gain.sp | kup_LEVEL_ua, kdn_LEVEL_ua, level_LEVEL_mv, q0_mv, leak_ff (gtmeas.pump and the bench) |
+| flash | benches/blocks/flash_offset.sp | thr1_mv .. thr7_mv, os1_mv .. os7_mv, kick0_mv .. kick7_mv (gtmeas.flash) |
+
+The gains are the pump bench's slopes in mV per ps across Cint, times Cint, so they are charges per ps (1 uA is 1 aC per ps). Cint (cint_ff) and the code-injection step (inj_mv, VDDA times Cinj/Cint) come from the drawn sizes of the two cap_cmim in gt_pfdcp at the kit's typical area and perimeter capacitance. Only their ratio and the product of gain and Cint reach the model, and the ratio moves by 0.6 % at 0.9 times the area. Each level is the mean VINT of its cycles less VREF, which is VINT while INT_RST holds it. q0_mv is the pump bench's zero-skew step before the first level. For each level the bench fits the UP and the DN steps with their own intercepts, and the mean intercept over the four cycles of a step group is that level's zero-skew charge (printed as zero_low_mv, zero_mid_mv, zero_high_mv). leak_ff is the slope of that charge against VINT between the low and high levels, times Cint. thrK_mv is tap K less tap 4 (VREF), and osK_mv the comparator's offset from flash_offset.sp (1.5 mV steps). The kickback is the charge that the flash draws from VINT's 2 kohm source over each cycle. In the run of comparator K a least-squares fit of that charge against the cycle number and the decided code gives the step from code K - 1 to code K, so the source's slow drift stays out. kickC_mv is that charge over Cint, less its mean over the eight codes, whose common part is already in q0. The bench writes all of them to gt_model.params in its run folder.
+
+The sweep (benches/model_sweep.sv, Icarus) wakes the model as the logic does (PD release, 32 cycles of INT_RST, 17 dropped samples), then steps the skew from -200 to +200 ps in 1 ps steps. Each skew settles for 96 cycles and is then read over 64 frames of 48 cycles (about 0.06 ps of frame residue). The frame file model_sweep.txt has three comment lines and one line a frame: skew_ps, frame, n1..n7 (the cycles of the frame with Q[k] high, sampled at CLK1 rises). gtmeas.model turns it into figures:
+
+| figure | definition |
+|---|---|
+| inl_cal_ps | largest deviation of the corrected reading from its least-squares line over the skews, the reading being WORD = 2 sum d_k n_k - N sum d_k over all N cycles of a skew, in ps WORD * Tref / (2 * 16 * 2^14 * N) |
+| inl_raw_ps | the same for the raw count, with every cell taken as the mean of the seven registers |
+| reversals | steps where the corrected reading falls as the skew rises |
+| inl_cal_at_ps, inl_raw_at_ps | the skews of those largest deviations |
+
+The bench also prints sum_ps, gain_mismatch_pct, q0_mv, leak_ff, the zero-skew charges of the three levels, d1..d7, and the CPU minutes of each part (cpu_cal_min, cpu_pump_min, cpu_flash_min, cpu_sweep_min, from each child process's own rusage). You can rerun the arithmetic on a frame file with `python3 -m gtmeas.model FILE d1,..,d7`, which exits non-zero on any fault in the file.
+
+The model reads its parameters from the file named by the plusarg `+gt_params=FILE`, one `name value` pair a line, with `#` comments. A missing, unknown or unparsed name stops it with $fatal. Voltages are VINT - VREF in mV, charges are steps across Cint in mV, times in ps:
+
+| name | meaning |
+|---|---|
+| cint_ff | integrating capacitor |
+| inj_mv | VINT step down for each select that rises |
+| q0_mv, leak_ff | zero-skew step per cycle at VREF, and the charge per mV of VINT per cycle |
+| level_low_mv, level_mid_mv, level_high_mv | VINT levels at which the gains were measured |
+| kup_LEVEL_ua, kdn_LEVEL_ua | charge per ps of UP and DN pulse at each level, linear between levels and held outside them |
+| thr1_mv .. thr7_mv, os1_mv .. os7_mv | ladder taps from VREF and comparator offsets |
+| kick0_mv .. kick7_mv | VINT step of a decision at each code |
+| delta0_ps .. delta7_ps | direct t(A7) - t(B7) at zero skew, thermometer code D |
+| pa0_ps .. pa7_ps, pb0_ps .. pb7_ps | oscillator periods of the calibration settings |
+| q_delay_ps | Q change after CLK1 rises (1500) |
+| osc_stop | 1 stops the oscillator (watchdog case) |
+
+In each CLK1 cycle the model decides on VINT (the flash with its taps and offsets), adds the decision's kickback, applies the pump for the selects of this cycle (Delta t = T - Delta(selects), UP or DN gain at the present VINT), the zero-skew charge and the leak, and then latches the new selects, which step VINT down by inj_mv for each select that rises. Delta of a code with a bubble adds the code steps of the cells that are set. INT_RST holds VINT at VREF while the decisions go on, PD clears Q and VINT, and under CALS Q takes CSEL and the integrator rests. tests/cases/model/nominal.params is a matched, offset-free set at tt for the logic bench and the tests.
 
 ## benches/osc.sp
 
@@ -242,3 +283,5 @@ the whole core's operating point at every corner (doc/failures.md).
 tests/test_cal.py: tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 % long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
 
 tests/test_tdc.py: The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps (mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the +150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count (0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.
+
+tests/test_model.py: tests/cases/model/ holds sweep files written by make_sweeps.py, five skews of two frames each, where n1 alone moves by 2 counts a skew, so one count is 2000 * Tref / (16 * 2^14 * 96) = 0.795 ps with every register at 2000. A count above or below the line at the middle skew leaves 4/5 of it (0.636 ps) as the deviation, with its sign. sweep_two_a and sweep_two_b put a count up and two down at skews 1 and 3 in both orders, and the worst (-1.192 ps) must be found at either place. sweep_cells is linear with registers 1000, 3000 and 2000 for the rest, and its raw count deviates by 9.6 counts at the middle (7.63 ps). The model tests run the sweep in Icarus: with nominal.params the readings at -150, -75, 0, +75 and +150 ps are within 1 ps of the skew, and UP gains 10 % above DN bow the reading by 1.2 to 3.5 ps (about 2.2 ps expected).

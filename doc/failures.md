@@ -591,3 +591,18 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   every other value is within 0.84 %. The halving test was not run at fast_hot, and these were
   not traced.
 - Fix: none yet; the share rows stay pending with these figures.
+
+## Model: a reversal at the code-4 point at tt
+- Seen: `signoff sim signoff/gigtick.toml model --corner tt --samples 0` on commit b7afc71
+  (model with parameters from the schematic block runs, gt_osc extracted): reversals = 1, the
+  reading 49.29 ps at a skew of 46 ps and 48.98 ps at 47 ps; inl_cal_ps = 0.89 at 48 ps.
+  At 47 ps the loop holds code 4 in every cycle of all 64 frames, and at 46 ps it uses codes 3,
+  4 and 5.
+- Cause: the pump bench's zero-skew charge falls with VINT (1.32, 0.66 and -0.17 mV a cycle at
+  -53, +29 and +142 mV from VREF), which the model carries as a leak of -0.74 fF. A leaky
+  integrator can balance near a code point without toggling, so the reading sticks at Delta(4)
+  over a few ps and jumps on each side. The same parameters with leak_ff = 0 (model sweep alone)
+  read no reversal and 0.81 ps.
+- Open: the leak is taken from the intercepts of the level fits, extrapolated from steps of 50
+  to 200 ps, and is the least certain parameter. The fix belongs with the pump (row pump_match,
+  design review S1): a zero-skew charge that does not depend on the VINT level.
