@@ -71,3 +71,10 @@ $(VENV)/.plots: $(VENV)/.ok
 
 plots: $(VENV)/.plots
 	$(VENV)/bin/python tools/plots.py $(PLOT_RUN) doc "$(PLOT_LABEL)"
+
+# ---- the model bench, outside CI: each sample costs about 36 CPU-minutes (doc/runs.md)
+MODEL_CORNER  ?= tt
+MODEL_SAMPLES ?= 0
+.PHONY: model-run
+model-run: all
+	signoff sim sweeps/gigtick_model.toml model --corner $(MODEL_CORNER) --samples $(MODEL_SAMPLES)
