@@ -78,3 +78,10 @@ MODEL_SAMPLES ?= 0
 .PHONY: model-run
 model-run: all
 	signoff sim sweeps/gigtick_model.toml model --corner $(MODEL_CORNER) --samples $(MODEL_SAMPLES)
+
+# ---- the model against a tdc run's frames at -150, 0 and +150 ps, outside CI
+AGREE_TDC    ?= build/signoff/gigtick/spec/tdc/tt
+AGREE_PARAMS ?= tests/cases/model/tt_b7afc71.params
+.PHONY: agree-run
+agree-run:
+	python3 -m gtmeas.agree $(AGREE_TDC) $(AGREE_PARAMS) build/agree

@@ -579,3 +579,21 @@ evaluations take 88 % of the time, and no tolerance that holds the shares takes 
 so the plan's 3 CPU-minutes is out of reach on this simulator by a factor of about four. The
 locked share rows run 12 such runs and the inl rows will run 18 more, so the CI budget of 150
 (200 with the model bench) cannot be kept while CI runs every locked row (pending ci_budget).
+
+## The model against the transistors at tt
+
+`make agree-run` ran the model (model/gt_model.sv on 7a0ed8f) with the parameters of the
+model bench's run at tt (tests/cases/model/tt_b7afc71.params: schematic blocks with gt_osc
+extracted, nominal) against the frames of the tdc bench at tt in the CI run of ac93c2e. Both
+start from the logic's wake and read the same frames, one at -150 and +150 ps and four at zero
+skew, and both readings go through the same registers (2557 2533 2560 2543 2567 2545 2513).
+
+| row | model minus transistors | limit |
+|---|---|---|
+| agree_m150 | +4.03 ps | within 3 ps |
+| agree_zero | +0.51 ps | within 3 ps |
+| agree_p150 | 0.00 ps | within 3 ps |
+
+At -150 ps the two read a single frame each, and one frame's residue is about 2 ps a count
+(design review S4), so the -150 ps figure waits for the skew runs of two frames or more. The
+tdc bench does not run the model yet, so these rows are not in CI.
