@@ -14,12 +14,30 @@ if {[llength [get_ports -quiet OSC_DIV]]} {
   create_clock -name OSC_DIV -period 10.0 [get_ports OSC_DIV]
   lappend clocks OSC_DIV
 }
+
+# PD gates CLK1 and REFCLK with a latch and a gate. Without a clock of its own on the gate's
+# output, OpenSTA takes the gated clock's late latency through the enable latch. The clocks are
+# created only once the tree is built (clock_tree_built, set by flow/sta.tcl), because the tree
+# builder crashed on them.
+set related(CLK1) {CLK1}
+set related(REFCLK) {REFCLK}
+set related(OSC_DIV) {OSC_DIV}
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+foreach {clock net} {CLK1 clk1_gated REFCLK refclk_gated} {
+  if {!$tree_built || [lsearch $clocks $clock] < 0} continue
+  set gate [get_pins -quiet -of_objects [get_nets -quiet $net] -filter "direction == output"]
+  if {[llength $gate] == 1} {
+    create_generated_clock -name ${clock}_GATED -combinational -source [get_ports $clock] \
+      -master_clock $clock $gate
+    lappend related($clock) ${clock}_GATED
+  }
+}
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # The three clocks are asynchronous and meet only in two-flop synchronisers and handshakes.
 set groups {}
-foreach clock $clocks { lappend groups -group [get_clocks $clock] }
+foreach clock $clocks { lappend groups -group [get_clocks $related($clock)] }
 if {[llength $clocks] > 1} {
   set_clock_groups -asynchronous {*}$groups
 }
@@ -48,7 +66,7 @@ set_output_delay -min 0.0 -clock CLK1 $analog_outputs
 
 # Asynchronous inputs are synchronised on entry: their paths are bounded by one CLK1 period
 # and have no hold check.
-set async_inputs [get_ports -quiet {RST_N PD CAL_START CAL_REQ SEQ_* DK_REQ DK_IN[*]}]
+set async_inputs [get_ports -quiet {RST_N PD CAL_START CAL_REQ SEQ_* DK_REQ DK_IN*}]
 if {[llength $async_inputs]} {
   set_max_delay $clk_period -ignore_clock_latency -from $async_inputs
   set_false_path -hold -from $async_inputs

@@ -7,9 +7,13 @@ set sta_recovery_removal_checks_enabled 1
 read_liberty $::env(GT_LIB)
 read_verilog $results/6_final.v
 link_design $::env(GT_TOP)
+set clock_tree_built 1
 read_sdc $::env(GT_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
+
+puts "== clocks"
+report_clock_properties
 
 # slack
 puts "== slack"

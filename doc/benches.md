@@ -213,6 +213,39 @@ codes in a row stay on the two levels. You can read one run by hand with
 lower level and wake_ns. Note that it takes the levels at T_PS itself, so you give it the skew
 less the offset.
 
+## benches/flow.py
+
+flow bench: the logic through the stock ORFS flow of the kit's ihp-sg13g2 platform, then timed
+routed in OpenSTA. It runs flow/run.sh, which starts ORFS from `$FLOW_HOME` with the project's
+own design configuration (flow/config.mk, flow/constraint.sdc) and a work folder of
+build/flow, so the installed flow is only read. The top is gigtick_logic where
+rtl/gigtick_logic.sv exists and gt_conv until then (GT_TOP overrides it). The flow repairs at the
+slow and fast Liberty together (CORNERS) with 2 threads. After routing, `sta` reads the routed
+netlist, the flow's SPEF and flow/constraint.sdc once for each Liberty corner, one corner a
+session, with propagated clocks (flow/sta.tcl). The SDC sets the 5 % derate, early and late, on
+cells and nets, and puts CLK1 (4 ns), REFCLK (10 ns) and OSC_DIV (10 ns) in asynchronous clock
+groups. In the routed STA the outputs of the PD clock gates also carry their own generated
+clocks (CLK1_GATED, REFCLK_GATED), in their masters' groups. Inputs from the analog core (Q) and
+the macro outputs have 40 % of the CLK1 period outside the block, the controls to the core
+1 ns, and the asynchronous inputs (RST_N, PD, CAL_START) and CAL_DONE a bound of one CLK1
+period with no hold check.
+
+| figure | meaning |
+|---|---|
+| setup_slow_ns, hold_slow_ns | worst setup and hold slack, slow_1p08V_125C, recovery and removal included |
+| setup_fast_ns, hold_fast_ns | the same at fast_1p32V_m40C |
+| route_violations | violations left after detailed routing (the route stage's metrics) |
+| area_um2 | core area of the routed block |
+| cell_area_um2 | standard-cell area, fill excluded |
+| leak_pd_slow_na, leak_pd_fast_na, leak_pd_typ_na | VDDD leakage with PD high, Liberty estimate at 1.08, 1.32 and 1.20 V |
+| cpu_min | CPU time of the flow and the timing runs |
+
+The leakage is the Total row of `report_power` with PD held high and no switching, divided by
+the Liberty supply. It is an estimate from the Liberty's state-dependent leakage at each
+library's own temperature (125, -40 and 25 C); there is no library at 85 C. The bench exits
+non-zero when the flow or `sta` fails, or when a report is missing or has an unread line
+(gtmeas.flow). `python3 -m gtmeas.flow build/flow` reads a finished run again.
+
 ## Measurement code
 
 gtmeas/ngspice.py runs ngspice for the tdc and wake benches (through gtmeas.corerun), one run
@@ -240,5 +273,7 @@ the whole core's operating point at every corner (doc/failures.md).
 ## Test cases of the measurement code
 
 tests/test_cal.py: tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 % long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
+
+tests/test_flow.py: tests/cases/flow/ holds report snippets written for the test. The slow log fails setup (-1.2345 ns) and passes hold, the fast log the other way round, so a swapped corner or check shows. Their leakage Total rows are 2.16 and 2.64 uW at 1.08 and 1.32 V (2000 nA each) beside a Sequential row of 1 uW, and the typical one 0.6 uW at 1.2 V (500 nA). The route metrics hold 812 violations in the first iteration and 3 at the end.
 
 tests/test_tdc.py: The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps (mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the +150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count (0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.

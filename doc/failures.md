@@ -591,3 +591,39 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   every other value is within 0.84 %. The halving test was not run at fast_hot, and these were
   not traced.
 - Fix: none yet; the share rows stay pending with these figures.
+
+## Flow: OpenROAD stopped in global routing (DRT-9419)
+- Seen: flow/run.sh on gt_conv, first run: the 5_1_grt step stopped with
+  "[ERROR DRT-9419] Inst rebuffer4432 not found in insts_set_" while repair_timing ran on
+  global-route parasitics, after about 1,300 repair passes against a setup miss of 5.9 ns.
+- Cause: an OpenROAD fault in the incremental global routing after repair_timing inserts and
+  removes buffers. The stock flow runs that repair unless told not to.
+- Fix: flow/config.mk sets SKIP_INCREMENTAL_REPAIR = 1. Timing is still repaired after clock
+  tree synthesis, and the routed STA of flow/sta.tcl judges the result, so a miss left by the
+  skipped repair shows in the bench's slack figures.
+
+## gt_conv: setup missed by 5 ns at the slow Liberty
+- Seen: flow/run.sh on gt_conv as the top (flow branch after 6754b87, routed, SPEF, 5 % derate):
+  setup_slow_ns = -5.053 (total -207 ns) at slow_1p08V_125C, setup_fast_ns = +0.164 at
+  fast_1p32V_m40C, -1.76 ns at the typical Liberty. Hold is met (+0.196 and +0.061 ns).
+- Cause: step_sum_next adds the d_k of every set bit of the sampled code, seven 16-bit terms,
+  in one CLK1 cycle. After the clock tree the path from a d_k register to step_sum[18] takes
+  8.7 ns of logic at the slow Liberty (about 30 gates) against the 4 ns period.
+- Fix: none yet. The sum must be split over more pipeline stages. If the logic may take the
+  code as a clean thermometer code, the eight running sums of d_k can instead be formed while
+  the wake sequence runs after a load, and each sample selects one of them.
+
+## Flow: the clock tree builder crashed on the gated clocks
+- Seen: flow/run.sh on gigtick_logic, first run: clock_tree_synthesis stopped with signal 11
+  in sta::Sta::checkFanoutPreamble. The same run without the two -combinational generated
+  clocks on the PD clock gates' outputs (CLK1_GATED, REFCLK_GATED) built the tree.
+- Cause: an OpenROAD fault with generated clocks on inner pins at clock tree synthesis.
+- Fix: flow/constraint.sdc creates those clocks only when clock_tree_built is set, which
+  flow/sta.tcl does before it reads the SDC. The flow itself repairs with the gated clocks'
+  latency taken through the enable latch, which is the pessimistic side.
+
+## Flow: SDC stopped on a bus pattern of a missing port
+- Seen: the first gigtick_logic run stopped at read_sdc with "stoi" on
+  `get_ports -quiet {... DK_IN[*]}`; DK_IN is a port of gt_conv, not of gigtick_logic.
+- Cause: OpenSTA parses the bus index of a pattern that matches no port and fails, -quiet or not.
+- Fix: the pattern is DK_IN* without the index.
