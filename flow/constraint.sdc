@@ -23,14 +23,20 @@ set related(CLK1) {CLK1}
 set related(REFCLK) {REFCLK}
 set related(OSC_DIV) {OSC_DIV}
 set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
-foreach {clock net} {CLK1 clk1_gated REFCLK refclk_gated} {
+foreach clock {CLK1 REFCLK} {
   if {!$tree_built || [lsearch $clocks $clock] < 0} continue
-  set gate [get_pins -quiet -of_objects [get_nets -quiet $net] -filter "direction == output"]
-  if {[llength $gate] == 1} {
-    create_generated_clock -name ${clock}_GATED -combinational -source [get_ports $clock] \
-      -master_clock $clock $gate
-    lappend related($clock) ${clock}_GATED
-  }
+
+  # find the gate through its enable latch: the tree builder clones inverters after it
+  set enable [get_pins -quiet -of_objects [get_nets -quiet [string tolower $clock]_enable] \
+    -filter "direction == input"]
+  if {[llength $enable] != 1} continue
+  set cell [get_cells -of_objects $enable]
+  set gate [get_pins -of_objects $cell -filter "direction == output"]
+  set sense {}
+  if {[regexp {nand|nor|inv} [get_property $cell ref_name]]} { set sense -invert }
+  create_generated_clock -name ${clock}_GATED -combinational -source [get_ports $clock] \
+    -master_clock $clock {*}$sense $gate
+  lappend related($clock) ${clock}_GATED
 }
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

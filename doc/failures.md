@@ -619,7 +619,9 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   clocks on the PD clock gates' outputs (CLK1_GATED, REFCLK_GATED) built the tree.
 - Cause: an OpenROAD fault with generated clocks on inner pins at clock tree synthesis.
 - Fix: flow/constraint.sdc creates those clocks only when clock_tree_built is set, which
-  flow/sta.tcl does before it reads the SDC. The flow itself repairs with the gated clocks'
+  flow/sta.tcl does before it reads the SDC. It finds each gate through its enable latch's
+  output net, because synthesis built the CLK1 gate as a NAND and an inverter, and the tree
+  builder cloned that inverter, so the net clk1_gated is gone from the routed netlist. The flow itself repairs with the gated clocks'
   latency taken through the enable latch, which is the pessimistic side.
 
 ## Flow: SDC stopped on a bus pattern of a missing port
@@ -627,3 +629,14 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   `get_ports -quiet {... DK_IN[*]}`; DK_IN is a port of gt_conv, not of gigtick_logic.
 - Cause: OpenSTA parses the bus index of a pattern that matches no port and fails, -quiet or not.
 - Fix: the pattern is DK_IN* without the index.
+
+## gigtick_logic: controls to the core late at the slow Liberty
+- Seen: flow bench on gigtick_logic (flow branch at 0722e9e, routed STA rerun with the SDC
+  that finds the gates through their latches): CALS, INT_RST and the other controls to the
+  analog core miss their 1 ns output budget by up to 0.90 ns at slow_1p08V_125C. The worst
+  setup slack, -5.27 ns, is still the d_k sum of gt_conv (from u_conv.dk[0]).
+- Cause: the output delay counts from the CLK1 port with no latency, while the registers see
+  CLK1 after about 1.15 ns of clock tree and gate.
+- Fix: none yet. The port budgets should count from the mean clock arrival at the registers
+  (signoff's at_mean_arrival, sourced again after the tree is built), as the analog core sees
+  the same buffered CLK1 edge only where its own clock path says so.
