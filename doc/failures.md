@@ -638,5 +638,5 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Cause: the output delay counts from the CLK1 port with no latency, while the registers see
   CLK1 after about 1.15 ns of clock tree and gate.
 - Fix: none yet. The port budgets should count from the mean clock arrival at the registers
-  (signoff's at_mean_arrival, sourced again after the tree is built), as the analog core sees
-  the same buffered CLK1 edge only where its own clock path says so.
+  (signoff's at_mean_arrival, sourced again after the tree is built), and the budget to the
+  core then be checked against the core's own CLK1 path.
