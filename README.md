@@ -41,6 +41,12 @@ Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF O
 everything that failed is on the pending list, signoff/pending, which CI prints. CI (.ci/run)
 runs `make test`, then `make signoff`, then prints signoff/pending.
 
+Three longer runs are make targets outside CI, whose results are recorded in doc/runs.md:
+`make model-run` runs the model bench (block runs at a corner, then the model's linearity
+sweep) from sweeps/gigtick_model.toml, `make agree-run` compares the model with a tdc run's
+frames, and `make plots` draws the datasheet's plots from a sign-off run (matplotlib in the
+venv).
+
 `make crossings` is run by hand, outside CI, before the corners count as closed. It runs each
 block's shortest bench at the five corner crossings (ss_hot, ff_cold_lowv, ff_hot_lowv,
 tt_passlow, tt_passhigh) through tools/gtsim, two ngspice runs at a time, and writes every
@@ -55,8 +61,8 @@ empty HOME on 8 cores (`signoff run` of each configuration). gt_osc is simulated
 extracted layout (capacitance only) in every bench, and the other blocks run on their
 schematics. The whole-core runs start from the operating point, the logic drives the core
 through 200 ohm, and each cal setting runs from its own operating point (doc/runs.md). The
-real-number model, the calibration sequencer and the logic's flow are not built yet, and their
-rows stand in signoff/pending. Verdicts: gigtick SIGNOFF OPEN (every failing item pending),
+calibration sequencer, the logic's flow and the real-number model came after that run, and their
+rows come from the signoff sim runs that the table names. Verdicts: gigtick SIGNOFF OPEN (every failing item pending),
 gt_osc SIGNOFF PASS, gt_dline SIGNOFF OPEN (dline_sum on the extracted block).
 
 The specification judges share1..7 and delay_sum on the extracted delay line, but
@@ -84,7 +90,12 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.31 .. 102.40 ps | all three | schematic | met |
 | pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
-| agree_*, inl, monotonic, logic_*, flow_* | | not built yet | | | pending |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of 64cac8d |
+| logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of 64cac8d |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -5.265, +0.204, +0.095, +0.062 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of f456471 |
+| flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of f456471 |
+| inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.89 ps, 1 reversal | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
+| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps | tt | model against the tdc frames of ac93c2e | outside CI (make agree-run), pending |
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
 extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
@@ -118,6 +129,9 @@ machine shared with other runs), against the share planned for it.
 | pumpgain | 3 | 5.8 | 17 | 18 | within |
 | gt_osc.toml (DRC, LVS, extraction, osc bench, fault) | 1 | 3.4 | 3.4 | 7 | within |
 | gt_dline.toml (DRC, LVS, extraction, dline bench, fault) | 1 | 3.9 | 3.9 | 7 | within |
+| rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
+| flow (ORFS on the logic, two threads) | 1 | 19.4 | 19.4 | not planned | new in this step |
+| model (outside CI, make model-run) | 0 (18 for the locked rows) | 36.3 at tt | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
 | all | | | about 440 | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
@@ -163,6 +177,10 @@ on each of A7 and B7), so it does not yet drive and load the line as the core do
 | cells/*.sch | the five leaf cells in xschem (gt_bias, gt_dline, gt_pfdcp, gt_flash, gt_osc), reasons for sizes beside the devices |
 | spice/gt_core.spice | the analog core, hand-written, with wire-load estimates between blocks |
 | rtl/gt_conv.sv | the conversion logic (CLK1 domain): wake sequence, frames, pipelined accumulate, RAW, WORD, VALID |
+| rtl/gt_cal.sv, rtl/gigtick_logic.sv | the calibration sequencer (REFCLK and OSC_DIV domains) and the logic top with its PD clock gates |
+| model/gt_model.sv | the real-number model of the analog core, one event a CLK1 cycle |
+| flow/ | the ORFS script, its configuration and constraints, and the routed timing script |
+| sweeps/gigtick_model.toml | the model bench and its fault, run outside CI by `make model-run` |
 | benches/ | sign-off benches: bias, cal, pd (decks); stab, tdc, wake (commands); tdc_core.sp is the whole-core run; cosim/ the d_cosim top of the logic; blocks/ block benches (pfdcp_wake and pfdcp_gain run in CI as pfdwake and pumpgain, the rest are design benches) |
 | gtmeas/ | measurement code of the benches (calibration shares, frame readings, wake time, loop gain, pump gains, the crossings table) |
 | tests/ | pytest tests of the measurement code and the logic bench; cases/ inputs written here; faults/ planted bugs |
@@ -173,5 +191,6 @@ on each of A7 and B7), so it does not yet drive and load the line as the core do
 | signoff/gt_osc.toml | gt_osc alone (kind analog): DRC, LVS, extraction, the osc bench and the planted layout fault |
 | signoff/gt_dline.toml | gt_dline alone (kind analog): DRC, LVS, extraction, the dline bench (row dline_sum) and the planted layout fault |
 | tools/gtsim | runs a design deck at a corner or crossing (block work; not a sign-off) |
+| tools/plots.py | the datasheet's plots from a sign-off run (`make plots`) |
 | mk/crossings.mk | the crossings target: block benches, crossings and budgets |
 | doc/ | user_guide.md (pins, registers, reading the word), benches.md (what each bench applies and prints), design_review.rst (the review table), failures.md (design failures, cause and fix), runs.md (design runs of the whole converter) |
