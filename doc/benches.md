@@ -254,6 +254,17 @@ codes in a row stay on the two levels. You can read one run by hand with
 lower level and wake_ns. Note that it takes the levels at T_PS itself, so you give it the skew
 less the offset.
 
+## benches/rtl.py
+
+The rtl bench builds the logic (rtl/gt_conv.sv, rtl/gt_cal.sv, rtl/gigtick_logic.sv) in Icarus
+twice. tests/test_logic.sv runs it around model/gt_model.sv with
+tests/cases/model/nominal.params and the full 2^14-period window, through a calibration, its
+handover, PD in a frame and in a window, a stopped oscillator, RST_N and readings at +100,
+-150 and +150 ps, and prints `failures = N` with each failed check by name.
+tests/test_logic_reset.sv counts the output bits that are ever x or z after RST_N is asserted
+and prints `unknown_outputs = N`. The bench prints both figures once (no corner) and exits
+non-zero on a failed build or run, a time-out or a missing or repeated figure.
+
 ## benches/flow.py
 
 flow bench: the logic through the stock ORFS flow of the kit's ihp-sg13g2 platform, then timed
