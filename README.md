@@ -92,8 +92,8 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of 64cac8d |
 | logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of 64cac8d |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -5.265, +0.204, +0.095, +0.062 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of f456471 |
-| flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of f456471 |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -5.330, +0.191, +0.034, +0.064 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of 9251b22 |
+| flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of 9251b22 |
 | inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.89 ps, 1 reversal | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
 | agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps | tt | model against the tdc frames of ac93c2e | outside CI (make agree-run), pending |
 
@@ -130,7 +130,7 @@ machine shared with other runs), against the share planned for it.
 | gt_osc.toml (DRC, LVS, extraction, osc bench, fault) | 1 | 3.4 | 3.4 | 7 | within |
 | gt_dline.toml (DRC, LVS, extraction, dline bench, fault) | 1 | 3.9 | 3.9 | 7 | within |
 | rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
-| flow (ORFS on the logic, two threads) | 1 | 19.4 | 19.4 | not planned | new in this step |
+| flow (ORFS on the logic, two threads) | 1 | 20.0 | 20.0 | not planned | new in this step |
 | model (outside CI, make model-run) | 0 (18 for the locked rows) | 36.3 at tt | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
 | all | | | about 440 | 150 | over (pending row ci_budget) |
 

@@ -112,9 +112,9 @@ about 36 CPU-minutes. The logic's own figures come from its Icarus bench and the
 |---|---|---|
 | failed checks of the logic bench (calibration, handover, PD, watchdog, RST_N) | none | 0 (signoff sim of rtl, 64cac8d) |
 | outputs unknown after reset | none | 0 (same run) |
-| setup slack, slow corner, 5 % derate, routed | at least 0 | -5.265 ns (signoff sim of flow, f456471) |
-| hold slack, slow corner | at least 0 | +0.204 ns |
-| setup and hold slack, fast corner | at least 0 | +0.095 and +0.062 ns |
+| setup slack, slow corner, 5 % derate, routed | at least 0 | -5.330 ns (signoff sim of flow, 9251b22) |
+| hold slack, slow corner | at least 0 | +0.191 ns |
+| setup and hold slack, fast corner | at least 0 | +0.034 and +0.064 ns |
 | routing violations | none | 0 |
 
 The shares, the pump's UP/DN match, the power-down current and the logic's setup slack at the
@@ -131,9 +131,9 @@ open items in signoff/pending gives each with its reason.
 |---|---|---|
 | gt_osc, drawn | 2470 um2 | signoff run of gt_osc.toml, ac93c2e |
 | gt_dline, drawn in one row | 29278 um2 | signoff run of gt_dline.toml, ac93c2e |
-| logic, placed and routed core | 174836 um2 (cells 88015 um2) | flow bench, f456471 |
+| logic, placed and routed core | 173838 um2 (cells 85440 um2) | flow bench, 9251b22 |
 
-In power-down the logic on VDDD leaks about 1.0 uA at 1.2 V and 25 C and 5.2 uA at 1.08 V and
+In power-down the logic on VDDD leaks about 1.0 uA at 1.2 V and 25 C and 4.9 uA at 1.08 V and
 125 C. These are estimates from the kit's Liberty and are not part of the VDDA power-down row.
 
 ## Layout
