@@ -135,7 +135,10 @@ machine shared with other runs), against the share planned for it.
 | all | | | about 440 | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
-55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes.
+55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes. The fresh-clone `.ci/run` of
+1d09fba, with the rtl and flow benches added, took 4758 s wall (79 min) and 552.9 CPU-minutes
+(33018 s user, 157 s system); every figure of the benches it shares with ac93c2e came out the
+same, and the rtl and flow figures equal those of the signoff sim runs in the results table.
 
 The budget cannot be kept while CI runs every locked row. A cal-type run that resolves its
 shares needs at least 11 CPU-minutes at tt and 16 at slow_cold (doc/runs.md, where a cal-type

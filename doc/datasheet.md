@@ -85,7 +85,7 @@ blocks with gt_osc extracted from its layout. The specification judges the delay
 shares on the extracted delay line, which the benches do not use yet, so those figures are
 not counted as met.
 
-| figure | limit | schematic (signoff run of ac93c2e) | extracted | model |
+| figure | limit | schematic (signoff runs of ac93c2e and 1d09fba, equal) | extracted | model |
 |---|---|---|---|---|
 | reading at -150 ps, tt | within 4 ps | -3.72 ps | not run | not built yet |
 | reading at +150 ps, tt | within 4 ps | +0.98 ps | not run | not built yet |
