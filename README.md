@@ -132,7 +132,7 @@ machine shared with other runs), against the share planned for it.
 | rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
 | flow (ORFS on the logic, two threads) | 1 | 20.0 | 20.0 | not planned | new in this step |
 | model (outside CI, make model-run) | 0 (18 for the locked rows) | 36.3 at tt | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
-| all | | | about 440 | 150 | over (pending row ci_budget) |
+| all | | | 552.9 in the CI run of 1d09fba | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
 55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes. The fresh-clone `.ci/run` of
