@@ -21,9 +21,7 @@ def sweep(folder: Path, params: Path) -> float:
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
     vvp = folder / "model_sweep.vvp"
-    build = subprocess.Popen(["iverilog", "-g2012", "-Wall", "-s", "model_sweep", "-o", str(vvp),
-                              str(ROOT / "model" / "gt_model.sv"),
-                              str(ROOT / "benches" / "model_sweep.sv")])
+    build = modelrun.build_sweep(ROOT, folder)
     cpu = modelrun.wait_cpu(build)
     if build.returncode != 0:
         raise ngspice.SimError(f"iverilog exit {build.returncode}")

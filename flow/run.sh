@@ -5,9 +5,7 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=${GT_FLOW_WORK:-$ROOT/build/flow}
 CORES=${GT_FLOW_CORES:-2}
-if [[ -z ${GT_TOP:-} ]]; then
-  if [[ -f $ROOT/rtl/gigtick_logic.sv ]]; then GT_TOP=gigtick_logic; else GT_TOP=gt_conv; fi
-fi
+GT_TOP=gigtick_logic
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 PLATFORM_LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib
 RESULTS=$WORK/results/ihp-sg13g2/gigtick_logic/base

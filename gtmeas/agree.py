@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gtmeas import model, tdc
+from gtmeas import model, modelrun, tdc
 
 # skew, frames read, as the tdc bench reads them
 POINTS = {"m150": (-150, 1), "0": (0, 4), "p150": (150, 1)}
@@ -59,9 +59,9 @@ def run_model(folder: Path, params: Path, skew: int, frames: int) -> Path:
     vvp = folder / "model_sweep.vvp"
     if not vvp.is_file():
         print(f"agree: building {vvp}")
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_sweep", "-o", str(vvp),
-                        str(root / "model" / "gt_model.sv"),
-                        str(root / "benches" / "model_sweep.sv")], check=True)
+        build = modelrun.build_sweep(root, folder)
+        if build.wait() != 0:
+            raise AgreeError(f"iverilog exit {build.returncode}")
     out = folder / f"frames_{skew}.txt"
     print(f"agree: model at {skew} ps, {frames} frames")
     run = subprocess.run(["vvp", "-n", str(vvp), f"+gt_params={Path(params).resolve()}",
@@ -84,7 +84,7 @@ def main(argv: list[str]) -> int:
             measured, dk = transistor_ps(tdc_dir / run / "gt_frames.txt", frames)
             got = read_frames(run_model(out, params, skew, frames), skew, frames)
             print(f"agree_{name}_ps = {difference_ps(got, measured, dk):.4f}")
-    except (AgreeError, tdc.FrameError, model.SweepError, subprocess.CalledProcessError) as e:
+    except (AgreeError, tdc.FrameError, model.SweepError) as e:
         print(f"agree: {e}", file=sys.stderr)
         return 1
     return 0

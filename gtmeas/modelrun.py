@@ -141,6 +141,14 @@ def write_params(path: Path, params: dict[str, float]) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
+def build_sweep(root: Path, folder: Path) -> subprocess.Popen:
+    """Starts Icarus on the model and its sweep top, writing folder/model_sweep.vvp."""
+    return subprocess.Popen(["iverilog", "-g2012", "-Wall", "-s", "model_sweep",
+                             "-o", str(folder / "model_sweep.vvp"),
+                             str(root / "model" / "gt_model.sv"),
+                             str(root / "benches" / "model_sweep.sv")])
+
+
 def parameters(out: Path) -> tuple[Path, list[int], dict[str, float]]:
     """The model's parameter file from the block runs in out, the registers, and the pump's
     own figures."""
