@@ -82,35 +82,51 @@ module gt_conv #(
   logic [5:0] sample_index;  // sample in the frame, 0 .. 47
   wire running = (wake_count == WRUN[5:0]);
 
-  // Sum of d_k, steady between loads (a load restarts the wake sequence).
-  logic [18:0] dk_sum;
-  always_comb begin
-    dk_sum = '0;
-    for (int k = 0; k < 7; k++) dk_sum += {3'b000, dk[16*k +: 16]};
-  end
+  // Sums of d_k for the word's offset, one add a stage. The d_k are steady between loads and
+  // a load restarts the wake sequence, so word_offset settles 4 cycles after a load, long
+  // before the first frame ends.
+  logic [3:0][16:0] dk_pair;      // d_1+d_2, d_3+d_4, d_5+d_6, d_7
+  logic [1:0][17:0] dk_quad;
+  logic [18:0]      dk_sum;
+  logic [24:0]      word_offset;  // 24 sum d_k, half the word's offset
+  always_ff @(posedge CLK1 or posedge pd_s)
+    if (pd_s) begin
+      dk_pair <= '0; dk_quad <= '0; dk_sum <= '0; word_offset <= '0;
+    end else begin
+      for (int i = 0; i < 3; i++)
+        dk_pair[i] <= {1'b0, dk[32*i +: 16]} + {1'b0, dk[32*i+16 +: 16]};
+      dk_pair[3] <= {1'b0, dk[96 +: 16]};
+      dk_quad[0] <= {1'b0, dk_pair[0]} + {1'b0, dk_pair[1]};
+      dk_quad[1] <= {1'b0, dk_pair[2]} + {1'b0, dk_pair[3]};
+      dk_sum     <= {1'b0, dk_quad[0]} + {1'b0, dk_quad[1]};
+      word_offset <= {2'b00, dk_sum, 4'b0000} + {3'b000, dk_sum, 3'b000};
+    end
 
-  // Pipeline: sample Q, sum the selected d_k, accumulate, word. A word leaves 3 cycles after
-  // the last sample of its frame.
-  logic [7:1]  sample;
-  logic        sample_valid, sample_first, sample_last;
-  logic [18:0] step_sum;     // sum of d_k over the bits set in one sample
-  logic [2:0]  step_ones;
-  logic        step_valid, step_first, step_last;
-  logic [24:0] acc;          // sum d_k n_k, <= 7 * 65535 * 48
-  logic [8:0]  ones;         // sum n_k, <= 336
-  logic        acc_last;
-  logic [24:0] word_offset;  // 24 sum d_k, half the word's offset
-  logic [18:0] step_sum_next;
-  logic [2:0]  step_ones_next;
+  // Pipeline: sample Q, sum the selected d_k in pairs, pairs of pairs and the step sum,
+  // accumulate, word. A word leaves 5 cycles after the last sample of its frame.
+  logic [7:1]       sample;
+  logic             sample_valid, sample_first, sample_last;
+  logic [3:0][16:0] pair_sum;     // as dk_pair, over the bits set in one sample
+  logic [2:0]       pair_ones;
+  logic             pair_valid, pair_first, pair_last;
+  logic [1:0][17:0] quad_sum;
+  logic [2:0]       quad_ones;
+  logic             quad_valid, quad_first, quad_last;
+  logic [18:0]      step_sum;
+  logic [2:0]       step_ones;
+  logic             step_valid, step_first, step_last;
+  logic [24:0]      acc;          // sum d_k n_k, <= 7 * 65535 * 48
+  logic [8:0]       ones;         // sum n_k, <= 336
+  logic             acc_last;
+  logic [7:1][15:0] picked;       // d_k where the sample's bit k is set
+  logic [2:0]       sample_ones;
 
   always_comb begin
-    step_sum_next = '0;
-    step_ones_next = '0;
-    for (int k = 1; k <= 7; k++)
-      if (sample[k]) begin
-        step_sum_next  += {3'b000, dk[16*(k-1) +: 16]};
-        step_ones_next += 3'd1;
-      end
+    sample_ones = '0;
+    for (int k = 1; k <= 7; k++) begin
+      picked[k] = sample[k] ? dk[16*(k-1) +: 16] : 16'd0;
+      sample_ones += {2'b00, sample[k]};
+    end
   end
   // Word = 2 (sum d_k n_k - 24 sum d_k), saturated to 24 bits signed.
   wire signed [26:0] word_full = $signed({1'b0, acc, 1'b0}) - $signed({1'b0, word_offset, 1'b0});
@@ -121,19 +137,21 @@ module gt_conv #(
     if (pd_s) begin
       wake_count <= '0; sample_index <= '0;
       {sample, sample_valid, sample_first, sample_last} <= '0;
+      {pair_sum, pair_ones, pair_valid, pair_first, pair_last} <= '0;
+      {quad_sum, quad_ones, quad_valid, quad_first, quad_last} <= '0;
       {step_sum, step_ones, step_valid, step_first, step_last} <= '0;
       {acc, ones, acc_last} <= '0;
-      word_offset <= '0;
       VALID <= 1'b0; FRAME <= 1'b0; WORD <= '0; RAW <= '0;
     end else if (hold) begin
       wake_count <= '0; sample_index <= '0;
       {sample, sample_valid, sample_first, sample_last} <= '0;
+      {pair_sum, pair_ones, pair_valid, pair_first, pair_last} <= '0;
+      {quad_sum, quad_ones, quad_valid, quad_first, quad_last} <= '0;
       {step_sum, step_ones, step_valid, step_first, step_last} <= '0;
       {acc, ones, acc_last} <= '0;
       VALID <= 1'b0; FRAME <= 1'b0; WORD <= '0; RAW <= '0;
     end else begin
       if (!running) wake_count <= wake_count + 6'd1;
-      word_offset <= {2'b00, dk_sum, 4'b0000} + {3'b000, dk_sum, 3'b000};
 
       // sample Q on every CLK1 rise once running
       sample_valid <= running;
@@ -143,12 +161,23 @@ module gt_conv #(
       if (running)
         sample_index <= (sample_index == NFRAME[5:0] - 6'd1) ? 6'd0 : sample_index + 6'd1;
 
-      // sum the selected d_k
-      step_valid <= sample_valid;
-      step_first <= sample_first;
-      step_last  <= sample_last;
-      step_sum   <= step_sum_next;
-      step_ones  <= step_ones_next;
+      // add the selected d_k in pairs
+      {pair_valid, pair_first, pair_last} <= {sample_valid, sample_first, sample_last};
+      for (int i = 0; i < 3; i++)
+        pair_sum[i] <= {1'b0, picked[2*i+1]} + {1'b0, picked[2*i+2]};
+      pair_sum[3] <= {1'b0, picked[7]};
+      pair_ones   <= sample_ones;
+
+      // add the pairs in pairs
+      {quad_valid, quad_first, quad_last} <= {pair_valid, pair_first, pair_last};
+      quad_sum[0] <= {1'b0, pair_sum[0]} + {1'b0, pair_sum[1]};
+      quad_sum[1] <= {1'b0, pair_sum[2]} + {1'b0, pair_sum[3]};
+      quad_ones   <= pair_ones;
+
+      // step sum
+      {step_valid, step_first, step_last} <= {quad_valid, quad_first, quad_last};
+      step_sum  <= {1'b0, quad_sum[0]} + {1'b0, quad_sum[1]};
+      step_ones <= quad_ones;
 
       // accumulate over the frame
       acc_last <= step_valid && step_last;

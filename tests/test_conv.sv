@@ -53,7 +53,7 @@ module test_conv;
 
   // Waits for nwords words after a release and checks their timing and values.
   // Words m0 .. m0+nwords-1 after the release (word m from rises 50+48m .. 97+48m, out at
-  // rise 100+48m); m0 = 0 also checks the wake sequence. Outputs are read 10 ps after the
+  // rise 102+48m); m0 = 0 also checks the wake sequence. Outputs are read 10 ps after the
   // falling edge that follows each rise.
   task automatic run_words(input int nwords, input string tag, input int m0 = 0);
     int w, r, f0;
@@ -65,11 +65,11 @@ module test_conv;
     end
     for (int m = m0; m < m0 + nwords; m++) begin
       fr = FRAME;
-      while (rise < 99 + 48 * m) begin
+      while (rise < 101 + 48 * m) begin
         @(negedge CLK1); #10;
         check(VALID === (m > 0) && FRAME === fr, $sformatf("%s: word early at rise %0d", tag, rise));
       end
-      @(negedge CLK1); #10;   // rise 100 + 48 m
+      @(negedge CLK1); #10;   // rise 102 + 48 m
       f0 = 50 + 48 * m;
       expect_frame(f0, w, r);
       check(VALID === 1'b1 && FRAME === ~fr, $sformatf("%s: no word at rise %0d", tag, rise));

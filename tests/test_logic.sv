@@ -68,8 +68,8 @@ module test_logic;
   endfunction
 
   // ---------------------------------------------------------------- codes and words
-  // The conversion logic samples Q on each CLK1 rise; a word leaves on the third rise after
-  // the last sample of its frame, so the word seen at rise r covers rises r - 50 .. r - 3.
+  // The conversion logic samples Q on each CLK1 rise; a word leaves on the fifth rise after
+  // the last sample of its frame, so the word seen at rise r covers rises r - 52 .. r - 5.
   int         rise = 0;
   logic [7:1] codes [0:63];
   int         words = 0;            // words seen since the bench last cleared the count
@@ -95,7 +95,7 @@ module test_logic;
     check(!(CALS === 1'b1 && INT_RST !== 1'b1), "INT_RST high during calibration");
     if (VALID === 1'b1 && FRAME !== frame_seen) begin
       words++;
-      first = rise - 50;
+      first = rise - 52;
       expected_word = 0;
       expected_raw = 0;
       for (int i = first; i < first + 48; i++)

@@ -60,7 +60,7 @@ module gt_conv_cosim #(
   end
 
   // Frame start times: the rise that takes a frame's first sample, and that of the last
-  // finished frame (its word comes 3 cycles after its end, before the next frame ends).
+  // finished frame (its word comes 5 cycles after its end, before the next frame ends).
   time t_rise, t_start, t_done;
   logic frame_q = 1'b0, valid_q = 1'b0;
   always @(posedge CLK1) begin
