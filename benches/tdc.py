@@ -14,13 +14,13 @@ from gtmeas import cal, corerun, ngspice, tdc, wake  # noqa: E402
 # Use the logic build with a 4-cycle wake hold, because the runs start from the operating
 # point, where the bias that the product's 30 cycles wait for is already up. The first frame
 # then starts at 98 ns (d_k load at 10 ns, INT_RST until 28 ns, 17 dropped samples). Each
-# word leaves 3 cycles after its frame, the first at 298 ns and the fourth at 874 ns, so the
+# word leaves 5 cycles after its frame, the first at 306 ns and the fourth at 882 ns, so the
 # runs stop 8 ns after the last word they need.
 LOGIC = "gt_conv_cosim_hold4.vvp"
 FIRST_FRAME = "98n"
-RUNS = {"m150": {"SKEW": "-150p", "STOP": "306n"},
-        "zero": {"SKEW": "0", "STOP": "882n"},
-        "p150": {"SKEW": "150p", "STOP": "306n"}}
+RUNS = {"m150": {"SKEW": "-150p", "STOP": "314n"},
+        "zero": {"SKEW": "0", "STOP": "890n"},
+        "p150": {"SKEW": "150p", "STOP": "314n"}}
 ZERO_FRAMES, SKEW_FRAMES = 4, 1
 
 

@@ -246,8 +246,8 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - high
      - The whole-core runs start from the core's operating point, which KLU finds at every
        corner, in PD for the wake runs. The tdc runs take a logic build with a 4-cycle wake
-       hold, because the bias is already up, so they stop at 306 and 882 ns (from 410 and
-       986 ns). The wake runs keep the product's hold. The deck's tolerances were chosen by
+       hold, because the bias is already up, so they stop at 314 and 890 ns (from 410 and
+       986 ns), 8 ns after the last word they read. The wake runs keep the product's hold. The deck's tolerances were chosen by
        comparing the tdc rows at tt and slow_cold. reltol 3e-3 kept every tt word with 39 %
        fewer time points but moved the slow_cold +150 ps frame by 10 counts, so reltol stays
        1e-3 (doc/failures.md). trtol 20 and a 1 ns step cap left the time points within

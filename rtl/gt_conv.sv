@@ -83,15 +83,16 @@ module gt_conv #(
   wire running = (wake_count == WRUN[5:0]);
 
   // Sums of d_k for the word's offset, one add a stage. The d_k are steady between loads and
-  // a load restarts the wake sequence, so word_offset settles 4 cycles after a load, long
-  // before the first frame ends.
+  // a load restarts the wake sequence, so acc_start settles 5 cycles after a load, long
+  // before the first frame starts.
   logic [3:0][16:0] dk_pair;      // d_1+d_2, d_3+d_4, d_5+d_6, d_7
   logic [1:0][17:0] dk_quad;
   logic [18:0]      dk_sum;
   logic [24:0]      word_offset;  // 24 sum d_k, half the word's offset
+  logic [24:0]      acc_start;    // -24 sum d_k
   always_ff @(posedge CLK1 or posedge pd_s)
     if (pd_s) begin
-      dk_pair <= '0; dk_quad <= '0; dk_sum <= '0; word_offset <= '0;
+      dk_pair <= '0; dk_quad <= '0; dk_sum <= '0; word_offset <= '0; acc_start <= '0;
     end else begin
       for (int i = 0; i < 3; i++)
         dk_pair[i] <= {1'b0, dk[32*i +: 16]} + {1'b0, dk[32*i+16 +: 16]};
@@ -100,6 +101,7 @@ module gt_conv #(
       dk_quad[1] <= {1'b0, dk_pair[2]} + {1'b0, dk_pair[3]};
       dk_sum     <= {1'b0, dk_quad[0]} + {1'b0, dk_quad[1]};
       word_offset <= {2'b00, dk_sum, 4'b0000} + {3'b000, dk_sum, 3'b000};
+      acc_start   <= ~word_offset + 25'd1;
     end
 
   // Pipeline: sample Q, sum the selected d_k in pairs, pairs of pairs and the step sum,
@@ -115,7 +117,7 @@ module gt_conv #(
   logic [18:0]      step_sum;
   logic [2:0]       step_ones;
   logic             step_valid, step_first, step_last;
-  logic [24:0]      acc;          // sum d_k n_k, <= 7 * 65535 * 48
+  logic [24:0]      acc;          // sum d_k n_k - 24 sum d_k, signed, |acc| <= 24 * 7 * 65535
   logic [8:0]       ones;         // sum n_k, <= 336
   logic             acc_last;
   logic [7:1][15:0] picked;       // d_k where the sample's bit k is set
@@ -129,9 +131,9 @@ module gt_conv #(
     end
   end
   // Word = 2 (sum d_k n_k - 24 sum d_k), saturated to 24 bits signed.
-  wire signed [26:0] word_full = $signed({1'b0, acc, 1'b0}) - $signed({1'b0, word_offset, 1'b0});
-  wire signed [23:0] word_sat  = (word_full >  27'sd8388607) ? 24'sh7fffff :
-                                 (word_full < -27'sd8388608) ? 24'sh800000 : word_full[23:0];
+  wire signed [25:0] word_full = $signed({acc, 1'b0});
+  wire signed [23:0] word_sat  = (word_full >  26'sd8388607) ? 24'sh7fffff :
+                                 (word_full < -26'sd8388608) ? 24'sh800000 : word_full[23:0];
 
   always_ff @(posedge CLK1 or posedge pd_s)
     if (pd_s) begin
@@ -179,10 +181,11 @@ module gt_conv #(
       step_sum  <= {1'b0, quad_sum[0]} + {1'b0, quad_sum[1]};
       step_ones <= quad_ones;
 
-      // accumulate over the frame
+      // Accumulate over the frame from -24 sum d_k. The offset is taken here rather than in the
+      // word, because a subtract and the saturation after it do not fit one cycle at slow.
       acc_last <= step_valid && step_last;
       if (step_valid) begin
-        acc  <= (step_first ? 25'd0 : acc)  + {6'b0, step_sum};
+        acc  <= (step_first ? acc_start : acc) + {6'b0, step_sum};
         ones <= (step_first ? 9'd0  : ones) + {6'b0, step_ones};
       end
 

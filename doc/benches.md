@@ -202,7 +202,7 @@ negative feedback.
 
 ## benches/tdc.py
 
-tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the oscillator settings of the cal deck (benches/cal.sp: dline + osc + bias) at this corner; their periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, from the core's operating point, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1. The logic is the build with a 4-cycle wake hold (build/cosim/gt_conv_cosim_hold4.vvp), because the product's 30 cycles wait for a bias that is already up at the operating point. The first frame then starts at 98 ns and its word leaves at 298 ns; the skew runs stop at 306 ns and the zero-skew run, with 4 frames, at 882 ns; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the oscillator settings of the cal deck (benches/cal.sp: dline + osc + bias) at this corner; their periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, from the core's operating point, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1. The logic is the build with a 4-cycle wake hold (build/cosim/gt_conv_cosim_hold4.vvp), because the product's 30 cycles wait for a bias that is already up at the operating point. The first frame then starts at 98 ns and its word leaves at 306 ns; the skew runs stop at 314 ns and the zero-skew run, with 4 frames, at 890 ns; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
 
 benches/cosim/gt_conv_cosim.sv writes each run's frame file, gt_frames.txt, into the run
 folder. Three comment lines (`# gt_conv frames`, `# dk d1 .. d7` with the loaded registers, and

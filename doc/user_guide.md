@@ -50,7 +50,7 @@ delay of cell k, so
     T = WORD * Tref / (2 * 16 * 2^14 * 48) = WORD * 3.974e-4 ps
 
 The static offset of the loop is not trimmed. You should read a word at zero skew once and
-subtract it from later readings. A word leaves 3 cycles after the last sample of its frame,
+subtract it from later readings. A word leaves 5 cycles after the last sample of its frame,
 with VALID high and FRAME toggled.
 
 ## Delay registers
