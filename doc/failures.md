@@ -641,9 +641,14 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Cause: step_sum_next adds the d_k of every set bit of the sampled code, seven 16-bit terms,
   in one CLK1 cycle. After the clock tree the path from a d_k register to step_sum[18] takes
   8.7 ns of logic at the slow Liberty (about 30 gates) against the 4 ns period.
-- Fix: none yet. The sum must be split over more pipeline stages. If the logic may take the
-  code as a clean thermometer code, the eight running sums of d_k can instead be formed while
-  the wake sequence runs after a load, and each sample selects one of them.
+- Fix: the selected d_k are added as a registered tree (pairs, pairs of pairs, the step sum),
+  and the d_k sum for the offset in the same stages, which settle during the wake sequence
+  after a load. Each frame's sum starts at -24 sum d_k, because the word's subtract and its
+  saturation took 4.0 ns of logic at slow (-0.66 ns) in one stage, so the word stage only
+  saturates. Words now leave 5 cycles after their frame instead of 3. The flow bench on 73875c2
+  reads -1.410 ns at slow (doc/runs.md, logic timing). The adder stages themselves need about
+  1 to 2 ns, and what misses is the control outputs' budget and chains of up to 36 sg13g2_buf_1
+  that the setup repair after the clock tree inserts into one-adder paths.
 
 ## Flow: the clock tree builder crashed on the gated clocks
 - Seen: flow/run.sh on gigtick_logic, first run: clock_tree_synthesis stopped with signal 11
