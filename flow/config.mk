@@ -8,11 +8,6 @@ export VERILOG_FILES      = $(sort $(wildcard $(GT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(GT_ROOT)/flow/constraint.sdc
 
-# ABC maps against the typical Liberty, where cells are about 1.6 times faster than at slow.
-# It gets 2 ns, the 3.3 ns that a CLK1 stage leaves its logic at slow scaled to typical,
-# because with the 4 ns period it trades the adders' carry trees for area.
-export ABC_CLOCK_PERIOD_IN_PS = 2000
-
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
