@@ -90,10 +90,10 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.31 .. 102.40 ps | all three | schematic | met |
 | pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
-| logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of 64cac8d |
-| logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of 64cac8d |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -5.330, +0.191, +0.034, +0.064 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of 9251b22 |
-| flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of 9251b22 |
+| logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of rtl on ba42488 |
+| logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of rtl on ba42488 |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -1.410, +0.174, +0.135, +0.059 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of flow on 73875c2 |
+| flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of flow on 73875c2 |
 | inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.89 ps, 1 reversal | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
 | agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps | tt | model against the tdc frames of ac93c2e | outside CI (make agree-run), pending |
 

@@ -110,11 +110,11 @@ about 36 CPU-minutes. The logic's own figures come from its Icarus bench and the
 
 | figure | limit | result |
 |---|---|---|
-| failed checks of the logic bench (calibration, handover, PD, watchdog, RST_N) | none | 0 (signoff sim of rtl, 64cac8d) |
+| failed checks of the logic bench (calibration, handover, PD, watchdog, RST_N) | none | 0 (signoff sim of rtl on ba42488) |
 | outputs unknown after reset | none | 0 (same run) |
-| setup slack, slow corner, 5 % derate, routed | at least 0 | -5.330 ns (signoff sim of flow, 9251b22) |
-| hold slack, slow corner | at least 0 | +0.191 ns |
-| setup and hold slack, fast corner | at least 0 | +0.034 and +0.064 ns |
+| setup slack, slow corner, 5 % derate, routed | at least 0 | -1.410 ns (signoff sim of flow on 73875c2) |
+| hold slack, slow corner | at least 0 | +0.174 ns |
+| setup and hold slack, fast corner | at least 0 | +0.135 and +0.059 ns |
 | routing violations | none | 0 |
 
 The shares, the pump's UP/DN match, the power-down current and the logic's setup slack at the
@@ -131,10 +131,10 @@ open items in signoff/pending gives each with its reason.
 |---|---|---|
 | gt_osc, drawn | 2470 um2 | signoff run of gt_osc.toml, ac93c2e |
 | gt_dline, drawn in one row | 29278 um2 | signoff run of gt_dline.toml, ac93c2e |
-| logic, placed and routed core | 173838 um2 (cells 85440 um2) | flow bench, 9251b22 |
+| logic, placed and routed core | 193843 um2 (cells 95394 um2) | signoff sim of flow on 73875c2 |
 
-In power-down the logic on VDDD leaks about 1.0 uA at 1.2 V and 25 C and 4.9 uA at 1.08 V and
-125 C. These are estimates from the kit's Liberty and are not part of the VDDA power-down row.
+In power-down the logic on VDDD leaks about 1.1 uA at 1.2 V and 25 C and 5.6 uA at 1.08 V and
+125 C. These are estimates from the kit's Liberty in the same run and are not part of the VDDA power-down row.
 
 ## Layout
 

@@ -644,11 +644,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - Fix: the selected d_k are added as a registered tree (pairs, pairs of pairs, the step sum),
   and the d_k sum for the offset in the same stages, which settle during the wake sequence
   after a load. Each frame's sum starts at -24 sum d_k, because the word's subtract and its
-  saturation took 4.0 ns of logic at slow (-0.66 ns) in one stage, so the word stage only
-  saturates. Words now leave 5 cycles after their frame instead of 3. The flow bench on 73875c2
-  reads -1.410 ns at slow (doc/runs.md, logic timing). The adder stages themselves need about
-  1 to 2 ns, and what misses is the control outputs' budget and chains of up to 36 sg13g2_buf_1
-  that the setup repair after the clock tree inserts into one-adder paths.
+  saturation took 4.0 ns of logic at slow (-0.66 ns) in one stage. Words now leave 5 cycles
+  after their frame instead of 3. The flow bench on 73875c2 reads -1.410 ns at slow
+  (doc/runs.md, logic timing): a single 17- to 25-bit add still takes up to 3.7 ns at slow,
+  because synthesis maps it for the typical Liberty, and the setup repair then puts up to 36
+  sg13g2_buf_1 in series into such paths. Not fixed yet: each add must fit about 3.3 ns at
+  slow, by narrower adds with a registered carry or by a synthesis that keeps the carry trees.
 
 ## Flow: the clock tree builder crashed on the gated clocks
 - Seen: flow/run.sh on gigtick_logic, first run: clock_tree_synthesis stopped with signal 11

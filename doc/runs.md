@@ -580,6 +580,43 @@ so the plan's 3 CPU-minutes is out of reach on this simulator by a factor of abo
 locked share rows run 12 such runs and the inl rows will run 18 more, so the CI budget of 150
 (200 with the model bench) cannot be kept while CI runs every locked row (pending ci_budget).
 
+## Logic timing through the flow
+
+Runs of the flow bench (`signoff sim signoff/gigtick.toml flow`, ORFS on two threads, routed,
+5 % derate) on the reworked gt_conv. Before them the bench read -5.330 ns at slow on 9251b22,
+from the serial step sum. Leakage is with PD high, from Liberty.
+
+| attempt | commit | change | setup, slow | hold, slow | setup, fast | hold, fast | route violations | core / cell area, um2 | PD leakage slow / fast / typ, nA | CPU, min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 8dd4f40 | step sum and d_k sum as registered adder trees, words 5 cycles after their frame | -1.037 | +0.210 | +0.134 | +0.060 | 0 | 193212 / 93333 | 5483 / 2087 / 1078 | 13.0 |
+| 2 | 73875c2 | as 1, each frame's sum starts at -24 sum d_k, so the word stage only saturates | -1.410 | +0.174 | +0.135 | +0.059 | 0 | 193843 / 95394 | 5582 / 2121 / 1097 | 13.2 |
+| 3 | ba42488 | as 2, ABC given a 2 ns delay target (flow/config.mk) | -1.410 | +0.174 | +0.135 | +0.059 | 0 | 193843 / 95394 | 5582 / 2121 / 1097 | 16.5 |
+
+In attempt 1 the worst path ran from dk_quad to dk_sum, a single 19-bit add followed by 30
+sg13g2_buf_1 in series (rebuffer instances of the setup repair after the clock tree). The
+word's subtract and saturation took 4.0 ns of logic at slow with no such chain (-0.66 ns), so
+attempt 2 moved the offset into the accumulator's start value. Its worst path is dk_pair to
+dk_quad, an 18-bit add with 36 buffers in series (3.9 ns of the path). The outputs to the
+analog core miss their own 1 ns budget by up to 0.85 ns in every attempt.
+
+The adders miss before any buffer is added. After placement the repair starts from acc[20]
+at -0.66 ns, and the dk_pair to dk_quad add alone takes 3.7 ns of logic at slow (17 gates)
+against about 3.3 ns that a stage leaves. Synthesis maps against the typical Liberty, where
+that path has slack at 4 ns, and the same path is 1.6 times slower at slow. Attempt 3 gave ABC
+a 2 ns target, but the ORFS speed script does not use it: synthesis wrote the same netlist and
+every figure came out as in attempt 2, so the setting was reverted. A design run outside the
+record on the state of attempt 2, with the analog outputs' budget set to 0 ns in a copy of
+the SDC, still read -1.38 ns on the same add with its chain. The chains therefore come from
+the repair working on adders that miss, not from the outputs that it cannot repair.
+
+The rtl bench (`signoff sim signoff/gigtick.toml rtl`) on ba42488, whose logic and benches are
+those of 73875c2, read 0 failed checks and 0 unknown outputs.
+
+The word times of the tdc runs come from the logic alone: an Icarus run of
+gt_conv_cosim with the 4-cycle wake hold, CLK1 as benches/tdc_core.sp drives it (first rise at
+2 ns) and the d_k loaded at start. The first and fourth words leave at 306.04 and 882.04 ns,
+against 298.04 and 874.04 ns on 450a58c.
+
 ## The model against the transistors at tt
 
 `make agree-run` ran the model (model/gt_model.sv on 7a0ed8f) with the parameters of the
