@@ -78,6 +78,7 @@ xcwo OSC_IN 0 cparasitic c=2f
 set wr_singlescale
 set wr_vecnames
 let direct = 1
+let oscillator = 1
 
 * run the direct settings, seven CLK1 edges each
 * The direct settings take half the step cap and the tolerances of the oscillator settings,
@@ -99,25 +100,27 @@ end
 * Each run lasts 21 laps of the last one's period, which leaves room for a loop up to 10 %
 * slower than the last. The first is long enough for 16 laps of 3 ns (Pa(0) is 2.79 ns at
 * slow_cold with the drawn gt_osc).
-set tstop = 62n
-foreach p 0 1
-  foreach d 0 1 2 3 4 5 6 7
-    alterparam code = $d
-    alterparam osc = 1
-    alterparam cpath = $p
-    reset
-    tran 10p $tstop 0 10p
-    if $p = 0
-      wrdata pa{$d}.txt v(VDDA) v(A7) v(B7) v(CLK1) v(OSC_EN)
-    else
-      wrdata pb{$d}.txt v(VDDA) v(A7) v(B7) v(CLK1) v(OSC_EN)
+if oscillator
+  set tstop = 62n
+  foreach p 0 1
+    foreach d 0 1 2 3 4 5 6 7
+      alterparam code = $d
+      alterparam osc = 1
+      alterparam cpath = $p
+      reset
+      tran 10p $tstop 0 10p
+      if $p = 0
+        wrdata pa{$d}.txt v(VDDA) v(A7) v(B7) v(CLK1) v(OSC_EN)
+      else
+        wrdata pb{$d}.txt v(VDDA) v(A7) v(B7) v(CLK1) v(OSC_EN)
+      end
+      let half = v(VDDA)[0] / 2
+      meas tran lap_start when v(OSC_IN)=$&half rise=3
+      meas tran lap_end when v(OSC_IN)=$&half rise=7
+      let next = 0.5n + 21 * (lap_end - lap_start) / 4
+      set tstop = "$&next"
+      destroy all
     end
-    let half = v(VDDA)[0] / 2
-    meas tran lap_start when v(OSC_IN)=$&half rise=3
-    meas tran lap_end when v(OSC_IN)=$&half rise=7
-    let next = 0.5n + 21 * (lap_end - lap_start) / 4
-    set tstop = "$&next"
-    destroy all
   end
 end
 .endc

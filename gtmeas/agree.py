@@ -11,8 +11,16 @@ from gtmeas import model, modelrun, tdc
 POINTS = {"m150": (-150, 1), "0": (0, 4), "p150": (150, 1)}
 
 
+# the model's own check on the pump levels (model/gt_model.sv)
+REFUSAL = "gt_model: levels must rise"
+
+
 class AgreeError(ValueError):
     """Missing, garbled or unusable input."""
+
+
+class Refused(AgreeError):
+    """The model refused the parameters: the pump's VINT levels do not rise."""
 
 
 def read_frames(path: Path, skew: int, frames: int) -> list[list[int]]:
@@ -58,32 +66,41 @@ def run_model(folder: Path, params: Path, skew: int, frames: int) -> Path:
     root = Path(__file__).resolve().parent.parent
     vvp = folder / "model_sweep.vvp"
     if not vvp.is_file():
-        print(f"agree: building {vvp}")
+        print(f"agree: building {vvp}", file=sys.stderr)
         build = modelrun.build_sweep(root, folder)
         if build.wait() != 0:
             raise AgreeError(f"iverilog exit {build.returncode}")
     out = folder / f"frames_{skew}.txt"
-    print(f"agree: model at {skew} ps, {frames} frames")
+    print(f"agree: model at {skew} ps, {frames} frames", file=sys.stderr)
     run = subprocess.run(["vvp", "-n", str(vvp), f"+gt_params={Path(params).resolve()}",
                           f"+from={skew}", f"+to={skew}", "+step=1", "+settle=0",
                           f"+frames={frames}", f"+out={out}"],
                          cwd=folder, capture_output=True, text=True)
+    if REFUSAL in run.stdout + run.stderr:
+        raise Refused(f"the model refused {params}: {REFUSAL} low < mid < high")
     if run.returncode != 0 or "model_sweep: done" not in run.stdout:
         raise AgreeError(f"model run at {skew} ps failed: {run.stdout[-300:]}{run.stderr[-300:]}")
     return out
+
+
+def figures(tdc_dir: Path, params: Path, out: Path) -> dict[str, float]:
+    """Model minus transistors at each point, from a tdc run folder and a parameter file."""
+    got = {}
+    for name, (skew, frames) in POINTS.items():
+        run = "zero" if skew == 0 else name
+        measured, dk = transistor_ps(Path(tdc_dir) / run / "gt_frames.txt", frames)
+        counts = read_frames(run_model(out, params, skew, frames), skew, frames)
+        got[f"agree_{name}_ps"] = difference_ps(counts, measured, dk)
+    return got
 
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
         print("usage: python3 -m gtmeas.agree TDC_CORNER_DIR PARAMS OUT_DIR", file=sys.stderr)
         return 2
-    tdc_dir, params, out = Path(argv[0]), Path(argv[1]), Path(argv[2])
     try:
-        for name, (skew, frames) in POINTS.items():
-            run = "zero" if skew == 0 else name
-            measured, dk = transistor_ps(tdc_dir / run / "gt_frames.txt", frames)
-            got = read_frames(run_model(out, params, skew, frames), skew, frames)
-            print(f"agree_{name}_ps = {difference_ps(got, measured, dk):.4f}")
+        for name, value in figures(Path(argv[0]), Path(argv[1]), Path(argv[2])).items():
+            print(f"{name} = {value:.4f}")
     except (AgreeError, tdc.FrameError, model.SweepError) as e:
         print(f"agree: {e}", file=sys.stderr)
         return 1

@@ -135,14 +135,14 @@ def rx_high(rundir, names=DIRECT):
     return [max(h) for h in highs]
 
 
-def measure(rundir, direct=True):
+def measure(rundir, direct=True, oscillator=True):
     """Delta(D) [s] (None without the direct settings), {setting: period [s] or None} and
-    {setting: laps} from the files of one run."""
+    {setting: laps} (empty without the oscillator settings) from the files of one run."""
     delta = None
     if direct:
         delta = [direct_delta(read_setting(rundir, name))[0] for name in DIRECT]
     per, laps = {}, {}
-    for name in PATH_A + PATH_B:
+    for name in (PATH_A + PATH_B if oscillator else []):
         node = 'v(a7)' if name in PATH_A else 'v(b7)'
         per[name], laps[name] = loop_period(read_setting(rundir, name), node)
     return delta, per, laps

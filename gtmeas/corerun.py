@@ -12,11 +12,22 @@ def body(path: Path) -> str:
     return path.read_text().split("\n", 1)[1]
 
 
+def switch_off(text: str, part: str) -> str:
+    """The cal deck with one group of settings ('direct' or 'oscillator') turned off."""
+    line = f"let {part} = 1"
+    if text.count(line) != 1:
+        raise cal.CalError(f"the cal deck has no single '{line}' line")
+    return text.replace(line, f"let {part} = 0")
+
+
 def oscillator_deck(text: str) -> str:
     """The cal deck with its direct settings turned off."""
-    if text.count("let direct = 1") != 1:
-        raise cal.CalError("the cal deck has no single 'let direct = 1' line")
-    return text.replace("let direct = 1", "let direct = 0")
+    return switch_off(text, "direct")
+
+
+def direct_deck(text: str) -> str:
+    """The cal deck with its oscillator settings turned off."""
+    return switch_off(text, "oscillator")
 
 
 def calibrate(root: Path, out: Path, hdr: Path, net: Path) -> tuple[list[float], list[int]]:

@@ -34,14 +34,20 @@ def wait_cpu(proc: subprocess.Popen) -> float:
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def block_runs(root: Path, out: Path, hdr: Path, net: Path, tag: str) -> dict[str, float]:
-    """The cal, pump and flash decks in parallel, one ngspice process each; returns their CPU
-    minutes and raises if any failed, after all have ended."""
+def start_blocks(root: Path, out: Path, hdr: Path, net: Path, tag: str,
+                 decks: dict[str, str]) -> dict[str, subprocess.Popen]:
+    """Starts one ngspice process per deck body (folder name -> text) in out/NAME."""
     procs = {}
-    for name, deck in DECKS.items():
-        ngspice.deck(out / name, root, hdr, net, corerun.body(root / deck))
+    for name, text in decks.items():
+        ngspice.deck(out / name, root, hdr, net, text)
         procs[name] = ngspice.start(out / name)
-        print(f"{tag}: {name} run started ({deck})", file=sys.stderr)
+        print(f"{tag}: {name} run started", file=sys.stderr)
+    return procs
+
+
+def wait_blocks(procs: dict[str, subprocess.Popen], out: Path, tag: str) -> dict[str, float]:
+    """Waits for every started block run; returns their CPU minutes and raises if any failed,
+    after all have ended."""
     cpu, bad = {}, []
     for name, proc in procs.items():
         cpu[name] = wait_cpu(proc)
@@ -49,10 +55,18 @@ def block_runs(root: Path, out: Path, hdr: Path, net: Path, tag: str) -> dict[st
             ngspice.finish(proc, out / name)
             print(f"{tag}: {name} run done, {cpu[name]:.2f} CPU-minutes", file=sys.stderr)
         except ngspice.SimError as e:
+            print(f"{tag}: {name} run failed, {cpu[name]:.2f} CPU-minutes", file=sys.stderr)
             bad.append(str(e))
     if bad:
         raise ngspice.SimError("; ".join(bad))
     return cpu
+
+
+def block_runs(root: Path, out: Path, hdr: Path, net: Path, tag: str) -> dict[str, float]:
+    """The cal, pump and flash decks in parallel, one ngspice process each; returns their CPU
+    minutes and raises if any failed, after all have ended."""
+    decks = {name: corerun.body(root / deck) for name, deck in DECKS.items()}
+    return wait_blocks(start_blocks(root, out, hdr, net, tag, decks), out, tag)
 
 
 def line_fit(points: list[tuple[float, float]]) -> tuple[float, float]:
@@ -109,8 +123,10 @@ def pump_parameters(folder: Path, cint: float) -> dict[str, float]:
 
 
 def flash_parameters(folder: Path, cint: float) -> dict[str, float]:
-    log = (folder / "run.log").read_text(errors="replace")
-    offsets, taps = flash.read_log(log)
+    path = folder / "run.log"
+    if not path.is_file():
+        raise flash.FlashError(f"no flash run log {path}")
+    offsets, taps = flash.read_log(path.read_text(errors="replace"))
     vref = taps[3]
     params = {}
     for k in range(1, 8):
@@ -122,8 +138,11 @@ def flash_parameters(folder: Path, cint: float) -> dict[str, float]:
     return params
 
 
-def cal_parameters(folder: Path) -> tuple[dict[str, float], list[int]]:
-    delta, per, laps = cal.measure(str(folder))
+def cal_parameters(direct: Path, oscillator: Path) -> tuple[dict[str, float], list[int]]:
+    """Delta(D) from the direct settings in one folder, the periods and registers from the
+    oscillator settings in another (or the same)."""
+    delta, _per, _laps = cal.measure(str(direct), oscillator=False)
+    _delta, per, laps = cal.measure(str(oscillator), direct=False)
     short = cal.short_settings(per, laps)
     if short:
         raise cal.CalError(f"oscillator stopped or ran too few laps in {short}")
@@ -136,7 +155,7 @@ def cal_parameters(folder: Path) -> tuple[dict[str, float], list[int]]:
 
 
 def write_params(path: Path, params: dict[str, float]) -> None:
-    lines = ["# gt_model parameters written by benches/model.py from this run's block runs"]
+    lines = ["# gt_model parameters from this run's block runs"]
     lines += [f"{name} {value:.6g}" for name, value in params.items()]
     path.write_text("\n".join(lines) + "\n")
 
@@ -149,11 +168,13 @@ def build_sweep(root: Path, folder: Path) -> subprocess.Popen:
                              str(root / "benches" / "model_sweep.sv")])
 
 
-def parameters(out: Path) -> tuple[Path, list[int], dict[str, float]]:
+def parameters(out: Path, direct: Path | None = None,
+               oscillator: Path | None = None) -> tuple[Path, list[int], dict[str, float]]:
     """The model's parameter file from the block runs in out, the registers, and the pump's
-    own figures."""
+    own figures. The cal settings come from out/cal unless the direct and oscillator settings
+    ran in folders of their own."""
     cint = cap_ff(CINT_SIDE_UM)
-    calp, dk = cal_parameters(out / "cal")
+    calp, dk = cal_parameters(direct or out / "cal", oscillator or out / "cal")
     pumpp = pump_parameters(out / "pump", cint)
     flashp = flash_parameters(out / "flash", cint)
     params = {"cint_ff": cint,
