@@ -79,7 +79,8 @@ MODEL_SAMPLES ?= 0
 model-run: all
 	signoff sim sweeps/gigtick_model.toml model --corner $(MODEL_CORNER) --samples $(MODEL_SAMPLES)
 
-# ---- the model against a tdc run's frames at -150, 0 and +150 ps, outside CI
+# ---- the model with a fixed parameter file against a tdc run's frames at -150, 0 and +150 ps,
+# outside CI (the tdc bench compares the model from its own block runs)
 AGREE_TDC    ?= build/signoff/gigtick/spec/tdc/tt
 AGREE_PARAMS ?= tests/cases/model/tt_b7afc71.params
 .PHONY: agree-run

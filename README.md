@@ -43,8 +43,9 @@ runs `make test`, then `make signoff`, then prints signoff/pending.
 
 Three longer runs are make targets outside CI, whose results are recorded in doc/runs.md:
 `make model-run` runs the model bench (block runs at a corner, then the model's linearity
-sweep) from sweeps/gigtick_model.toml, `make agree-run` compares the model with a tdc run's
-frames, and `make plots` draws the datasheet's plots from a sign-off run (matplotlib in the
+sweep) from sweeps/gigtick_model.toml, `make agree-run` compares the model with a fixed
+parameter file against a tdc run's frames (the tdc bench itself compares the model from its own
+block runs), and `make plots` draws the datasheet's plots from a sign-off run (matplotlib in the
 venv).
 
 `make crossings` is run by hand, outside CI, before the corners count as closed. It runs each
@@ -95,7 +96,7 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -5.330, +0.191, +0.034, +0.064 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of 9251b22 |
 | flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of 9251b22 |
 | inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.89 ps, 1 reversal | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
-| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps | tt | model against the tdc frames of ac93c2e | outside CI (make agree-run), pending |
+| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps at tt; no figures at slow_cold and fast_hot | tt (run); all three in CI | model from the tdc bench's own block runs against its transistor runs, signoff sim of c35687f | agree_m150 unmet at tt; the model refuses the pump's levels at slow_cold and fast_hot (S1); pending |
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
 extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
@@ -123,6 +124,7 @@ machine shared with other runs), against the share planned for it.
 | stab | 3 | 0.13 | 0.4 | 1 | within |
 | tdc: oscillator settings of the cal deck | 3 | 11, 16, 9 | 36 | 9 | over: as cal |
 | tdc: whole-core runs (-150, 0, +150 ps) | 3 | 46.3, 34.0, 40.4 | 121 | 50 | over: reltol 1e-3 is the loosest that holds the slow_cold frames; 4 zero-skew frames |
+| tdc: the model's block runs (direct cal settings, pump, flash) beside the whole-core runs | 3 | 14.1 at tt (5.77 + 4.39 + 3.95, signoff sim of c35687f) | 14.1 at tt, slow_cold and fast_hot not measured | not planned | new in this step; no wall time added |
 | wake: oscillator settings and two whole-core runs | 1 (slow_cold) | 16 + 11.3 | 27 | 12 | over: as cal and tdc |
 | pd | 1 (fast_hot) | 2.3 | 2.3 | 3 | within |
 | pfdwake | 3 | 1.1 | 3.2 | 3 | within |

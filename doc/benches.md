@@ -115,6 +115,8 @@ line, a stopped loop or too few edges or laps. Crossings are taken at VDDA/2.
 
 The tdc and wake benches run the same deck with its direct settings turned off (`let direct = 0`,
 gtmeas.corerun.oscillator_deck), so their calibration costs the 16 oscillator settings alone.
+The tdc bench runs the direct settings on their own beside its whole-core runs
+(`let oscillator = 0`, gtmeas.corerun.direct_deck) for the model's parameters.
 Their registers d1..d7 come from those settings. The wake bench's code levels come from the
 running sum of the d_k in ps (gtmeas.cal.oscillator_delta), which differs from the direct
 Delta(D) by a constant and by the share errors, and its levels do not depend on a constant.
@@ -203,6 +205,24 @@ negative feedback.
 ## benches/tdc.py
 
 tdc bench: the whole converter on transistors, self-calibrated, read through its logic. One command run per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR): 1. the oscillator settings of the cal deck (benches/cal.sp: dline + osc + bias) at this corner; their periods become the registers d_k, counted as the logic counts them (gtmeas.cal); 2. three whole-core runs (benches/tdc_core.sp) at -150, 0 and +150 ps, in parallel, one ngspice process each, from the core's operating point, with the conversion logic co-simulated (d_cosim, Icarus) and its d_k loaded from step 1. The logic is the build with a 4-cycle wake hold (build/cosim/gt_conv_cosim_hold4.vvp), because the product's 30 cycles wait for a bias that is already up at the operating point. The first frame then starts at 98 ns and its word leaves at 298 ns; the skew runs stop at 306 ns and the zero-skew run, with 4 frames, at 882 ns; 3. the logic's words (gt_frames.txt of each run) give err_m150_ps and err_p150_ps over one frame each, after subtracting offset_ps, the mean of 4 frames at zero skew (gtmeas.tdc); power_mw is the mean VDDA power of the zero-skew run while converting. Exits non-zero when any simulation or measurement fails. The bench also prints code_span_m150, code_span_zero and code_span_p150, the largest spread of the codes sampled in a frame it reads (at most 1 for a settled loop).
+
+While the three whole-core runs go, the bench starts the model's other block runs at the same corner and sample, one ngspice process each, so the bench takes no longer:
+
+| run | deck | gives the model |
+|---|---|---|
+| cal_direct | benches/cal.sp with its oscillator settings turned off (`let oscillator = 0`, gtmeas.corerun.direct_deck) | delta0_ps .. delta7_ps |
+| pump | benches/blocks/pfdcp_gain.sp | gains, levels, q0_mv, leak_ff |
+| flash | benches/blocks/flash_offset.sp | taps, offsets, kickback |
+
+The periods pa0_ps .. pb7_ps come from the oscillator settings of step 1, which the bench has already run. gtmeas.modelrun.parameters builds gt_model.params in the run folder from the two cal folders, the pump and the flash folders, as the model bench builds it from its single cal run. The model (model/gt_model.sv) then runs from the logic's wake at -150, 0 and +150 ps and reads the same frames as the transistor runs, and gtmeas.agree gives model minus transistors, both through the transistor runs' registers:
+
+| figure | definition |
+|---|---|
+| agree_m150_ps | model minus transistor reading of the first settled frame at -150 ps |
+| agree_0_ps | the same over the 4 zero-skew frames |
+| agree_p150_ps | the same over the first settled frame at +150 ps |
+
+The model stops with $fatal when the pump's VINT levels do not rise low < mid < high. The pump bench gives such levels at slow_cold and fast_hot today (design review S1). The bench then says so on stderr with the three levels, leaves the three agree figures out and still prints every other figure and exits 0, because the block runs themselves succeeded and only the model's domain is exceeded. Signoff fails the agree rows there for a missing figure. A failed block run, a missing or garbled block result, or any other model failure makes the bench exit non-zero, as a failed core run does. The bench reports each block run's CPU minutes on stderr (`tdc: pump run done, N CPU-minutes`). You can rerun the comparison on a finished run folder with `python3 -m gtmeas.agree FOLDER FOLDER/gt_model.params OUT`.
 
 benches/cosim/gt_conv_cosim.sv writes each run's frame file, gt_frames.txt, into the run
 folder. Three comment lines (`# gt_conv frames`, `# dk d1 .. d7` with the loaded registers, and
@@ -331,3 +351,5 @@ tests/test_flow.py: tests/cases/flow/ holds report snippets written for the test
 tests/test_tdc.py: The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps (mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the +150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count (0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.
 
 tests/test_model.py: tests/cases/model/ holds sweep files written by make_sweeps.py, five skews of two frames each, where n1 alone moves by 2 counts a skew, so one count is 2000 * Tref / (16 * 2^14 * 96) = 0.795 ps with every register at 2000. A count above or below the line at the middle skew leaves 4/5 of it (0.636 ps) as the deviation, with its sign. sweep_two_a and sweep_two_b put a count up and two down at skews 1 and 3 in both orders, and the worst (-1.192 ps) must be found at either place. sweep_cells is linear with registers 1000, 3000 and 2000 for the rest, and its raw count deviates by 9.6 counts at the middle (7.63 ps). The model tests run the sweep in Icarus: with nominal.params the readings at -150, -75, 0, +75 and +150 ps are within 1 ps of the skew, and UP gains 10 % above DN bow the reading by 1.2 to 3.5 ps (about 2.2 ps expected).
+
+tests/test_agree.py: the cal merge splits tests/cases/cal_synth/ into a direct and an oscillator folder and must give the single folder's parameters. A second pair takes its periods 7 ps longer than the synthetic run's, so each part must come from its own folder, and the folders swapped must fail. A missing direct setting, a garbled oscillator file, a missing or garbled pump record and a missing or garbled flash log must fail, as must a block run that exits non-zero (after the others end). The bench's comparison runs the model with tests/cases/model/tt_b7afc71.params against tdc_m150.txt, tdc_zero.txt and tdc_p150.txt: the -150 ps frame reads -144.00 ps and the model 13.40 ps less. The levels of the slow_cold and fast_hot pump runs (+338, +131, +366 and -634, -119, -187 mV) and a tie (10, 20, 20 mV) must leave the agree figures out with the refusal on stderr, and a missing parameter must still fail.

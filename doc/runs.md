@@ -595,5 +595,40 @@ skew, and both readings go through the same registers (2557 2533 2560 2543 2567 
 | agree_p150 | 0.00 ps | within 3 ps |
 
 At -150 ps the two read a single frame each, and one frame's residue is about 2 ps a count
-(design review S4), so the -150 ps figure waits for the skew runs of two frames or more. The
-tdc bench does not run the model yet, so these rows are not in CI.
+(design review S4), so the -150 ps figure waits for the skew runs of two frames or more.
+
+### In the tdc bench
+
+The tdc bench now runs the model's block runs itself, beside its three whole-core runs, and
+prints the agree figures (doc/benches.md). `signoff sim signoff/gigtick.toml tdc --corner tt`
+of c35687f (schematic blocks with gt_osc extracted, nominal) took 34.8 min wall with up to six
+ngspice processes and printed:
+
+| figure | value |
+|---|---|
+| registers d1..d7 | 2557 2533 2560 2543 2567 2545 2513 |
+| err_m150_ps | -3.7150 |
+| err_p150_ps | +0.9792 |
+| offset_ps | 1.9926 |
+| code_span_m150, code_span_zero, code_span_p150 | 1, 1, 1 |
+| power_mw | 1.23765 |
+| agree_m150_ps | +4.0261 (limit 3, missed) |
+| agree_0_ps | +0.5052 |
+| agree_p150_ps | 0.0000 |
+
+The three block runs cost 5.77 (direct cal settings), 4.39 (pump) and 3.95 (flash)
+CPU-minutes, 14.1 in all, each from its process's own rusage. They ended well before the
+zero-skew core run, so the bench's wall time did not grow. The parameter file the bench built
+holds the same 61 values as tests/cases/model/tt_b7afc71.params of the model bench's run at
+b7afc71, and the same block results copied into a single cal folder give a byte-identical file
+through the model bench's path (gtmeas.modelrun.parameters with one folder). `make agree-run
+AGREE_TDC=` that run's folder, with tt_b7afc71.params, prints the same three figures to four
+decimals.
+
+The bench was run at tt only. At slow_cold and fast_hot the model refuses the pump's levels
+(design review S1), and the bench then leaves the agree figures out. That path is covered by
+tests/test_agree.py and by pump runs of c35687f (`signoff sim signoff/gigtick.toml pumpgain`,
+schematic): their records give levels low, mid, high of +338, +131, +366 mV from VREF at
+slow_cold and -634, -119, -187 mV at fast_hot, as in the CI run of ac93c2e. The bench's
+comparison step, given the fast_hot pump run with the tt cal and flash runs above, printed the
+refusal and left the figures out. No tdc run was made at those corners.
