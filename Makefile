@@ -72,12 +72,27 @@ $(VENV)/.plots: $(VENV)/.ok
 plots: $(VENV)/.plots
 	$(VENV)/bin/python tools/plots.py $(PLOT_RUN) doc "$(PLOT_LABEL)"
 
+# ---- the INL plot from a model bench run folder (INL_RUN, INL_LABEL name it), outside CI
+INL_RUN   ?= build/signoff/gigtick.sim.model/spec/model/tt
+INL_LABEL ?= model bench run of this tree, tt
+.PHONY: inl-plot
+inl-plot: $(VENV)/.plots
+	$(VENV)/bin/python tools/plots.py --inl $(INL_RUN) doc/inl.png "$(INL_LABEL)"
+
 # ---- the model bench, outside CI: each sample costs about 36 CPU-minutes (doc/runs.md)
 MODEL_CORNER  ?= tt
 MODEL_SAMPLES ?= 0
 .PHONY: model-run
 model-run: all
 	signoff sim sweeps/gigtick_model.toml model --corner $(MODEL_CORNER) --samples $(MODEL_SAMPLES)
+
+# ---- the noise estimate of the clocked loop at tt on the schematics, outside CI (doc/runs.md)
+NOISE_PARAMS ?= tests/cases/model/tt_b7afc71.params
+NOISE_DECKS  := pump flash dline
+.PHONY: noise
+noise: netlists
+	for deck in $(NOISE_DECKS); do tools/gtsim tt benches/blocks/noise_$$deck.sp || exit 1; done
+	python3 -m gtmeas.noise build/dev/noise_pump.tt build/dev/noise_flash.tt build/dev/noise_dline.tt $(NOISE_PARAMS)
 
 # ---- the model against a tdc run's frames at -150, 0 and +150 ps, outside CI
 AGREE_TDC    ?= build/signoff/gigtick/spec/tdc/tt

@@ -118,6 +118,46 @@ def measure(sweep: dict[int, list[list[int]]], dk) -> dict[str, float]:
             "frames": len(sweep[skews[0]])}
 
 
+def read_registers(log: Path) -> list[int]:
+    """d1..d7 as the model bench printed them ("dK = N", once each) in its run log."""
+    log = Path(log)
+    if not log.is_file():
+        raise SweepError(f"no run log {log}")
+    found: dict[int, int] = {}
+    for line in log.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or not fields[0].startswith("d"):
+            continue
+        if not fields[0][1:].isdigit() or not 1 <= int(fields[0][1:]) <= NCELL:
+            continue
+        k = int(fields[0][1:])
+        if k in found:
+            raise SweepError(f"{log}: d{k} printed twice")
+        try:
+            found[k] = int(fields[2])
+        except ValueError:
+            raise SweepError(f"{log}: d{k} is not an integer") from None
+    if sorted(found) != list(range(1, NCELL + 1)):
+        missing = [k for k in range(1, NCELL + 1) if k not in found]
+        raise SweepError(f"{log}: no register d{missing[0]}")
+    return check_registers([found[k] for k in range(1, NCELL + 1)])
+
+
+def inl_curves(run: Path) -> dict[str, list[float]]:
+    """Readings and INL against skew from a model bench run folder (sweep/model_sweep.txt and
+    the registers in command.log): skew, reading, inl_cal and inl_raw, in ps."""
+    run = Path(run)
+    sweep = read_sweep(run / "sweep" / "model_sweep.txt")
+    dk = read_registers(run / "command.log")
+    skews = list(sweep)
+    cal = [reading_ps(sweep[s], dk) for s in skews]
+    raw = [raw_reading_ps(sweep[s], dk) for s in skews]
+    if any(math.isnan(v) for v in cal + raw):
+        raise SweepError("a reading is not a number")
+    return {"skew": [float(s) for s in skews], "reading": cal,
+            "inl_cal": residuals(skews, cal), "inl_raw": residuals(skews, raw)}
+
+
 def parse_registers(text: str) -> list[int]:
     try:
         return check_registers([int(v) for v in text.split(",")])

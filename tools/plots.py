@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gtmeas import wake  # noqa: E402
+from gtmeas import model, wake  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -96,9 +96,47 @@ def wake_plot(spec: Path, png: Path, label: str, release_ns: float = 20.0) -> No
     print(f"plots: wrote {png} ({len(edges)} CLK1 edges)")
 
 
+def inl_plot(run: Path, png: Path, label: str) -> None:
+    """Corrected reading against skew, and its INL beside the raw count's, from a model run."""
+    curves = model.inl_curves(run)
+    skew = curves["skew"]
+    worst_cal = max(abs(v) for v in curves["inl_cal"])
+    worst_raw = max(abs(v) for v in curves["inl_raw"])
+
+    # draw the reading above and both INL curves below, on one skew axis
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True,
+                                      gridspec_kw={"height_ratios": [1, 1.3]})
+    top.plot(skew, curves["reading"], lw=0.9)
+    top.set_ylabel("reading, ps")
+    top.grid(alpha=0.3)
+    bottom.plot(skew, curves["inl_raw"], lw=0.7, color="tab:gray",
+                label=f"raw count, worst {worst_raw:.2f} ps")
+    bottom.plot(skew, curves["inl_cal"], lw=0.9, color="tab:blue",
+                label=f"calibrated, worst {worst_cal:.2f} ps")
+    bottom.axhline(1.5, color="k", lw=0.8, ls="--")
+    bottom.axhline(-1.5, color="k", lw=0.8, ls="--")
+    bottom.set_ylabel("INL, ps")
+    bottom.set_xlabel("skew t(CLK2) - t(CLK1), ps")
+    bottom.legend(fontsize=8, loc="lower left")
+    bottom.grid(alpha=0.3)
+    top.set_title(f"reading and INL over -200..+200 ps ({label})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png)
+    print(f"plots: wrote {png} ({len(skew)} skews)")
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) == 4 and argv[0] == "--inl":
+        run, png, label = Path(argv[1]), Path(argv[2]), argv[3]
+        try:
+            inl_plot(run, png, label)
+        except model.SweepError as e:
+            print(f"plots: {e}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: plots.py SIGNOFF_SPEC_DIR OUT_DIR LABEL", file=sys.stderr)
+        print("usage: plots.py SIGNOFF_SPEC_DIR OUT_DIR LABEL\n"
+              "       plots.py --inl MODEL_RUN_DIR PNG LABEL", file=sys.stderr)
         return 2
     spec, out, label = Path(argv[0]), Path(argv[1]), argv[2]
     try:
