@@ -92,7 +92,9 @@ NOISE_DECKS  := pump flash dline
 .PHONY: noise
 noise: netlists
 	for deck in $(NOISE_DECKS); do tools/gtsim tt benches/blocks/noise_$$deck.sp || exit 1; done
-	python3 -m gtmeas.noise build/dev/noise_pump.tt build/dev/noise_flash.tt build/dev/noise_dline.tt $(NOISE_PARAMS)
+	tools/gtsim tt benches/blocks/pfdcp_timing.sp
+	python3 -m gtmeas.noise build/dev/noise_pump.tt build/dev/noise_flash.tt build/dev/noise_dline.tt \
+	  build/dev/pfdcp_timing.tt $(NOISE_PARAMS)
 
 # ---- the model with a fixed parameter file against a tdc run's frames at -150, 0 and +150 ps,
 # outside CI (the tdc bench compares the model from its own block runs)

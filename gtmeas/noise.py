@@ -1,4 +1,9 @@
-"""Noise estimate of the clocked loop."""
+"""Noise estimate of the clocked loop, from .noise runs at fixed operating points.
+
+ngspice has no periodic noise analysis, so this is an estimate: each block's noise is taken
+at the operating point it holds while it matters (a pump while its switch is on, an inverter
+at its switching point, a comparator's preamp at balance), and the clocking is applied here
+as a window on each spectrum."""
 
 from __future__ import annotations
 
@@ -82,6 +87,35 @@ def sample_step(freq: list[float], density: list[float], period: float = PERIOD_
     return math.sqrt(total)
 
 
+def pulse_charge(freq: list[float], density: list[float], on_s: float,
+                 period: float = PERIOD_S, cycles: int = NFRAME) -> float:
+    """RMS charge that a current noise of one-sided density S(f) (A/rtHz) lets through a train
+    of `cycles` pulses, each `on_s` long, one a period: the integral of
+    S(f)^2 [sin(pi f t) / (pi f)]^2 [sin(N pi f T) / sin(pi f T)]^2. Noise slower than the
+    frame adds coherently (N^2 t^2 S^2), white noise as N independent pulses (N S^2 t / 2).
+    The comb is the Fejer sum N + 2 sum_m (N - m) cos(2 pi m f T), integrated exactly over
+    each step of the grid, so a coarse grid does not miss its peaks at multiples of 1/T."""
+    if on_s <= 0 or period <= 0 or on_s > period or cycles < 1:
+        raise NoiseError("a pulse needs 0 < on time <= period and at least one cycle")
+    if len(freq) != len(density) or len(freq) < 2:
+        raise NoiseError("a spectrum needs matching frequency and density, two points at least")
+
+    def window(f: float) -> float:
+        return (math.sin(math.pi * f * on_s) / (math.pi * f)) ** 2
+
+    def comb_integral(f0: float, f1: float) -> float:
+        total = cycles * (f1 - f0)
+        for m in range(1, cycles):
+            w = 2 * math.pi * m * period
+            total += 2 * (cycles - m) * (math.sin(w * f1) - math.sin(w * f0)) / w
+        return total
+
+    total = 0.0
+    for f0, f1, d0, d1 in zip(freq, freq[1:], density, density[1:]):
+        total += comb_integral(f0, f1) * (d0 * d0 * window(f0) + d1 * d1 * window(f1)) / 2
+    return math.sqrt(total)
+
+
 def input_referred(freq: list[float], out: list[float], inp: list[float]) -> float:
     """Whole-band output noise over the low-frequency gain (V rms at the input)."""
     gain = out[0] / inp[0]
@@ -125,14 +159,19 @@ def read_params(path: Path) -> dict[str, float]:
     for name in ("cint_ff", "kup_mid_ua", "kdn_mid_ua"):
         if name not in params or not params[name] > 0:
             raise NoiseError(f"{path}: no positive {name}")
+    for k in range(NCELL + 1):
+        if f"delta{k}_ps" not in params:
+            raise NoiseError(f"{path}: no delta{k}_ps")
     return params
 
 
-def pump_ps(step_mv: float, cint_ff: float, gain_ua: float) -> float:
-    """A VINT step across Cint as the pulse time of a pump of gain_ua (1 uA = 1 aC/ps)."""
-    if cint_ff <= 0 or gain_ua <= 0 or step_mv < 0:
-        raise NoiseError("Cint and the pump gain must be positive, the step not negative")
-    return step_mv * cint_ff / gain_ua
+def largest_step_ps(params: dict[str, float]) -> float:
+    """The largest code step of the loop's balance points delta0..delta7, in ps: the longest
+    residue pulse that the leading pump adds to the PFD's reset."""
+    steps = [params[f"delta{k + 1}_ps"] - params[f"delta{k}_ps"] for k in range(NCELL)]
+    if min(steps) <= 0:
+        raise NoiseError("the balance points delta0..delta7 do not rise")
+    return max(steps)
 
 
 def edge_jitter_ps(noise_v: list[float], slew_v_per_ns: list[float]) -> float:
@@ -150,16 +189,20 @@ def check_switching(node: str, mid_v: float, supply_v: float) -> None:
         raise NoiseError(f"{node} rests at {mid_v} V, not at its switching point")
 
 
-def frame_ps(pump_cycle_ps: float, flash_mv: float, jitter_cycle_ps: float,
-             gain_mv_per_ps: float, cycles: int = NFRAME) -> dict[str, float]:
-    """One frame's word error, rms in ps, from the three parts. The pump's charge and the
-    edge jitter enter every cycle as the skew does and average over the frame; the comparator
-    noise is shaped as the quantiser's error, so only its first and last samples remain."""
-    if cycles < 1 or gain_mv_per_ps <= 0:
-        raise NoiseError("a frame needs cycles and a positive loop gain")
-    if min(pump_cycle_ps, flash_mv, jitter_cycle_ps) < 0:
+def frame_ps(pump_charge_c: float, pump_ua: float, ota_step_mv: float, flash_mv: float,
+             jitter_cycle_ps: float, gain_mv_per_ps: float,
+             cycles: int = NFRAME) -> dict[str, float]:
+    """One frame's word error, rms in ps, from its parts. The pump's charge noise over the
+    frame's pulses and the edge jitter enter as the skew does, so they are divided by the
+    frame's charge per ps and averaged over its cycles. VINT's noise from the OTA and the
+    comparators' noise are shaped as the quantiser's error: only the change between the
+    frame's first and last decision remains."""
+    if cycles < 1 or gain_mv_per_ps <= 0 or pump_ua <= 0:
+        raise NoiseError("a frame needs cycles, a positive loop gain and a pump current")
+    if min(pump_charge_c, ota_step_mv, flash_mv, jitter_cycle_ps) < 0:
         raise NoiseError("a negative rms")
-    parts = {"pump_frame_ps": pump_cycle_ps / math.sqrt(cycles),
+    parts = {"pump_frame_ps": pump_charge_c / (pump_ua * 1e-6) / cycles * 1e12,
+             "ota_frame_ps": ota_step_mv / (gain_mv_per_ps * cycles),
              "flash_frame_ps": math.sqrt(2) * flash_mv / (gain_mv_per_ps * cycles),
              "dline_frame_ps": jitter_cycle_ps / math.sqrt(cycles)}
     parts["frame_rms_ps"] = math.sqrt(sum(v * v for v in parts.values()))
@@ -172,20 +215,31 @@ def path_nodes(path: str) -> list[str]:
     return [f"{name}{k}" for k in range(STAGES) for name in (first, second)]
 
 
-def estimate(pump: Path, flash: Path, dline: Path, params: Path) -> dict[str, float]:
-    """The figures from the three noise runs' folders and the model's parameters."""
+def estimate(pump: Path, flash: Path, dline: Path, timing: Path,
+             params: Path) -> dict[str, float]:
+    """The figures from the noise runs' folders, the PFD timing run and the model's
+    parameters."""
     p = read_params(params)
     cint = p["cint_ff"]
     figures: dict[str, float] = {}
 
-    # integrator: VINT's change over one sample, as pulse time of its own pump
-    worst_pump = 0.0
-    for phase, gain in (("up", p["kup_mid_ua"]), ("dn", p["kdn_mid_ua"])):
-        freq, out, _ = read_spectrum(Path(pump) / f"pump_noise_{phase}")
-        step_mv = sample_step(freq, out) * 1e3
-        figures[f"vint_step_{phase}_mv"] = step_mv
-        figures[f"pump_{phase}_ps"] = pump_ps(step_mv, cint, gain)
-        worst_pump = max(worst_pump, figures[f"pump_{phase}_ps"])
+    # pump: each current's noise into VG while its switch is on, for the PFD's reset plus the
+    # largest residue a cycle, a bound for both pumps
+    reset = read_figures(Path(timing) / "run.log")
+    if "reset_ps" not in reset or not reset["reset_ps"] > 0:
+        raise NoiseError("no positive reset_ps in the PFD timing run's log")
+    on_ps = reset["reset_ps"] + largest_step_ps(p)
+    figures["pump_on_ps"] = on_ps
+    charge2 = 0.0
+    for phase in ("up", "dn"):
+        freq, out, _ = read_spectrum(Path(pump) / f"pump_inoise_{phase}")
+        q = pulse_charge(freq, out, on_ps * 1e-12)
+        figures[f"pump_{phase}_ac"] = q * 1e18
+        charge2 += q * q
+
+    # OTA: VINT's change over a frame with the pump idle, as the flash sees it
+    freq, out, _ = read_spectrum(Path(pump) / "pump_noise_idle")
+    figures["vint_frame_step_mv"] = sample_step(freq, out, NFRAME * PERIOD_S) * 1e3
 
     # comparators: preamp noise at the input, worst of the seven
     worst_flash = 0.0
@@ -215,14 +269,16 @@ def estimate(pump: Path, flash: Path, dline: Path, params: Path) -> dict[str, fl
         paths.append(figures[f"jitter_{path}_ps"])
     jitter = math.hypot(*paths)
 
-    gain = (p["kup_mid_ua"] + p["kdn_mid_ua"]) / 2 / cint
-    figures.update(frame_ps(worst_pump, worst_flash, jitter, gain))
+    current = (p["kup_mid_ua"] + p["kdn_mid_ua"]) / 2
+    figures.update(frame_ps(math.sqrt(charge2), current, figures["vint_frame_step_mv"],
+                            worst_flash, jitter, current / cint))
     return figures
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 5:
-        print("usage: python3 -m gtmeas.noise PUMP_RUN FLASH_RUN DLINE_RUN PARAMS", file=sys.stderr)
+    if len(argv) != 6:
+        print("usage: python3 -m gtmeas.noise PUMP_RUN FLASH_RUN DLINE_RUN TIMING_RUN PARAMS",
+              file=sys.stderr)
         return 2
     try:
         figures = estimate(*(Path(a) for a in argv[1:]))

@@ -22,10 +22,16 @@ def write(path, columns, rows):
 
 def write_run(run):
     run = Path(run)
-    # pump: a white current of 10 pA (UP) and 5 pA (DN) per rtHz on 100 fF, density i / (2 pi f C)
+    # pump: white currents of 10 pA (UP) and 5 pA (DN) per rtHz into VG; with the pump idle,
+    # 100 nV/rtHz at VINT through a 1 GHz pole
     for phase, current in (("up", 10e-12), ("dn", 5e-12)):
-        write(run / "pump" / f"pump_noise_{phase}", ["frequency", "onoise_spectrum"],
-              [(f, current / (2 * math.pi * f * 100e-15)) for f in grid(400, 1e5, 1e10)])
+        write(run / "pump" / f"pump_inoise_{phase}", ["frequency", "onoise_spectrum"],
+              [(f, current) for f in grid(200, 1e3, 1e13)])
+    write(run / "pump" / "pump_noise_idle", ["frequency", "onoise_spectrum"],
+          [(f, 100e-9 / math.sqrt(1 + (f / 1e9) ** 2)) for f in grid(200, 1e3, 1e12)])
+    # PFD timing: a reset of 200 ps; with code steps of 100 ps the pumps are on 300 ps a cycle
+    (run / "timing").mkdir(parents=True, exist_ok=True)
+    (run / "timing" / "run.log").write_text("up_delay_ps = 150\nreset_ps = 200\ncp_done_ps = 260\n")
 
     # flash: 20 nV/rtHz at the input, gain 3 with a pole at 1 GHz; comparator 3 is 10 % noisier
     for k in range(1, 8):
@@ -41,7 +47,8 @@ def write_run(run):
     log = ["supply_v = 1.2"] + [f"slew_{n} = 20" for n in NODES] + [f"mid_{n} = 0.6" for n in NODES]
     (run / "dline" / "run.log").write_text("\n".join(log) + "\n")
 
-    (run / "model.params").write_text("cint_ff 100\nkup_mid_ua 40\nkdn_mid_ua 40\n")
+    deltas = "".join(f"delta{k}_ps {100 * k - 350}\n" for k in range(8))
+    (run / "model.params").write_text("cint_ff 100\nkup_mid_ua 40\nkdn_mid_ua 40\n" + deltas)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,28 @@ gt_flash block bench: input-referred offset of each comparator (run with MISMATC
 
 gt_flash block bench: supply current in PD. Three CKC pulses with VINT near VREF set the SR latches to known states (an op alone can sit on a latch's metastable point); then PD rises at 14 ns with CKC held low, as gt_pfdcp gates it under PD. pd_na is the mean VDDA current over 200..300 ns, as in the core pd bench: the nodes held only by leakage (VDDI, the comparator tails) are still moving at 40 ns. Q outputs loaded with a select-driver-sized inverter.
 
+## benches/blocks/noise_pump.sp, noise_flash.sp, noise_dline.sp and gtmeas.noise (make noise)
+
+The loop's noise as an estimate from .noise at tt on the schematics, outside CI. ngspice has no
+periodic noise analysis and its devices are silent in transient, so each block's noise is taken
+at the operating point it holds while it matters and the clocking is applied afterwards, in
+gtmeas.noise, as a window on each spectrum (1 kHz to 100 GHz; slower noise is left out).
+noise_pump.sp feeds gt_pfdcp from gt_bias on its own supply, with the flash as its load. With
+UP and DN low the integrator is closed at DC by a 1 GH inductor and VINT's noise is the OTA's
+(pump_noise_idle). With UP or DN held, VG and VINT are held at VREF's level by one source, the
+inductor's path is opened, and a 0 V source with a current-controlled probe reads the pump's
+current noise into VG (pump_inoise_up, pump_inoise_dn; the DC currents are printed, 42.1 and
+42.7 uA at tt). noise_flash.sp gives each comparator's preamp noise referred to its input.
+noise_dline.sp holds each of the 32 inverters that an edge passes at its switching point
+(code 4) and prints the slew of each node from a transient; pfdcp_timing.sp gives the PFD's
+reset pulse. gtmeas.noise then takes: the pump charge that each current's noise lets through
+48 pulses of the reset pulse plus the largest code step (a bound on both pumps' on time),
+integrated against the pulse window and the frame's comb; VINT's change over a frame from the
+OTA and the comparators' noise, which the loop shapes as the quantiser's error, so only the
+change between a frame's first and last decision remains; and each inverter's noise over its
+slew, summed over both paths, which averages over the frame as the skew does. Figures are in
+ps of one frame's reading, rms.
+
 ## benches/blocks/pfdcp_decide.sp
 
 gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Run it with tools/gtsim; it is a design bench, not in CI.
@@ -347,6 +369,8 @@ the whole core's operating point at every corner (doc/failures.md).
 tests/test_cal.py: tests/cases/cal_synth/ is a synthetic run written by tests/cases/make_cal_synth.py (20 ps linear edges, VDDA 1.2 V): settled Delta(D) = 100 D - 30 ps, Pa(D) = 1000 + 40 D ps and Pb(D) = 1000 + 60 (7 - D) ps, so sum_ps = 350, every code step is 1/7 of the span, and each d_k is 2621 or 2622 counts (16 * 2^14 * 100 ps / 10 ns = 2621.44). The first three CLK1 edges of each direct setting read 60, 20 and 8 ps more, and the first two laps of each loop are 30 % long, so a measurement that keeps them is off. Both receivers are high 2.0 ns.
 
 tests/test_flow.py: tests/cases/flow/ holds report snippets written for the test. The slow log fails setup (-1.2345 ns) and passes hold, the fast log the other way round, so a swapped corner or check shows. Their leakage Total rows are 2.16 and 2.64 uW at 1.08 and 1.32 V (2000 nA each) beside a Sequential row of 1 uW, and the typical one 0.6 uW at 1.2 V (500 nA). The route metrics hold 812 violations in the first iteration and 3 at the end.
+
+tests/test_noise.py: tests/cases/noise/make_cases.py writes the noise runs: white pump currents of 10 and 5 pA/rtHz into VG, a 200 ps PFD reset and code steps of 100 ps (on 300 ps a cycle), so the charge over 48 pulses is sqrt(48 i^2 t / 2) for each pump (849 and 424 aC) and the frame error 0.494 ps at 40 uA; 100 nV/rtHz at VINT through a 1 GHz pole (5.6 mV over a frame, 0.292 ps at 0.4 mV/ps); 20 nV/rtHz at each comparator's input through a 1 GHz pole, comparator 3 10 % noisier; 8 nV/rtHz through a 10 GHz pole on every inverter at 20 V/ns. Noise slower than a frame must add over the 48 pulses coherently, a pulse four times as long must pass twice the white charge, a longer reset and a wider code step at either end must lengthen the on time, and swapped pump spectra must swap the pump figures and keep the frame's. A missing or garbled spectrum, log or parameter, a reset that is missing or negative, and balance points out of order must fail.
 
 tests/test_tdc.py: The three runs were written for an offset of 5.000 ps: the 0 ps run reads 3, 7, 4, 6 ps (mean 5); the -150 ps run has errors +1.0, -2.5, +0.5, +2.0 ps (worst -2.5, second); the +150 ps run -2.0, +0.5, -1.0, +3.0 ps (worst +3.0, last). Words are rounded to one count (0.0004 ps). tdc_cosim_selftest.txt is the frame file of benches/cosim/cosim_selftest.sp.
 
