@@ -22,9 +22,12 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
    * - O1
      - high
      - The transistor loop reads T = t(CLK2) - t(CLK1), and UP (A7 leads) raises VINT and the
-       code. The real-number model is not built yet.
-     - model tests (mean code rises with T)
-     - open: model
+       code. The real-number model (model/gt_model.sv) uses the same sign, frames and start
+       state.
+     - tests/test_model.py (the model reads a known skew with its sign; an UP/DN gain mismatch
+       bows the reading); tdc bench agree rows
+     - built: the model's reading follows the skew's sign; agree at tt +4.03, +0.51, 0.00 ps
+       (signoff sim of c35687f); agree_m150 open (S1, S4)
    * - O2
      - high
      - Every stage regenerates both paths, and calibration runs in thermometer settings Pa(D),
@@ -47,14 +50,19 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
    * - O5, L1
      - high
      - CALS applied on a falling CLK1 edge, PFD reset and CKC off under CALS, shadow copy of d_k
-       by handshake. The sequencer is not built yet.
-     - tests/test_conv.sv (calibration hold), rtl bench, handover run
-     - open: sequencer, rtl bench
+       by handshake. The sequencer (rtl/gt_cal.sv) writes the seven d_k only after all sixteen
+       settings, and VALID stays low across the handover.
+     - tests/test_conv.sv (calibration hold); rtl bench (tests/test_logic.sv: VALID low and
+       INT_RST high under CALS, every word equal to the sampled codes weighed with the d_k in
+       use, before and after a calibration); handover run
+     - built: rtl bench 0 failed checks (signoff sim of rtl on ba42488); the whole-core
+       handover run on transistors is not built (pending handover_run)
    * - L2
      - high
-     - OSC_DIV-domain reset, watchdog, old registers kept. Not built yet.
-     - rtl bench abort cases, reset test
-     - open: sequencer
+     - OSC_DIV-domain reset, watchdog, old registers kept (rtl/gt_cal.sv).
+     - rtl bench abort cases (PD in a window, a d_k out of range, the watchdog, RST_N) and the
+       reset test (tests/test_logic_reset.sv); planted fault window_reset_missing
+     - met: 0 failed checks and 0 outputs unknown after reset (signoff sim of rtl on ba42488)
    * - L3
      - medium
      - Miller integrator at VREF = 0.6 VDDA, NMOS-input OTA and StrongARMs.
@@ -67,9 +75,13 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - see R2
    * - B3
      - medium
-     - Context-correct calibration, per-error budgets. The model is not built yet.
-     - model inl row
-     - open: model
+     - Context-correct calibration, per-error budgets. The model carries each path's delay per
+       code from the cal run, the pump's gains and zero-skew charge, the leak, and each
+       comparator's offset and kickback.
+     - model bench inl and monotonic rows (make model-run, outside CI); planted fault
+       pump_mirror_missized
+     - open: inl 0.89 ps at tt nominal (model bench run of b7afc71), 1 reversal (S1); samples
+       and the other corners not run (ci_budget)
    * - B4
      - medium
      - The pd row judges VDDA. Clocks gated in PD, gate devices next to the outputs.

@@ -41,12 +41,13 @@ Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF O
 everything that failed is on the pending list, signoff/pending, which CI prints. CI (.ci/run)
 runs `make test`, then `make signoff`, then prints signoff/pending.
 
-Three longer runs are make targets outside CI, whose results are recorded in doc/runs.md:
+Longer runs are make targets outside CI, whose results are recorded in doc/runs.md:
 `make model-run` runs the model bench (block runs at a corner, then the model's linearity
 sweep) from sweeps/gigtick_model.toml, `make agree-run` compares the model with a fixed
 parameter file against a tdc run's frames (the tdc bench itself compares the model from its own
-block runs), and `make plots` draws the datasheet's plots from a sign-off run (matplotlib in the
-venv).
+block runs), `make noise` makes the loop's noise estimate from .noise runs at tt (about 10
+CPU-minutes), and `make plots` and `make inl-plot` draw the datasheet's plots from a sign-off
+run and a model bench run (matplotlib in the venv).
 
 `make crossings` is run by hand, outside CI, before the corners count as closed. It runs each
 block's shortest bench at the five corner crossings (ss_hot, ff_cold_lowv, ff_hot_lowv,

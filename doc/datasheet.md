@@ -103,23 +103,53 @@ not counted as met.
 | INL after calibration, tt nominal | at most 1.5 ps | | | 0.89 ps (`make model-run`, b7afc71) |
 | INL of the raw count, tt nominal | reported | | | 1.01 ps (same run) |
 | reversals over -200 to +200 ps, tt nominal | none | | | 1, at +47 ps (same run) |
-| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +4.03, +0.51, 0.00 ps (`make agree-run` on the CI run of ac93c2e) |
+| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +4.03, +0.51, 0.00 ps (tdc bench, signoff sim of c35687f; model from the same run's block runs) |
+| noise of one frame's reading, tt, rms | | estimate from .noise: 0.44 ps (`make noise` on fd9a48c) | not run | |
 
 The model rows come from design runs at tt alone, because one sample of the model bench costs
-about 36 CPU-minutes. The logic's own figures come from its Icarus bench and the flow:
+about 36 CPU-minutes. At slow_cold and fast_hot the model refuses the pump's gain records,
+whose VINT levels come out of order there, so the tdc bench gives no agreement figure at those
+corners yet.
+
+![INL against skew, tt nominal, model](inl.png)
+
+The INL plot comes from a model bench run on 450a58c at tt, nominal (`make model-run`, then
+`make inl-plot`): the model with parameters from that run's block runs on the schematics, with
+gt_osc extracted. It reads as the run of b7afc71 does: 0.89 ps after calibration, 1.01 ps on the
+raw count, against the best straight line. The reversal at +47 ps, where the reading steps back
+by 0.31 ps, comes from the level dependence of the pump's zero-skew charge, which the model
+carries as a leak.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the loop's noise is an estimate from .noise runs at
+the operating points that each block holds while it matters, at tt on the schematics (`make
+noise` on fd9a48c, with the model parameters of the model bench's run of b7afc71; doc/benches.md
+gives the method). One frame's reading carries 0.44 ps rms, almost all of it the pump's: its
+current noise, let through for the PFD's reset plus one code step (266 ps) in each of the 48
+cycles, gives 0.42 ps. The OTA's noise at VINT (0.06 ps) and the comparators' (0.05 ps; 0.57 mV
+at the worst comparator's input) are shaped by the loop, and the delay line's edge jitter (0.56
+and 0.52 ps rms a cycle in paths a and b) averages over the frame (0.11 ps). Noise slower than
+1 kHz is not in the estimate. The pump's part includes flicker noise, which does not average
+as white noise does, so the mean of n frames improves on one frame by less than the square root
+of n. The other corners were not run.
+
+The logic's own figures come from its Icarus bench and the flow:
 
 | figure | limit | result |
 |---|---|---|
 | failed checks of the logic bench (calibration, handover, PD, watchdog, RST_N) | none | 0 (signoff sim of rtl on ba42488) |
 | outputs unknown after reset | none | 0 (same run) |
-| setup slack, slow corner, 5 % derate, routed | at least 0 | -1.410 ns (signoff sim of flow on 73875c2) |
+| setup slack, slow corner, 5 % derate, routed | at least 0 | -1.410 ns (signoff sim of flow on 73875c2, and again on 3de3f5e) |
 | hold slack, slow corner | at least 0 | +0.174 ns |
 | setup and hold slack, fast corner | at least 0 | +0.135 and +0.059 ns |
 | routing violations | none | 0 |
 
-The shares, the pump's UP/DN match, the power-down current and the logic's setup slack at the
-slow corner are not met yet. The list of
-open items in signoff/pending gives each with its reason.
+The shares, the pump's UP/DN match, the power-down current, the model's agreement at -150 ps
+and the logic's setup slack at the slow corner are not met yet. The setup miss is a chain of
+33 minimum buffers that the flow's timing repair grew on a path of 0.97 ns of gates
+(doc/runs.md, logic timing). The list of open items in signoff/pending gives each with its
+reason.
 
 ![Share errors of the seven cells](shares.png)
 

@@ -646,10 +646,12 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   after a load. Each frame's sum starts at -24 sum d_k, because the word's subtract and its
   saturation took 4.0 ns of logic at slow (-0.66 ns) in one stage. Words now leave 5 cycles
   after their frame instead of 3. The flow bench on 73875c2 reads -1.410 ns at slow
-  (doc/runs.md, logic timing): a single 17- to 25-bit add still takes up to 3.7 ns at slow,
-  because synthesis maps it for the typical Liberty, and the setup repair then puts up to 36
-  sg13g2_buf_1 in series into such paths. Not fixed yet: each add must fit about 3.3 ns at
-  slow, by narrower adds with a registered carry or by a synthesis that keeps the carry trees.
+  (doc/runs.md, logic timing). Its worst path has 0.97 ns of gates and 33 sg13g2_buf_1 in
+  series (4.07 ns), which the setup repair after the clock tree grew on a path that had
+  +2.75 ns slack on the synthesised netlist, while it kept trying to repair CALS, an output
+  it cannot mend. Before any wire the accumulator's add into acc[24] still misses by 0.47 ns
+  at slow. Not fixed yet (three attempts used): a setup repair without BufferMove
+  (SETUP_REPAIR_SEQUENCE) and the accumulator and quad-sum adds split by a registered carry.
 
 ## Flow: the clock tree builder crashed on the gated clocks
 - Seen: flow/run.sh on gigtick_logic, first run: clock_tree_synthesis stopped with signal 11

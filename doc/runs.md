@@ -596,18 +596,37 @@ In attempt 1 the worst path ran from dk_quad to dk_sum, a single 19-bit add foll
 sg13g2_buf_1 in series (rebuffer instances of the setup repair after the clock tree). The
 word's subtract and saturation took 4.0 ns of logic at slow with no such chain (-0.66 ns), so
 attempt 2 moved the offset into the accumulator's start value. Its worst path is dk_pair to
-dk_quad, an 18-bit add with 36 buffers in series (3.9 ns of the path). The outputs to the
+dk_quad, five gates with 33 buffers in series (4.07 ns of the path, read below). The outputs to the
 analog core miss their own 1 ns budget by up to 0.85 ns in every attempt.
 
-The adders miss before any buffer is added. After placement the repair starts from acc[20]
-at -0.66 ns, and the dk_pair to dk_quad add alone takes 3.7 ns of logic at slow (17 gates)
-against about 3.3 ns that a stage leaves. Synthesis maps against the typical Liberty, where
-that path has slack at 4 ns, and the same path is 1.6 times slower at slow. Attempt 3 gave ABC
-a 2 ns target, but the ORFS speed script does not use it: synthesis wrote the same netlist and
-every figure came out as in attempt 2, so the setting was reverted. A design run outside the
-record on the state of attempt 2, with the analog outputs' budget set to 0 ns in a copy of
-the SDC, still read -1.38 ns on the same add with its chain. The chains therefore come from
-the repair working on adders that miss, not from the outputs that it cannot repair.
+The routed paths were read again in a signoff sim of flow on 3de3f5e (whose logic and flow
+files are those of 73875c2; every figure of attempt 2 came out again, 16.6 CPU-minutes), from
+its sta_slow.log. The worst path, dk_pair[52] to dk_quad[21], has five gates (the flop's Q,
+a22oi, o21ai, nand2, xnor2: 0.97 ns) and 33 sg13g2_buf_1 in series with a fanout of one
+(4.07 ns): 32 rebuffer instances of the setup repair after the clock tree and one of the
+placement repair. The gates lie within 16 um of each other and the buffers within 30 um of
+them, so the chain is no repeater for a long wire. The next paths, quad_sum[18] to
+step_sum[2] and dk_pair[52] to dk_quad[20], have the same shape (30 and 34 buffers). The same
+path on the synthesised netlist (1_2_yosys.v) with the slow Liberty, ideal clocks and no wire
+(OpenSTA, run by hand outside the bench) takes 0.95 ns and has +2.75 ns slack. There the
+worst CLK1 paths are the accumulator's add into acc[24] (4.16 ns, -0.47 ns) and quad_sum[34]
+(-0.35 ns). The setup repair after the clock tree (repair_tns 100) worked for about 1,290
+passes on 86 endpoints while its worst slack stayed at -0.906 ns on CALS, an output into the
+analog core that it cannot repair, and inserted 344 buffers. Two causes remain, then: the
+repair's rebuffering grows chains on paths that had slack (as reported in OpenROAD issues
+1708, "Resizer produces long chains of buffers", and 2302, "rsz: overzealous rebuffering"),
+and the accumulator and quad-sum adds miss by up to 0.47 ns at slow before any wire. The
+earlier reading of this paragraph, a 3.7 ns add from dk_pair to dk_quad, is not borne out by
+these reports and is withdrawn.
+
+Attempt 3 gave ABC a 2 ns target, but the ORFS speed script does not use it: synthesis wrote
+the same netlist and every figure came out as in attempt 2, so the setting was reverted. A
+design run outside the record on the state of attempt 2, with the analog outputs' budget set
+to 0 ns in a copy of the SDC, still read -1.38 ns on the same add with its chain. The three
+attempts are used, so the row stays pending with its best figure until the rest of the
+specification is built. The next attempt is planned as a setup repair sequence without
+BufferMove (ORFS SETUP_REPAIR_SEQUENCE), with the accumulator and quad-sum adds split by a
+registered carry.
 
 The rtl bench (`signoff sim signoff/gigtick.toml rtl`) on ba42488, whose logic and benches are
 those of 73875c2, read 0 failed checks and 0 unknown outputs.
@@ -669,3 +688,46 @@ schematic): their records give levels low, mid, high of +338, +131, +366 mV from
 slow_cold and -634, -119, -187 mV at fast_hot, as in the CI run of ac93c2e. The bench's
 comparison step, given the fast_hot pump run with the tt cal and flash runs above, printed the
 refusal and left the figures out. No tdc run was made at those corners.
+
+## The planted pump fault against the model bench
+
+tests/faults/pump_mirror_missized.patch widens the source mirror's two PMOS (MCP_PBO, MCP_PTO)
+by 10 %, a fault of sweeps/gigtick_model.toml that must fail spec:inl. It was run by hand on a
+copy of 3de3f5e with the patch applied (`make all`, then `signoff sim sweeps/gigtick_model.toml
+model --corner tt --samples 0`), not through signoff's fault check, because every fault of
+that configuration would run the model bench at each corner and sample it asks for (about 36
+CPU-minutes a sample at tt). The block runs cost 19.74 (cal), 5.66 (pump) and 5.60 (flash)
+CPU-minutes. The bench then stopped without figures:
+
+    model: PumpError: gains must be positive (up -8.067e+07, dn 2.232e+08 V/s): a swapped edge or a dead pump
+
+The pump's gain record shows why: each zero-skew cycle moves VINT by -13 to -18 mV (the clean
+pump's q0 is +0.75 mV), because the stronger source outweighs the sink through the PFD reset
+in every cycle, so VINT walks far between the skew steps and one level's UP fit comes out
+negative. The model rows (inl, inl_stretch, inl_uncal, monotonic) get no figure and fail for it. The fault is
+therefore caught at tt, but by a refused record, not by a moved INL figure, which the
+specification asks of one circuit fault; that stays listed (pending fault_model). The other
+corners and the samples were not run.
+
+## Noise estimate at tt
+
+`make noise` on fd9a48c (tt, schematics, gt_bias feeding the pump; 10 min 19 s wall, 10.3
+CPU-minutes, one ngspice process at a time) with tests/cases/model/tt_b7afc71.params. It is an
+estimate from .noise at fixed operating points (doc/benches.md gives the method), not a
+periodic noise analysis, which ngspice does not have.
+
+| part | figure | one frame's reading, rms |
+|---|---|---|
+| pump: current noise into VG over 48 pulses of 266 ps (PFD reset 167.1 ps from pfdcp_timing, plus the largest code step, 98.5 ps) | 409 aC (UP), 518 aC (DN) | 0.423 ps |
+| OTA: VINT's change over a frame, pump idle | 0.98 mV | 0.061 ps |
+| comparators: worst preamp noise at the input (comparator 1) | 0.575 mV | 0.051 ps |
+| delay line: edge jitter a cycle, paths a and b | 0.557, 0.518 ps | 0.110 ps |
+| all | | 0.444 ps |
+
+The pump's current noise is spread over the band: each decade from 1 kHz to 1 MHz, and each
+from 100 MHz to 10 GHz, gives 170 to 260 aC of the DN pump's charge, so both flicker noise and
+the devices' white noise count. A first version of the estimate (702e670) held UP or DN on
+through the whole cycle and took VINT's change over one cycle as charge at the loop's input; it
+read 1.39 ps, because it let the pump's noise in for 4 ns a cycle instead of its on time and
+counted the OTA's noise at VINT as input. It was replaced on fd9a48c before any figure of it
+was published.
