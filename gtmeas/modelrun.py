@@ -88,9 +88,9 @@ def pump_parameters(folder: Path, cint: float) -> dict[str, float]:
     steps = pump.cycles(cols)
     fit = pump.fit(steps)
 
-    # VREF is VINT while INT_RST holds it on the virtual ground
+    # VREF is VINT while INT_RST holds it on the virtual ground, before its first release
     t = cols["time"]
-    release = cal.crossings(t, cols["v(intrst)"], cols["v(vdda)"][0] / 2, rising=False)[-1]
+    release = cal.crossings(t, cols["v(intrst)"], cols["v(vdda)"][0] / 2, rising=False)[0]
     vref = pump.value_at(t, cols["v(vint)"], release - 1e-9)
 
     # VINT of each level at the bench's samples, and the zero-skew charge of each level

@@ -43,8 +43,9 @@ def value_at(t, x, when):
 
 
 def cycles(cols):
-    """[(tag, skew s, VINT step)] of every cycle whose A7 edge follows INT_RST's release and
-    whose previous cycle also does (its step starts from a sample taken after the release)."""
+    """[(tag, skew s, VINT step)] of every cycle after INT_RST's first release whose sample and
+    the previous cycle's sample are both taken with INT_RST low and no INT_RST edge between
+    them: a step never spans a re-centring of the integrator."""
     t = cols['time']
     half = cols['v(vdda)'][0] / 2
     if not half > 0:
@@ -52,7 +53,8 @@ def cycles(cols):
     release = crossings(t, cols['v(intrst)'], half, rising=False)
     if not release:
         raise PumpError('INT_RST is never released')
-    a_edges = [ta for ta in crossings(t, cols['v(a7)'], half) if ta > release[-1]]
+    resets = crossings(t, cols['v(intrst)'], half) + release
+    a_edges = [ta for ta in crossings(t, cols['v(a7)'], half) if ta > release[0]]
     b_edges = crossings(t, cols['v(b7)'], half)
     if len(a_edges) < 2:
         raise PumpError('fewer than two A7 edges after INT_RST falls')
@@ -70,9 +72,12 @@ def cycles(cols):
         if ZERO_SKEW <= abs(s) < MIN_SKEW:
             raise PumpError('skew %.1f ps at %.4g s is neither zero nor a step' % (s * 1e12, ta))
         tag = int(round(value_at(t, cols['v(tag)'], ta)))
-        if last is not None:
-            out.append((tag, s, sample - last))
-        last = sample
+        if value_at(t, cols['v(intrst)'], when) > half:
+            last = None
+            continue
+        if last is not None and not any(last[0] < x < when for x in resets):
+            out.append((tag, s, sample - last[1]))
+        last = (when, sample)
     if not out:
         raise PumpError('no whole cycle after INT_RST falls')
     return out

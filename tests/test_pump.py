@@ -25,6 +25,30 @@ def test_known_gains_and_zero_charge():
     assert f["zero_charge_ps"] == pytest.approx(0.5 / 0.39, rel=1e-3)
 
 
+def test_recentred_record_gives_the_same_gains():
+    # the same gains with INT_RST pulses and walks before every step: no step spans a reset
+    f = figures("pump_steps_recentred.txt")
+    assert f["up_gain_mv_per_ps"] == pytest.approx(0.40, rel=1e-3)
+    assert f["down_gain_mv_per_ps"] == pytest.approx(0.38, rel=1e-3)
+    assert f["gain_mismatch_mid_pct"] == pytest.approx(5.128, abs=0.01)
+    assert f["gain_mismatch_low_pct"] == pytest.approx(-2.532, abs=0.01)
+    assert f["up_gain_high_mv_per_ps"] == pytest.approx(0.40, rel=1e-3)
+    assert f["zero_step_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_cycles_across_a_reset_are_left_out():
+    steps = pump.cycles(pump.read_wrdata(CASES / "pump_steps_recentred.txt"))
+    plain = pump.cycles(pump.read_wrdata(CASES / "pump_steps.txt"))
+    # the tagged cycles are those of the plain record: no step is the clearing of the charge
+    mine = [x for x in steps if x[0]]
+    theirs = [x for x in plain if x[0]]
+    assert len(mine) == len(theirs) == 72
+    for (k, s, d), (k2, s2, d2) in zip(mine, theirs):
+        assert k == k2 and s == pytest.approx(s2, abs=1e-15) and d == pytest.approx(d2, abs=1e-7)
+    # and the two cycles of each reset are gone: the settle cycle and the walks are left
+    assert len(steps) == len(plain) + 6 * 1 + 12 * (1 + 3)
+
+
 def test_worst_level_in_both_orders():
     assert figures("pump_steps.txt")["gain_mismatch_pct"] == pytest.approx(5.128, abs=0.01)
     assert figures("pump_steps_low.txt")["gain_mismatch_pct"] == pytest.approx(-5.128, abs=0.01)

@@ -1,10 +1,32 @@
 * gt_pfdcp block bench: pump gain fit from single skew steps, fed by gt_bias
+* Written by tools/pfdcp_gain_deck.py; edit that script, not this file.
+* Each step: INT_RST re-centres VINT for one cycle, one zero-skew cycle, the level's walk, the
+* step and 3 zero-skew cycles. Levels: mid from VREF, high walk 200/200/0 ps, low walk -200/-200/0 ps.
+* Steps +50, -50, +100, -100, +200, -200 ps at each level.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vddb vddb 0 {vdd}
 vpd pd 0 0
 vcals cals 0 0
-vrst rst_s 0 pwl(0 {vdd} 81.45n {vdd} 81.53n 0)
+vrst rst_s 0 pwl(0 {vdd} 81.45n {vdd} 81.53n 0
++ 109.45n 0 109.53n {vdd} 113.45n {vdd} 113.53n 0
++ 137.45n 0 137.53n {vdd} 141.45n {vdd} 141.53n 0
++ 165.45n 0 165.53n {vdd} 169.45n {vdd} 169.53n 0
++ 193.45n 0 193.53n {vdd} 197.45n {vdd} 197.53n 0
++ 221.45n 0 221.53n {vdd} 225.45n {vdd} 225.53n 0
++ 249.45n 0 249.53n {vdd} 253.45n {vdd} 253.53n 0
++ 277.45n 0 277.53n {vdd} 281.45n {vdd} 281.53n 0
++ 317.45n 0 317.53n {vdd} 321.45n {vdd} 321.53n 0
++ 357.45n 0 357.53n {vdd} 361.45n {vdd} 361.53n 0
++ 397.45n 0 397.53n {vdd} 401.45n {vdd} 401.53n 0
++ 437.45n 0 437.53n {vdd} 441.45n {vdd} 441.53n 0
++ 477.45n 0 477.53n {vdd} 481.45n {vdd} 481.53n 0
++ 517.45n 0 517.53n {vdd} 521.45n {vdd} 521.53n 0
++ 557.45n 0 557.53n {vdd} 561.45n {vdd} 561.53n 0
++ 597.45n 0 597.53n {vdd} 601.45n {vdd} 601.53n 0
++ 637.45n 0 637.53n {vdd} 641.45n {vdd} 641.53n 0
++ 677.45n 0 677.53n {vdd} 681.45n {vdd} 681.53n 0
++ 717.45n 0 717.53n {vdd} 721.45n {vdd} 721.53n 0)
 rrst rst_s intrst 200
 
 * bias on its own supply, IB_DL into the delay line's diode
@@ -18,7 +40,6 @@ xw_ibota ibota 0 cparasitic c=6f
 * A7 every 4 ns; B7 stepped by s = t(B7) - t(A7) for one cycle at a time
 va a_s 0 pulse(0 {vdd} 1n 80p 80p 2.92n 4n)
 vb b_s 0 pwl(0 0
-* before and at release
 + 1.00n 0 1.08n {vdd} 4.00n {vdd} 4.08n 0
 + 5.00n 0 5.08n {vdd} 8.00n {vdd} 8.08n 0
 + 9.00n 0 9.08n {vdd} 12.00n {vdd} 12.08n 0
@@ -40,108 +61,216 @@ vb b_s 0 pwl(0 0
 + 73.00n 0 73.08n {vdd} 76.00n {vdd} 76.08n 0
 + 77.00n 0 77.08n {vdd} 80.00n {vdd} 80.08n 0
 + 81.00n 0 81.08n {vdd} 84.00n {vdd} 84.08n 0
-* settling after release
 + 85.00n 0 85.08n {vdd} 88.00n {vdd} 88.08n 0
 + 89.00n 0 89.08n {vdd} 92.00n {vdd} 92.08n 0
 + 93.00n 0 93.08n {vdd} 96.00n {vdd} 96.08n 0
 + 97.00n 0 97.08n {vdd} 100.00n {vdd} 100.08n 0
 + 101.00n 0 101.08n {vdd} 104.00n {vdd} 104.08n 0
 + 105.00n 0 105.08n {vdd} 108.00n {vdd} 108.08n 0
-* mid level: each step followed by three zero-skew cycles
-+ 109.05n 0 109.13n {vdd} 112.05n {vdd} 112.13n 0
++ 109.00n 0 109.08n {vdd} 112.00n {vdd} 112.08n 0
 + 113.00n 0 113.08n {vdd} 116.00n {vdd} 116.08n 0
 + 117.00n 0 117.08n {vdd} 120.00n {vdd} 120.08n 0
-+ 121.00n 0 121.08n {vdd} 124.00n {vdd} 124.08n 0
-+ 124.95n 0 125.03n {vdd} 127.95n {vdd} 128.03n 0
++ 121.05n 0 121.13n {vdd} 124.05n {vdd} 124.13n 0
++ 125.00n 0 125.08n {vdd} 128.00n {vdd} 128.08n 0
 + 129.00n 0 129.08n {vdd} 132.00n {vdd} 132.08n 0
 + 133.00n 0 133.08n {vdd} 136.00n {vdd} 136.08n 0
 + 137.00n 0 137.08n {vdd} 140.00n {vdd} 140.08n 0
-+ 141.10n 0 141.18n {vdd} 144.10n {vdd} 144.18n 0
++ 141.00n 0 141.08n {vdd} 144.00n {vdd} 144.08n 0
 + 145.00n 0 145.08n {vdd} 148.00n {vdd} 148.08n 0
-+ 149.00n 0 149.08n {vdd} 152.00n {vdd} 152.08n 0
++ 148.95n 0 149.03n {vdd} 151.95n {vdd} 152.03n 0
 + 153.00n 0 153.08n {vdd} 156.00n {vdd} 156.08n 0
-+ 156.90n 0 156.98n {vdd} 159.90n {vdd} 159.98n 0
++ 157.00n 0 157.08n {vdd} 160.00n {vdd} 160.08n 0
 + 161.00n 0 161.08n {vdd} 164.00n {vdd} 164.08n 0
 + 165.00n 0 165.08n {vdd} 168.00n {vdd} 168.08n 0
 + 169.00n 0 169.08n {vdd} 172.00n {vdd} 172.08n 0
-+ 173.20n 0 173.28n {vdd} 176.20n {vdd} 176.28n 0
-+ 177.00n 0 177.08n {vdd} 180.00n {vdd} 180.08n 0
++ 173.00n 0 173.08n {vdd} 176.00n {vdd} 176.08n 0
++ 177.10n 0 177.18n {vdd} 180.10n {vdd} 180.18n 0
 + 181.00n 0 181.08n {vdd} 184.00n {vdd} 184.08n 0
 + 185.00n 0 185.08n {vdd} 188.00n {vdd} 188.08n 0
-+ 188.80n 0 188.88n {vdd} 191.80n {vdd} 191.88n 0
++ 189.00n 0 189.08n {vdd} 192.00n {vdd} 192.08n 0
 + 193.00n 0 193.08n {vdd} 196.00n {vdd} 196.08n 0
 + 197.00n 0 197.08n {vdd} 200.00n {vdd} 200.08n 0
 + 201.00n 0 201.08n {vdd} 204.00n {vdd} 204.08n 0
-* walk up about 4 LSB
-+ 205.20n 0 205.28n {vdd} 208.20n {vdd} 208.28n 0
-+ 209.20n 0 209.28n {vdd} 212.20n {vdd} 212.28n 0
++ 204.90n 0 204.98n {vdd} 207.90n {vdd} 207.98n 0
++ 209.00n 0 209.08n {vdd} 212.00n {vdd} 212.08n 0
 + 213.00n 0 213.08n {vdd} 216.00n {vdd} 216.08n 0
 + 217.00n 0 217.08n {vdd} 220.00n {vdd} 220.08n 0
-* high level
-+ 220.95n 0 221.03n {vdd} 223.95n {vdd} 224.03n 0
++ 221.00n 0 221.08n {vdd} 224.00n {vdd} 224.08n 0
 + 225.00n 0 225.08n {vdd} 228.00n {vdd} 228.08n 0
 + 229.00n 0 229.08n {vdd} 232.00n {vdd} 232.08n 0
-+ 233.00n 0 233.08n {vdd} 236.00n {vdd} 236.08n 0
-+ 237.05n 0 237.13n {vdd} 240.05n {vdd} 240.13n 0
++ 233.20n 0 233.28n {vdd} 236.20n {vdd} 236.28n 0
++ 237.00n 0 237.08n {vdd} 240.00n {vdd} 240.08n 0
 + 241.00n 0 241.08n {vdd} 244.00n {vdd} 244.08n 0
 + 245.00n 0 245.08n {vdd} 248.00n {vdd} 248.08n 0
 + 249.00n 0 249.08n {vdd} 252.00n {vdd} 252.08n 0
-+ 252.90n 0 252.98n {vdd} 255.90n {vdd} 255.98n 0
++ 253.00n 0 253.08n {vdd} 256.00n {vdd} 256.08n 0
 + 257.00n 0 257.08n {vdd} 260.00n {vdd} 260.08n 0
-+ 261.00n 0 261.08n {vdd} 264.00n {vdd} 264.08n 0
++ 260.80n 0 260.88n {vdd} 263.80n {vdd} 263.88n 0
 + 265.00n 0 265.08n {vdd} 268.00n {vdd} 268.08n 0
-+ 269.10n 0 269.18n {vdd} 272.10n {vdd} 272.18n 0
++ 269.00n 0 269.08n {vdd} 272.00n {vdd} 272.08n 0
 + 273.00n 0 273.08n {vdd} 276.00n {vdd} 276.08n 0
 + 277.00n 0 277.08n {vdd} 280.00n {vdd} 280.08n 0
 + 281.00n 0 281.08n {vdd} 284.00n {vdd} 284.08n 0
-+ 284.80n 0 284.88n {vdd} 287.80n {vdd} 287.88n 0
-+ 289.00n 0 289.08n {vdd} 292.00n {vdd} 292.08n 0
-+ 293.00n 0 293.08n {vdd} 296.00n {vdd} 296.08n 0
++ 285.00n 0 285.08n {vdd} 288.00n {vdd} 288.08n 0
++ 289.20n 0 289.28n {vdd} 292.20n {vdd} 292.28n 0
++ 293.20n 0 293.28n {vdd} 296.20n {vdd} 296.28n 0
 + 297.00n 0 297.08n {vdd} 300.00n {vdd} 300.08n 0
-+ 301.20n 0 301.28n {vdd} 304.20n {vdd} 304.28n 0
++ 301.05n 0 301.13n {vdd} 304.05n {vdd} 304.13n 0
 + 305.00n 0 305.08n {vdd} 308.00n {vdd} 308.08n 0
 + 309.00n 0 309.08n {vdd} 312.00n {vdd} 312.08n 0
 + 313.00n 0 313.08n {vdd} 316.00n {vdd} 316.08n 0
-* walk down about 8 LSB
-+ 316.80n 0 316.88n {vdd} 319.80n {vdd} 319.88n 0
-+ 320.80n 0 320.88n {vdd} 323.80n {vdd} 323.88n 0
-+ 324.80n 0 324.88n {vdd} 327.80n {vdd} 327.88n 0
-+ 328.80n 0 328.88n {vdd} 331.80n {vdd} 331.88n 0
-+ 333.00n 0 333.08n {vdd} 336.00n {vdd} 336.08n 0
++ 317.00n 0 317.08n {vdd} 320.00n {vdd} 320.08n 0
++ 321.00n 0 321.08n {vdd} 324.00n {vdd} 324.08n 0
++ 325.00n 0 325.08n {vdd} 328.00n {vdd} 328.08n 0
++ 329.20n 0 329.28n {vdd} 332.20n {vdd} 332.28n 0
++ 333.20n 0 333.28n {vdd} 336.20n {vdd} 336.28n 0
 + 337.00n 0 337.08n {vdd} 340.00n {vdd} 340.08n 0
-* low level
-+ 341.05n 0 341.13n {vdd} 344.05n {vdd} 344.13n 0
++ 340.95n 0 341.03n {vdd} 343.95n {vdd} 344.03n 0
 + 345.00n 0 345.08n {vdd} 348.00n {vdd} 348.08n 0
 + 349.00n 0 349.08n {vdd} 352.00n {vdd} 352.08n 0
 + 353.00n 0 353.08n {vdd} 356.00n {vdd} 356.08n 0
-+ 356.95n 0 357.03n {vdd} 359.95n {vdd} 360.03n 0
++ 357.00n 0 357.08n {vdd} 360.00n {vdd} 360.08n 0
 + 361.00n 0 361.08n {vdd} 364.00n {vdd} 364.08n 0
 + 365.00n 0 365.08n {vdd} 368.00n {vdd} 368.08n 0
-+ 369.00n 0 369.08n {vdd} 372.00n {vdd} 372.08n 0
-+ 373.10n 0 373.18n {vdd} 376.10n {vdd} 376.18n 0
++ 369.20n 0 369.28n {vdd} 372.20n {vdd} 372.28n 0
++ 373.20n 0 373.28n {vdd} 376.20n {vdd} 376.28n 0
 + 377.00n 0 377.08n {vdd} 380.00n {vdd} 380.08n 0
-+ 381.00n 0 381.08n {vdd} 384.00n {vdd} 384.08n 0
++ 381.10n 0 381.18n {vdd} 384.10n {vdd} 384.18n 0
 + 385.00n 0 385.08n {vdd} 388.00n {vdd} 388.08n 0
-+ 388.90n 0 388.98n {vdd} 391.90n {vdd} 391.98n 0
++ 389.00n 0 389.08n {vdd} 392.00n {vdd} 392.08n 0
 + 393.00n 0 393.08n {vdd} 396.00n {vdd} 396.08n 0
 + 397.00n 0 397.08n {vdd} 400.00n {vdd} 400.08n 0
 + 401.00n 0 401.08n {vdd} 404.00n {vdd} 404.08n 0
-+ 405.20n 0 405.28n {vdd} 408.20n {vdd} 408.28n 0
-+ 409.00n 0 409.08n {vdd} 412.00n {vdd} 412.08n 0
-+ 413.00n 0 413.08n {vdd} 416.00n {vdd} 416.08n 0
++ 405.00n 0 405.08n {vdd} 408.00n {vdd} 408.08n 0
++ 409.20n 0 409.28n {vdd} 412.20n {vdd} 412.28n 0
++ 413.20n 0 413.28n {vdd} 416.20n {vdd} 416.28n 0
 + 417.00n 0 417.08n {vdd} 420.00n {vdd} 420.08n 0
-+ 420.80n 0 420.88n {vdd} 423.80n {vdd} 423.88n 0
++ 420.90n 0 420.98n {vdd} 423.90n {vdd} 423.98n 0
 + 425.00n 0 425.08n {vdd} 428.00n {vdd} 428.08n 0
 + 429.00n 0 429.08n {vdd} 432.00n {vdd} 432.08n 0
-+ 433.00n 0 433.08n {vdd} 436.00n {vdd} 436.08n 0)
++ 433.00n 0 433.08n {vdd} 436.00n {vdd} 436.08n 0
++ 437.00n 0 437.08n {vdd} 440.00n {vdd} 440.08n 0
++ 441.00n 0 441.08n {vdd} 444.00n {vdd} 444.08n 0
++ 445.00n 0 445.08n {vdd} 448.00n {vdd} 448.08n 0
++ 449.20n 0 449.28n {vdd} 452.20n {vdd} 452.28n 0
++ 453.20n 0 453.28n {vdd} 456.20n {vdd} 456.28n 0
++ 457.00n 0 457.08n {vdd} 460.00n {vdd} 460.08n 0
++ 461.20n 0 461.28n {vdd} 464.20n {vdd} 464.28n 0
++ 465.00n 0 465.08n {vdd} 468.00n {vdd} 468.08n 0
++ 469.00n 0 469.08n {vdd} 472.00n {vdd} 472.08n 0
++ 473.00n 0 473.08n {vdd} 476.00n {vdd} 476.08n 0
++ 477.00n 0 477.08n {vdd} 480.00n {vdd} 480.08n 0
++ 481.00n 0 481.08n {vdd} 484.00n {vdd} 484.08n 0
++ 485.00n 0 485.08n {vdd} 488.00n {vdd} 488.08n 0
++ 489.20n 0 489.28n {vdd} 492.20n {vdd} 492.28n 0
++ 493.20n 0 493.28n {vdd} 496.20n {vdd} 496.28n 0
++ 497.00n 0 497.08n {vdd} 500.00n {vdd} 500.08n 0
++ 500.80n 0 500.88n {vdd} 503.80n {vdd} 503.88n 0
++ 505.00n 0 505.08n {vdd} 508.00n {vdd} 508.08n 0
++ 509.00n 0 509.08n {vdd} 512.00n {vdd} 512.08n 0
++ 513.00n 0 513.08n {vdd} 516.00n {vdd} 516.08n 0
++ 517.00n 0 517.08n {vdd} 520.00n {vdd} 520.08n 0
++ 521.00n 0 521.08n {vdd} 524.00n {vdd} 524.08n 0
++ 525.00n 0 525.08n {vdd} 528.00n {vdd} 528.08n 0
++ 528.80n 0 528.88n {vdd} 531.80n {vdd} 531.88n 0
++ 532.80n 0 532.88n {vdd} 535.80n {vdd} 535.88n 0
++ 537.00n 0 537.08n {vdd} 540.00n {vdd} 540.08n 0
++ 541.05n 0 541.13n {vdd} 544.05n {vdd} 544.13n 0
++ 545.00n 0 545.08n {vdd} 548.00n {vdd} 548.08n 0
++ 549.00n 0 549.08n {vdd} 552.00n {vdd} 552.08n 0
++ 553.00n 0 553.08n {vdd} 556.00n {vdd} 556.08n 0
++ 557.00n 0 557.08n {vdd} 560.00n {vdd} 560.08n 0
++ 561.00n 0 561.08n {vdd} 564.00n {vdd} 564.08n 0
++ 565.00n 0 565.08n {vdd} 568.00n {vdd} 568.08n 0
++ 568.80n 0 568.88n {vdd} 571.80n {vdd} 571.88n 0
++ 572.80n 0 572.88n {vdd} 575.80n {vdd} 575.88n 0
++ 577.00n 0 577.08n {vdd} 580.00n {vdd} 580.08n 0
++ 580.95n 0 581.03n {vdd} 583.95n {vdd} 584.03n 0
++ 585.00n 0 585.08n {vdd} 588.00n {vdd} 588.08n 0
++ 589.00n 0 589.08n {vdd} 592.00n {vdd} 592.08n 0
++ 593.00n 0 593.08n {vdd} 596.00n {vdd} 596.08n 0
++ 597.00n 0 597.08n {vdd} 600.00n {vdd} 600.08n 0
++ 601.00n 0 601.08n {vdd} 604.00n {vdd} 604.08n 0
++ 605.00n 0 605.08n {vdd} 608.00n {vdd} 608.08n 0
++ 608.80n 0 608.88n {vdd} 611.80n {vdd} 611.88n 0
++ 612.80n 0 612.88n {vdd} 615.80n {vdd} 615.88n 0
++ 617.00n 0 617.08n {vdd} 620.00n {vdd} 620.08n 0
++ 621.10n 0 621.18n {vdd} 624.10n {vdd} 624.18n 0
++ 625.00n 0 625.08n {vdd} 628.00n {vdd} 628.08n 0
++ 629.00n 0 629.08n {vdd} 632.00n {vdd} 632.08n 0
++ 633.00n 0 633.08n {vdd} 636.00n {vdd} 636.08n 0
++ 637.00n 0 637.08n {vdd} 640.00n {vdd} 640.08n 0
++ 641.00n 0 641.08n {vdd} 644.00n {vdd} 644.08n 0
++ 645.00n 0 645.08n {vdd} 648.00n {vdd} 648.08n 0
++ 648.80n 0 648.88n {vdd} 651.80n {vdd} 651.88n 0
++ 652.80n 0 652.88n {vdd} 655.80n {vdd} 655.88n 0
++ 657.00n 0 657.08n {vdd} 660.00n {vdd} 660.08n 0
++ 660.90n 0 660.98n {vdd} 663.90n {vdd} 663.98n 0
++ 665.00n 0 665.08n {vdd} 668.00n {vdd} 668.08n 0
++ 669.00n 0 669.08n {vdd} 672.00n {vdd} 672.08n 0
++ 673.00n 0 673.08n {vdd} 676.00n {vdd} 676.08n 0
++ 677.00n 0 677.08n {vdd} 680.00n {vdd} 680.08n 0
++ 681.00n 0 681.08n {vdd} 684.00n {vdd} 684.08n 0
++ 685.00n 0 685.08n {vdd} 688.00n {vdd} 688.08n 0
++ 688.80n 0 688.88n {vdd} 691.80n {vdd} 691.88n 0
++ 692.80n 0 692.88n {vdd} 695.80n {vdd} 695.88n 0
++ 697.00n 0 697.08n {vdd} 700.00n {vdd} 700.08n 0
++ 701.20n 0 701.28n {vdd} 704.20n {vdd} 704.28n 0
++ 705.00n 0 705.08n {vdd} 708.00n {vdd} 708.08n 0
++ 709.00n 0 709.08n {vdd} 712.00n {vdd} 712.08n 0
++ 713.00n 0 713.08n {vdd} 716.00n {vdd} 716.08n 0
++ 717.00n 0 717.08n {vdd} 720.00n {vdd} 720.08n 0
++ 721.00n 0 721.08n {vdd} 724.00n {vdd} 724.08n 0
++ 725.00n 0 725.08n {vdd} 728.00n {vdd} 728.08n 0
++ 728.80n 0 728.88n {vdd} 731.80n {vdd} 731.88n 0
++ 732.80n 0 732.88n {vdd} 735.80n {vdd} 735.88n 0
++ 737.00n 0 737.08n {vdd} 740.00n {vdd} 740.08n 0
++ 740.80n 0 740.88n {vdd} 743.80n {vdd} 743.88n 0
++ 745.00n 0 745.08n {vdd} 748.00n {vdd} 748.08n 0
++ 749.00n 0 749.08n {vdd} 752.00n {vdd} 752.08n 0
++ 753.00n 0 753.08n {vdd} 756.00n {vdd} 756.08n 0)
 ra a_s a7 200
 rb b_s b7 200
 xw_a7 a7 0 cparasitic c=8f
 xw_b7 b7 0 cparasitic c=8f
 
-* block index of each cycle for the fit: 0 unused, 1 mid, 2 high, 3 low
-vtag tag 0 pwl(0 0 108.5n 0 108.51n 1 204.5n 1 204.51n 0 220.5n 0 220.51n 2
-+ 316.5n 2 316.51n 0 340.5n 0 340.51n 3)
+* level of each cycle for the fit: 0 unused (reset, settle, walk), 1 mid, 2 high, 3 low
+vtag tag 0 pwl(0 0
++ 120.50n 0 120.51n 1
++ 136.50n 1 136.51n 0
++ 148.50n 0 148.51n 1
++ 164.50n 1 164.51n 0
++ 176.50n 0 176.51n 1
++ 192.50n 1 192.51n 0
++ 204.50n 0 204.51n 1
++ 220.50n 1 220.51n 0
++ 232.50n 0 232.51n 1
++ 248.50n 1 248.51n 0
++ 260.50n 0 260.51n 1
++ 276.50n 1 276.51n 0
++ 300.50n 0 300.51n 2
++ 316.50n 2 316.51n 0
++ 340.50n 0 340.51n 2
++ 356.50n 2 356.51n 0
++ 380.50n 0 380.51n 2
++ 396.50n 2 396.51n 0
++ 420.50n 0 420.51n 2
++ 436.50n 2 436.51n 0
++ 460.50n 0 460.51n 2
++ 476.50n 2 476.51n 0
++ 500.50n 0 500.51n 2
++ 516.50n 2 516.51n 0
++ 540.50n 0 540.51n 3
++ 556.50n 3 556.51n 0
++ 580.50n 0 580.51n 3
++ 596.50n 3 596.51n 0
++ 620.50n 0 620.51n 3
++ 636.50n 3 636.51n 0
++ 660.50n 0 660.51n 3
++ 676.50n 3 676.51n 0
++ 700.50n 0 700.51n 3
++ 716.50n 3 716.51n 0
++ 740.50n 0 740.51n 3)
 
 xdut vdda 0 pd cals a7 b7 ibcp ibota intrst vref vint ckc 0 0 0 0 0 0 0 0 gt_pfdcp
 xw_vint vint 0 cparasitic c=10f
@@ -164,7 +293,7 @@ xl7 q7 vddf 0 qload
 .option method=gear reltol=1e-4 klu
 .save v(vdda) v(a7) v(b7) v(intrst) v(tag) v(vint) v(vref) v(xdut.vg) i(vdda)
 .option norefvalue
-.tran 10p 437n
+.tran 10p 757n
 .control
 run
 set wr_vecnames
@@ -172,7 +301,7 @@ set wr_singlescale
 * voltage across Cint: the pump's charge, free of the reference's slow moves
 let vcint = v(vint) - v(xdut.vg)
 wrdata pfdcp_gain.txt v(vdda) v(a7) v(b7) v(intrst) v(tag) v(vint) vcint
-meas tran iavg avg i(vdda) from=109n to=437n
+meas tran iavg avg i(vdda) from=109n to=757n
 let pfdcp_power_uw = -iavg * v(vdda)[0] * 1e6
 echo "pfdcp_power_uw = $&pfdcp_power_uw"
 .endc
