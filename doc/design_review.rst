@@ -80,8 +80,9 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        comparator's offset and kickback.
      - model bench inl and monotonic rows (make model-run, outside CI); planted fault
        pump_mirror_missized
-     - open: inl 0.89 ps at tt nominal (model bench run of b7afc71), 1 reversal (S1); samples
-       and the other corners not run (ci_budget)
+     - open: inl 1.46 ps at tt nominal on the re-centring gain bench (model bench on
+       91ef324), 2 reversals (S1); samples and the other corners not run (ci_budget); the
+       planted pump fault is not caught at tt (pending fault_model)
    * - B4
      - medium
      - The pd row judges VDDA. Clocks gated in PD, gate devices next to the outputs.
@@ -148,7 +149,8 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        the reset overlap are unchanged.
      - benches/blocks/pfdcp_gain.sp, gtmeas.pump, tests/test_pump.py, project row pump_match
        (at most 1 % at every corner)
-     - open: pump_match unmet
+     - open: pump_match unmet (+7.10, +8.49, +4.84 % on the re-centring gain bench of
+       91ef324; the earlier -34.7 and +16.9 % came from levels far off their names)
    * - R4
      - medium
      - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
@@ -202,7 +204,9 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - project row loop_balance (balance at 0, +-150 ps and the half-code points linear within
        0.3 ps at tt and fast_hot); pump_match at the loop's levels; the model's inl and agree
        rows
-     - open: loop_balance, pump_match
+     - open: loop_balance, pump_match. Built: the gain bench re-centres VINT before every step
+       (91ef324), so pump_match judges the levels it names: +7.10, +8.49, +4.84 % at tt,
+       slow_cold, fast_hot; the model's INL at tt is 1.46 ps on those gains (doc/runs.md)
    * - S2
      - high
      - The cal deck runs each of its 24 settings from the setting's own operating point in one

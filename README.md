@@ -91,12 +91,12 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
 | pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.31 .. 102.40 ps | all three | schematic | met |
-| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -34.7 (slow_cold) .. +16.9 % (fast_hot) | all three | schematic | unmet, pending |
+| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | +7.10 (tt), +8.49 (slow_cold), +4.84 % (fast_hot) on the re-centring gain bench (signoff sim of pumpgain on 91ef324) | all three | schematic | unmet, pending |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of rtl on ba42488 |
 | logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of rtl on ba42488 |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -1.410, +0.174, +0.135, +0.059 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of flow on 73875c2 |
 | flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of flow on 73875c2 |
-| inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.89 ps, 1 reversal | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
+| inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 1.46 ps, 2 reversals (model bench on 91ef324) | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
 | agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps at tt; no figures at slow_cold and fast_hot | tt (run); all three in CI | model from the tdc bench's own block runs against its transistor runs, signoff sim of c35687f | agree_m150 unmet at tt; the model refuses the pump's levels at slow_cold and fast_hot (S1); pending |
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
@@ -129,12 +129,12 @@ machine shared with other runs), against the share planned for it.
 | wake: oscillator settings and two whole-core runs | 1 (slow_cold) | 16 + 11.3 | 27 | 12 | over: as cal and tdc |
 | pd | 1 (fast_hot) | 2.3 | 2.3 | 3 | within |
 | pfdwake | 3 | 1.1 | 3.2 | 3 | within |
-| pumpgain | 3 | 5.8 | 17 | 18 | within |
+| pumpgain | 3 | 8.2 (re-centring bench, signoff sim on 91ef324; 5.8 before) | 25 | 18 | over: each of the 18 steps now starts from a re-centred integrator (design review S1) |
 | gt_osc.toml (DRC, LVS, extraction, osc bench, fault) | 1 | 3.4 | 3.4 | 7 | within |
 | gt_dline.toml (DRC, LVS, extraction, dline bench, fault) | 1 | 3.9 | 3.9 | 7 | within |
 | rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
 | flow (ORFS on the logic, two threads) | 1 | 20.0 | 20.0 | not planned | new in this step |
-| model (outside CI, make model-run) | 0 (18 for the locked rows) | 36.3 at tt | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
+| model (outside CI, make model-run) | 0 (18 for the locked rows) | 33.2 at tt (signoff sim on 91ef324; 36.3 on b7afc71) | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
 | all | | | 552.9 in the CI run of 1d09fba | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,

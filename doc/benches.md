@@ -50,7 +50,7 @@ gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value w
 
 ## benches/blocks/pfdcp_gain.sp
 
-gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, each step followed by three zero-skew cycles, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB (walked there by +-200 ps steps that the fit leaves out). A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. Note that the levels hold only while the zero-skew charge is small: at slow_cold and fast_hot it walks VINT by 6 to 8 mV a cycle, so the high and low levels there lie 170 to 550 mV from their intended +-4 LSB and their figures are not the gains there (doc/failures.md).
+gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. The deck is written by tools/pfdcp_gain_deck.py. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB. Before every step INT_RST re-centres VINT for one cycle (it rises 0.45 ns after an A7 edge and falls 0.45 ns after the next, inside a both-high window), one zero-skew cycle follows, and for the high and low levels two +-200 ps steps and a zero-skew cycle walk VINT there; the step is then followed by three zero-skew cycles. gtmeas.pump leaves out every cycle whose sample, or the sample before it, is taken in INT_RST or across an INT_RST edge, and the walks, tagged 0. A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. The re-centring keeps each level within the drift of at most eight cycles of zero-skew charge; before it, the levels were walked once for all six steps, and at slow_cold and fast_hot the zero-skew charge of 6 to 8 mV a cycle put the high and low levels 170 to 550 mV from their intended +-4 LSB (doc/failures.md).
 
 The deck writes pfdcp_gain.txt (ngspice wrdata with a header) with the columns v(vdda), v(a7),
 v(b7), v(intrst), v(tag) and vcint, the voltage across Cint. Every cycle starts on a rising
@@ -244,7 +244,7 @@ The periods pa0_ps .. pb7_ps come from the oscillator settings of step 1, which 
 | agree_0_ps | the same over the 4 zero-skew frames |
 | agree_p150_ps | the same over the first settled frame at +150 ps |
 
-The model stops with $fatal when the pump's VINT levels do not rise low < mid < high. The pump bench gives such levels at slow_cold and fast_hot today (design review S1). The bench then says so on stderr with the three levels, leaves the three agree figures out and still prints every other figure and exits 0, because the block runs themselves succeeded and only the model's domain is exceeded. Signoff fails the agree rows there for a missing figure. A failed block run, a missing or garbled block result, or any other model failure makes the bench exit non-zero, as a failed core run does. The bench reports each block run's CPU minutes on stderr (`tdc: pump run done, N CPU-minutes`). You can rerun the comparison on a finished run folder with `python3 -m gtmeas.agree FOLDER FOLDER/gt_model.params OUT`.
+The model stops with $fatal when the pump's VINT levels do not rise low < mid < high. The pump bench gave such levels at slow_cold and fast_hot before it re-centred VINT before every step (91ef324, design review S1); it gives them in order at all three corners now. The bench then says so on stderr with the three levels, leaves the three agree figures out and still prints every other figure and exits 0, because the block runs themselves succeeded and only the model's domain is exceeded. Signoff fails the agree rows there for a missing figure. A failed block run, a missing or garbled block result, or any other model failure makes the bench exit non-zero, as a failed core run does. The bench reports each block run's CPU minutes on stderr (`tdc: pump run done, N CPU-minutes`). You can rerun the comparison on a finished run folder with `python3 -m gtmeas.agree FOLDER FOLDER/gt_model.params OUT`.
 
 benches/cosim/gt_conv_cosim.sv writes each run's frame file, gt_frames.txt, into the run
 folder. Three comment lines (`# gt_conv frames`, `# dk d1 .. d7` with the loaded registers, and

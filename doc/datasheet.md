@@ -100,25 +100,25 @@ not counted as met.
 | bias start | at most 200 ns | 34.96 to 67.05 ns | not run | |
 | phase margin | at least 60 deg | 64.08 to 70.39 deg | not run | |
 | oscillator lap, Pa(0) | | | 1281 to 3271 ps (gt_osc.toml, ac93c2e) | |
-| INL after calibration, tt nominal | at most 1.5 ps | | | 0.89 ps (`make model-run`, b7afc71) |
-| INL of the raw count, tt nominal | reported | | | 1.01 ps (same run) |
-| reversals over -200 to +200 ps, tt nominal | none | | | 1, at +47 ps (same run) |
+| INL after calibration, tt nominal | at most 1.5 ps | | | 1.46 ps (model bench, signoff sim on 91ef324) |
+| INL of the raw count, tt nominal | reported | | | 1.51 ps (same run) |
+| reversals over -200 to +200 ps, tt nominal | none | | | 2, at -149 and +47 ps (same run) |
 | model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +4.03, +0.51, 0.00 ps (tdc bench, signoff sim of c35687f; model from the same run's block runs) |
 | noise of one frame's reading, tt, rms | | estimate from .noise: 0.44 ps (`make noise` on fd9a48c) | not run | |
 
 The model rows come from design runs at tt alone, because one sample of the model bench costs
-about 36 CPU-minutes. At slow_cold and fast_hot the model refuses the pump's gain records,
-whose VINT levels come out of order there, so the tdc bench gives no agreement figure at those
-corners yet.
+about 33 CPU-minutes.
 
 ![INL against skew, tt nominal, model](inl.png)
 
-The INL plot comes from a model bench run on 450a58c at tt, nominal (`make model-run`, then
-`make inl-plot`): the model with parameters from that run's block runs on the schematics, with
-gt_osc extracted. It reads as the run of b7afc71 does: 0.89 ps after calibration, 1.01 ps on the
-raw count, against the best straight line. The reversal at +47 ps, where the reading steps back
-by 0.31 ps, comes from the level dependence of the pump's zero-skew charge, which the model
-carries as a leak.
+The INL plot comes from the model bench on 91ef324 at tt, nominal (`signoff sim
+sweeps/gigtick_model.toml model --corner tt --samples 0`, then `make inl-plot`): the model
+with parameters from that run's block runs on the schematics, with gt_osc extracted, against
+the best straight line. It reads 1.46 ps after calibration and 1.51 ps on the raw count. The
+bow between the code points, about 94 ps apart, is the pump's UP/DN gain mismatch (+7.1 % at
+the worst level at tt): a ratio r between the two gains bends the reading inside every code
+step by (r - 1) / (2 (r + 1)) of the step, which calibration does not see. The two reversals,
+at -149 and +47 ps, where the reading steps back by 0.23 and 0.14 ps, lie at code points.
 
 ## Noise
 

@@ -434,6 +434,22 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   | slow_cold | +55 .. +215 mV | +312 .. +409 mV | +274 .. +400 mV |
   | fast_hot | -228 .. -42 mV | -302 .. -109 mV | -703 .. -591 mV |
 
+- Fix of the bench (91ef324, design review S1): the deck, now written by
+  tools/pfdcp_gain_deck.py, re-centres VINT with INT_RST before every step and walks to the
+  high and low levels from there, and gtmeas.pump leaves out the cycles across a reset.
+  `signoff sim` of pumpgain on 91ef324 (8.2 CPU-minutes a corner, from 5.8) reads the levels
+  in order at every corner, and the gains at the levels they name:
+
+  | corner | levels low, mid, high from VREF | mismatch low, mid, high (%) | zero-skew charge |
+  |---|---|---|---|
+  | tt | -129, -2, +136 mV | +7.10, +5.93, +4.86 | +0.76 mV a cycle, 2.3 ps |
+  | slow_cold | -78, +22, +157 mV | +8.49, +7.73, +7.05 | +6.38 mV a cycle, 23.1 ps |
+  | fast_hot | -224, -35, +114 mV | +4.84, +2.79, +0.56 | -7.84 mV a cycle, -18.4 ps |
+
+  The old figures of -34.7 % (slow_cold) and +16.9 % (fast_hot) came from levels far off
+  their names. The pump itself is unchanged, and pump_match stays unmet: UP is 3 to 8 % above
+  DN at every level and corner.
+
   At slow_cold the OTA's output is then near VDDA and VG leaves the virtual ground by up to
   32 mV, which gives the -35 % figures. Those are not the pump's gain at +-4 LSB. Until the
   zero-skew charge is small, the bench needs VINT re-centred (INT_RST in a both-high window)

@@ -706,8 +706,8 @@ pump's q0 is +0.75 mV), because the stronger source outweighs the sink through t
 in every cycle, so VINT walks far between the skew steps and one level's UP fit comes out
 negative. The model rows (inl, inl_stretch, inl_uncal, monotonic) get no figure and fail for it. The fault is
 therefore caught at tt, but by a refused record, not by a moved INL figure, which the
-specification asks of one circuit fault; that stays listed (pending fault_model). The other
-corners and the samples were not run.
+specification asks of one circuit fault. The other corners and the samples were not run. On
+the re-centring gain bench that followed, the same patch is not caught (next section).
 
 ## Noise estimate at tt
 
@@ -731,3 +731,32 @@ through the whole cycle and took VINT's change over one cycle as charge at the l
 read 1.39 ps, because it let the pump's noise in for 4 ns a cycle instead of its on time and
 counted the OTA's noise at VINT as input. It was replaced on fd9a48c before any figure of it
 was published.
+
+## The re-centring gain bench and the model at tt
+
+The gain bench re-centres VINT before every step since 91ef324 (doc/benches.md,
+doc/failures.md). `signoff sim signoff/gigtick.toml pumpgain` on 91ef324, each corner alone:
+8.2 CPU-minutes at tt, 8.2 at slow_cold and 8.2 at fast_hot (8:11, 8:10 and about 8 min wall),
+pump_match 7.10, 8.49 and 4.84 %, with the levels in order at every corner. The tdc bench's
+model can therefore take the pump's parameters at slow_cold and fast_hot; its agree figures
+there come from the CI run at the end of this step (README.md).
+
+The model bench then ran at tt, nominal, on three copies of 91ef324 at once (`make all`, then
+`signoff sim sweeps/gigtick_model.toml model --corner tt --samples 0`; schematic blocks with
+gt_osc extracted; each about 21 min wall on 8 shared cores):
+
+| copy | pump | gain_mismatch_pct | q0_mv | inl_cal_ps (at) | inl_raw_ps | reversals | block runs, CPU-min (cal, pump, flash, sweep) |
+|---|---|---|---|---|---|---|---|
+| 91ef324 | as designed | +7.10 | +0.76 | 1.457 (+48 ps) | 1.508 | 2 (at -149 and +47 ps) | 18.67, 8.57, 4.89, 1.07 |
+| with tests/faults/pump_mirror_missized.patch | source mirror 10 % wide | -4.87 | -16.78 | 1.238 (+198 ps) | 1.169 | 0 | 18.59, 8.59, 4.91, 1.07 |
+| design run, source mirror 4 % narrow (3.92u, 15.67u), not a planted fault | | +11.48 | +7.70 | 1.504 (+25 ps) | 1.344 | 3 | 18.58, 8.53, 4.92, 1.13 |
+
+On the re-centring bench the model carries the pump's real mismatch at the loop's levels, and
+the INL at tt rises from 0.89 to 1.46 ps, within 1.5 ps by 0.04 ps: the bow inside each code
+step of design review S1 (doc/inl.png, from this run). The planted fault is no longer caught
+at tt: it makes the source stronger, which turns the pump's own +7.1 % into -4.9 % and lowers
+the INL. It stays in as a listed miss (signoff/pending, fault_model) until the pump of design
+review S1 has one gain for both signs, when a tenth of mis-sizing either way shows as a tenth
+of mismatch. With the old bench the same patch was refused (the section above), and the 4 %
+narrow copy stopped in the model on levels out of order, so neither figure of the old bench
+judged the pump at its levels.
