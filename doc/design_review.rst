@@ -26,8 +26,9 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        state.
      - tests/test_model.py (the model reads a known skew with its sign; an UP/DN gain mismatch
        bows the reading); tdc bench agree rows
-     - built: the model's reading follows the skew's sign; agree at tt +4.03, +0.51, 0.00 ps
-       (signoff sim of c35687f); agree_m150 open (S1, S4)
+     - built: the model's reading follows the skew's sign; agree_p150 met at every corner,
+       agree_m150 (+6.04 ps at tt, +8.90 at slow_cold) and agree_zero (+5.56 ps at slow_cold)
+       open, in the CI run of c3e1254
    * - O2
      - high
      - Every stage regenerates both paths, and calibration runs in thermometer settings Pa(D),

@@ -58,14 +58,15 @@ doc/runs.md.
 
 ## Results
 
-The figures below come from one whole `.ci/run` of commit ac93c2e on a fresh clone with an
-empty HOME on 8 cores (`signoff run` of each configuration). gt_osc is simulated from its
-extracted layout (capacitance only) in every bench, and the other blocks run on their
-schematics. The whole-core runs start from the operating point, the logic drives the core
-through 200 ohm, and each cal setting runs from its own operating point (doc/runs.md). The
-calibration sequencer, the logic's flow and the real-number model came after that run, and their
-rows come from the signoff sim runs that the table names. Verdicts: gigtick SIGNOFF OPEN (every failing item pending),
-gt_osc SIGNOFF PASS, gt_dline SIGNOFF OPEN (dline_sum on the extracted block).
+The figures below come from the whole `.ci/run` of commit c3e1254 on a fresh clone with an
+empty HOME on 8 cores (`signoff run` of signoff/gigtick.toml; every transistor figure equals
+that of the runs of ac93c2e and 1d09fba, except pump_match and the agree rows, which follow
+the re-centring gain bench). gt_osc is simulated from its extracted layout (capacitance only)
+in every bench, and the other blocks run on their schematics. The whole-core runs start from
+the operating point, the logic drives the core through 200 ohm, and each cal setting runs
+from its own operating point (doc/runs.md). That run's verdict was SIGNOFF FAIL, because
+agree_p150, met at every corner, was still on the pending list; b469a8d takes it off, and its
+whole `.ci/run` gives the verdicts under CI cost. Rows outside CI name their own runs.
 
 The specification judges share1..7 and delay_sum on the extracted delay line, but
 signoff/gigtick.toml still simulates gt_dline on its schematic (see Drawn blocks). Those rows
@@ -97,7 +98,7 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -1.410, +0.174, +0.135, +0.059 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of flow on 73875c2 |
 | flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of flow on 73875c2 |
 | inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 1.46 ps, 2 reversals (model bench on 91ef324) | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
-| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | +4.03, +0.51, 0.00 ps at tt; no figures at slow_cold and fast_hot | tt (run); all three in CI | model from the tdc bench's own block runs against its transistor runs, signoff sim of c35687f | agree_m150 unmet at tt; the model refuses the pump's levels at slow_cold and fast_hot (S1); pending |
+| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | -150 ps: +6.04 (tt), +8.90 (slow_cold), -1.66 (fast_hot); 0 ps: +1.52, +5.56, -1.26; +150 ps: 0.00, 0.00, -1.66 ps | all three | model from the tdc bench's own block runs against its transistor runs | agree_p150 met; agree_m150 unmet at tt and slow_cold, agree_zero at slow_cold; pending |
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
 extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
@@ -125,7 +126,7 @@ machine shared with other runs), against the share planned for it.
 | stab | 3 | 0.13 | 0.4 | 1 | within |
 | tdc: oscillator settings of the cal deck | 3 | 11, 16, 9 | 36 | 9 | over: as cal |
 | tdc: whole-core runs (-150, 0, +150 ps) | 3 | 46.3, 34.0, 40.4 | 121 | 50 | over: reltol 1e-3 is the loosest that holds the slow_cold frames; 4 zero-skew frames |
-| tdc: the model's block runs (direct cal settings, pump, flash) beside the whole-core runs | 3 | 14.1 at tt (5.77 + 4.39 + 3.95, signoff sim of c35687f) | 14.1 at tt, slow_cold and fast_hot not measured | not planned | new in this step; no wall time added |
+| tdc: the model's block runs (direct cal settings, pump, flash) beside the whole-core runs | 3 | 14.1 at tt (5.77 + 4.39 + 3.95, signoff sim of c35687f, before the re-centring gain bench; its pump run costs 8.2) | about 50 | not planned | new in this step; no wall time added at tt |
 | wake: oscillator settings and two whole-core runs | 1 (slow_cold) | 16 + 11.3 | 27 | 12 | over: as cal and tdc |
 | pd | 1 (fast_hot) | 2.3 | 2.3 | 3 | within |
 | pfdwake | 3 | 1.1 | 3.2 | 3 | within |
@@ -135,13 +136,18 @@ machine shared with other runs), against the share planned for it.
 | rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
 | flow (ORFS on the logic, two threads) | 1 | 20.0 | 20.0 | not planned | new in this step |
 | model (outside CI, make model-run) | 0 (18 for the locked rows) | 33.2 at tt (signoff sim on 91ef324; 36.3 on b7afc71) | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
-| all | | | 552.9 in the CI run of 1d09fba | 150 | over (pending row ci_budget) |
+| all | | | 652.3 in the CI run of c3e1254, for gigtick alone | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
 55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes. The fresh-clone `.ci/run` of
 1d09fba, with the rtl and flow benches added, took 4758 s wall (79 min) and 552.9 CPU-minutes
 (33018 s user, 157 s system); every figure of the benches it shares with ac93c2e came out the
 same, and the rtl and flow figures equal those of the signoff sim runs in the results table.
+
+The `.ci/run` of c3e1254 took 5623 s wall (93 min) and 652.3 CPU-minutes and stopped after
+signoff/gigtick.toml (verdict above). Its extra cost over 1d09fba includes the tdc bench's
+model block runs at three corners (new since c35687f) and the re-centring gain bench; the rest
+of the difference was not broken down.
 
 The budget cannot be kept while CI runs every locked row. A cal-type run that resolves its
 shares needs at least 11 CPU-minutes at tt and 16 at slow_cold (doc/runs.md, where a cal-type

@@ -85,13 +85,13 @@ blocks with gt_osc extracted from its layout. The specification judges the delay
 shares on the extracted delay line, which the benches do not use yet, so those figures are
 not counted as met.
 
-| figure | limit | schematic (signoff runs of ac93c2e and 1d09fba, equal) | extracted | model |
+| figure | limit | schematic (CI runs of ac93c2e, 1d09fba and c3e1254, equal) | extracted | model |
 |---|---|---|---|---|
-| reading at -150 ps, tt | within 4 ps | -3.72 ps | not run | not built yet |
-| reading at +150 ps, tt | within 4 ps | +0.98 ps | not run | not built yet |
-| reading at -150 ps, every corner | within 6 ps | -3.72 to -0.04 ps | not run | not built yet |
-| reading at +150 ps, every corner | within 6 ps | +0.98 to +3.62 ps | not run | not built yet |
-| zero-skew offset (reported) | | +1.99 ps (tt), -17.32 to +20.11 ps | not run | not built yet |
+| reading at -150 ps, tt | within 4 ps | -3.72 ps | not run | see the agreement rows |
+| reading at +150 ps, tt | within 4 ps | +0.98 ps | not run | see the agreement rows |
+| reading at -150 ps, every corner | within 6 ps | -3.72 to -0.04 ps | not run | see the agreement rows |
+| reading at +150 ps, every corner | within 6 ps | +0.98 to +3.62 ps | not run | see the agreement rows |
+| zero-skew offset (reported) | | +1.99 ps (tt), -17.32 to +20.11 ps | not run | see the agreement rows |
 | sum of the seven delays | 260 to 420 ps | 278.3 to 373.1 ps | gt_dline alone at fast_hot 545.7 ps (gt_dline.toml, ac93c2e) | |
 | shares within 1 % | 63 values | 8 outside, worst -1.54 and +1.54 % | not run | |
 | active power, tt | at most 1.5 mW | 1.238 mW | not run | |
@@ -103,11 +103,14 @@ not counted as met.
 | INL after calibration, tt nominal | at most 1.5 ps | | | 1.46 ps (model bench, signoff sim on 91ef324) |
 | INL of the raw count, tt nominal | reported | | | 1.51 ps (same run) |
 | reversals over -200 to +200 ps, tt nominal | none | | | 2, at -149 and +47 ps (same run) |
-| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +4.03, +0.51, 0.00 ps (tdc bench, signoff sim of c35687f; model from the same run's block runs) |
+| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +6.04, +1.52, 0.00 ps (tdc bench in the CI run of c3e1254; model from the same run's block runs) |
+| model minus transistors at -150, 0, +150 ps, every corner | within 3 ps | | | -1.66 .. +8.90, -1.26 .. +5.56, -1.66 .. 0.00 ps (same run) |
 | noise of one frame's reading, tt, rms | | estimate from .noise: 0.44 ps (`make noise` on fd9a48c) | not run | |
 
-The model rows come from design runs at tt alone, because one sample of the model bench costs
-about 33 CPU-minutes.
+The INL rows come from a design run at tt alone, because one sample of the model bench costs
+about 33 CPU-minutes. The agreement rows come from CI, where the tdc bench runs the model from
+its own block runs at each corner; they miss at -150 ps at tt and slow_cold and at zero skew at
+slow_cold, by 3 to 4 RAW counts of one frame, which is not yet analysed (signoff/pending).
 
 ![INL against skew, tt nominal, model](inl.png)
 
@@ -146,7 +149,7 @@ The logic's own figures come from its Icarus bench and the flow:
 | routing violations | none | 0 |
 
 The shares, the pump's UP/DN match, the power-down current, the model's agreement at -150 ps
-and the logic's setup slack at the slow corner are not met yet. The setup miss is a chain of
+and at zero skew, and the logic's setup slack at the slow corner are not met yet. The setup miss is a chain of
 33 minimum buffers that the flow's timing repair grew on a path of 0.97 ns of gates
 (doc/runs.md, logic timing). The list of open items in signoff/pending gives each with its
 reason.

@@ -760,3 +760,23 @@ review S1 has one gain for both signs, when a tenth of mis-sizing either way sho
 of mismatch. With the old bench the same patch was refused (the section above), and the 4 %
 narrow copy stopped in the model on levels out of order, so neither figure of the old bench
 judged the pump at its levels.
+
+## The CI run of c3e1254
+
+The fresh-clone `.ci/run` of c3e1254 (8 cores, empty HOME) took 5623 s wall (93 min) and
+652.3 CPU-minutes (39023 s user, 114 s system). `make test` passed (237 tests). signoff/gigtick.toml
+gave SIGNOFF FAIL, because nothing failed under the pending row gigtick:spec:agree_p150, so
+make stopped before gt_osc.toml and gt_dline.toml; every other failure was pending, and both
+planted faults of gigtick.toml were caught. Every transistor row read as in the runs of ac93c2e
+and 1d09fba except pump_match (7.10, 8.49, 4.84 %), which follows the re-centring gain bench.
+The tdc bench ran the model at every corner for the first time:
+
+| corner | agree_m150_ps | agree_0_ps | agree_p150_ps |
+|---|---|---|---|
+| tt | +6.0391 | +1.5157 | 0.0000 |
+| slow_cold | +8.8978 | +5.5552 | 0.0000 |
+| fast_hot | -1.6570 | -1.2577 | -1.6594 |
+
+At tt the model on the re-centring bench's pump reads 2.0 ps further from the transistors at
+-150 ps than it did on the old bench's (+4.03 ps on c35687f). b469a8d takes agree_p150 off the
+pending list.
