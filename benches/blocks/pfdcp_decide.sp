@@ -155,7 +155,12 @@ while n lt 10
   let tref = 22.15n + 4n * n + (next_skew lt 0) * next_skew - 50p
   meas tran vs find v(vint) at=$&tck
   meas tran vfinal find v(vint) at=$&tref
-  let dv = abs(v(vint) - vfinal)
+  * the VG bleed ramps VINT down between pulses: the settled trajectory is the line through
+  * the free VINT at tref and 400 ps before it
+  let tref0 = tref - 400p
+  meas tran vfinal0 find v(vint) at=$&tref0
+  let ramp = (vfinal - vfinal0) / 400p
+  let dv = abs(v(vint) - vfinal - ramp * (time - tref))
   let tset = -1
   meas tran tset when dv=$&band cross=last from=$&tl to=$&tref
   if tset lt 0
@@ -163,7 +168,7 @@ while n lt 10
     quit 1
   end
   let err = abs(tran1.vdec[n] - vs) / lsb
-  let err_final = abs(tran1.vdec[n] - vfinal) / lsb
+  let err_final = abs(tran1.vdec[n] - vfinal - ramp * (tck - tref)) / lsb
   let ckc_ps = (tck - tck1) * 1e12
   let set_ps = (tset - tl) * 1e12
   let margin_ps = (tck - tset) * 1e12

@@ -2,7 +2,7 @@
 * Written by tools/pfdcp_gain_deck.py; edit that script, not this file.
 * Each step: INT_RST re-centres VINT for one cycle, one zero-skew cycle, the level's walk, the
 * step and 3 zero-skew cycles. Levels: mid from VREF, high walk 200/200/0 ps, low walk -200/-200/0 ps.
-* Steps +50, -50, +100, -100, +200, -200 ps at each level.
+* Steps +30, -30, +60, -60, +90, -90 ps at each level.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vddb vddb 0 {vdd}
@@ -70,42 +70,42 @@ vb b_s 0 pwl(0 0
 + 109.00n 0 109.08n {vdd} 112.00n {vdd} 112.08n 0
 + 113.00n 0 113.08n {vdd} 116.00n {vdd} 116.08n 0
 + 117.00n 0 117.08n {vdd} 120.00n {vdd} 120.08n 0
-+ 121.05n 0 121.13n {vdd} 124.05n {vdd} 124.13n 0
++ 121.03n 0 121.11n {vdd} 124.03n {vdd} 124.11n 0
 + 125.00n 0 125.08n {vdd} 128.00n {vdd} 128.08n 0
 + 129.00n 0 129.08n {vdd} 132.00n {vdd} 132.08n 0
 + 133.00n 0 133.08n {vdd} 136.00n {vdd} 136.08n 0
 + 137.00n 0 137.08n {vdd} 140.00n {vdd} 140.08n 0
 + 141.00n 0 141.08n {vdd} 144.00n {vdd} 144.08n 0
 + 145.00n 0 145.08n {vdd} 148.00n {vdd} 148.08n 0
-+ 148.95n 0 149.03n {vdd} 151.95n {vdd} 152.03n 0
++ 148.97n 0 149.05n {vdd} 151.97n {vdd} 152.05n 0
 + 153.00n 0 153.08n {vdd} 156.00n {vdd} 156.08n 0
 + 157.00n 0 157.08n {vdd} 160.00n {vdd} 160.08n 0
 + 161.00n 0 161.08n {vdd} 164.00n {vdd} 164.08n 0
 + 165.00n 0 165.08n {vdd} 168.00n {vdd} 168.08n 0
 + 169.00n 0 169.08n {vdd} 172.00n {vdd} 172.08n 0
 + 173.00n 0 173.08n {vdd} 176.00n {vdd} 176.08n 0
-+ 177.10n 0 177.18n {vdd} 180.10n {vdd} 180.18n 0
++ 177.06n 0 177.14n {vdd} 180.06n {vdd} 180.14n 0
 + 181.00n 0 181.08n {vdd} 184.00n {vdd} 184.08n 0
 + 185.00n 0 185.08n {vdd} 188.00n {vdd} 188.08n 0
 + 189.00n 0 189.08n {vdd} 192.00n {vdd} 192.08n 0
 + 193.00n 0 193.08n {vdd} 196.00n {vdd} 196.08n 0
 + 197.00n 0 197.08n {vdd} 200.00n {vdd} 200.08n 0
 + 201.00n 0 201.08n {vdd} 204.00n {vdd} 204.08n 0
-+ 204.90n 0 204.98n {vdd} 207.90n {vdd} 207.98n 0
++ 204.94n 0 205.02n {vdd} 207.94n {vdd} 208.02n 0
 + 209.00n 0 209.08n {vdd} 212.00n {vdd} 212.08n 0
 + 213.00n 0 213.08n {vdd} 216.00n {vdd} 216.08n 0
 + 217.00n 0 217.08n {vdd} 220.00n {vdd} 220.08n 0
 + 221.00n 0 221.08n {vdd} 224.00n {vdd} 224.08n 0
 + 225.00n 0 225.08n {vdd} 228.00n {vdd} 228.08n 0
 + 229.00n 0 229.08n {vdd} 232.00n {vdd} 232.08n 0
-+ 233.20n 0 233.28n {vdd} 236.20n {vdd} 236.28n 0
++ 233.09n 0 233.17n {vdd} 236.09n {vdd} 236.17n 0
 + 237.00n 0 237.08n {vdd} 240.00n {vdd} 240.08n 0
 + 241.00n 0 241.08n {vdd} 244.00n {vdd} 244.08n 0
 + 245.00n 0 245.08n {vdd} 248.00n {vdd} 248.08n 0
 + 249.00n 0 249.08n {vdd} 252.00n {vdd} 252.08n 0
 + 253.00n 0 253.08n {vdd} 256.00n {vdd} 256.08n 0
 + 257.00n 0 257.08n {vdd} 260.00n {vdd} 260.08n 0
-+ 260.80n 0 260.88n {vdd} 263.80n {vdd} 263.88n 0
++ 260.91n 0 260.99n {vdd} 263.91n {vdd} 263.99n 0
 + 265.00n 0 265.08n {vdd} 268.00n {vdd} 268.08n 0
 + 269.00n 0 269.08n {vdd} 272.00n {vdd} 272.08n 0
 + 273.00n 0 273.08n {vdd} 276.00n {vdd} 276.08n 0
@@ -115,7 +115,7 @@ vb b_s 0 pwl(0 0
 + 289.20n 0 289.28n {vdd} 292.20n {vdd} 292.28n 0
 + 293.20n 0 293.28n {vdd} 296.20n {vdd} 296.28n 0
 + 297.00n 0 297.08n {vdd} 300.00n {vdd} 300.08n 0
-+ 301.05n 0 301.13n {vdd} 304.05n {vdd} 304.13n 0
++ 301.03n 0 301.11n {vdd} 304.03n {vdd} 304.11n 0
 + 305.00n 0 305.08n {vdd} 308.00n {vdd} 308.08n 0
 + 309.00n 0 309.08n {vdd} 312.00n {vdd} 312.08n 0
 + 313.00n 0 313.08n {vdd} 316.00n {vdd} 316.08n 0
@@ -125,7 +125,7 @@ vb b_s 0 pwl(0 0
 + 329.20n 0 329.28n {vdd} 332.20n {vdd} 332.28n 0
 + 333.20n 0 333.28n {vdd} 336.20n {vdd} 336.28n 0
 + 337.00n 0 337.08n {vdd} 340.00n {vdd} 340.08n 0
-+ 340.95n 0 341.03n {vdd} 343.95n {vdd} 344.03n 0
++ 340.97n 0 341.05n {vdd} 343.97n {vdd} 344.05n 0
 + 345.00n 0 345.08n {vdd} 348.00n {vdd} 348.08n 0
 + 349.00n 0 349.08n {vdd} 352.00n {vdd} 352.08n 0
 + 353.00n 0 353.08n {vdd} 356.00n {vdd} 356.08n 0
@@ -135,7 +135,7 @@ vb b_s 0 pwl(0 0
 + 369.20n 0 369.28n {vdd} 372.20n {vdd} 372.28n 0
 + 373.20n 0 373.28n {vdd} 376.20n {vdd} 376.28n 0
 + 377.00n 0 377.08n {vdd} 380.00n {vdd} 380.08n 0
-+ 381.10n 0 381.18n {vdd} 384.10n {vdd} 384.18n 0
++ 381.06n 0 381.14n {vdd} 384.06n {vdd} 384.14n 0
 + 385.00n 0 385.08n {vdd} 388.00n {vdd} 388.08n 0
 + 389.00n 0 389.08n {vdd} 392.00n {vdd} 392.08n 0
 + 393.00n 0 393.08n {vdd} 396.00n {vdd} 396.08n 0
@@ -145,7 +145,7 @@ vb b_s 0 pwl(0 0
 + 409.20n 0 409.28n {vdd} 412.20n {vdd} 412.28n 0
 + 413.20n 0 413.28n {vdd} 416.20n {vdd} 416.28n 0
 + 417.00n 0 417.08n {vdd} 420.00n {vdd} 420.08n 0
-+ 420.90n 0 420.98n {vdd} 423.90n {vdd} 423.98n 0
++ 420.94n 0 421.02n {vdd} 423.94n {vdd} 424.02n 0
 + 425.00n 0 425.08n {vdd} 428.00n {vdd} 428.08n 0
 + 429.00n 0 429.08n {vdd} 432.00n {vdd} 432.08n 0
 + 433.00n 0 433.08n {vdd} 436.00n {vdd} 436.08n 0
@@ -155,7 +155,7 @@ vb b_s 0 pwl(0 0
 + 449.20n 0 449.28n {vdd} 452.20n {vdd} 452.28n 0
 + 453.20n 0 453.28n {vdd} 456.20n {vdd} 456.28n 0
 + 457.00n 0 457.08n {vdd} 460.00n {vdd} 460.08n 0
-+ 461.20n 0 461.28n {vdd} 464.20n {vdd} 464.28n 0
++ 461.09n 0 461.17n {vdd} 464.09n {vdd} 464.17n 0
 + 465.00n 0 465.08n {vdd} 468.00n {vdd} 468.08n 0
 + 469.00n 0 469.08n {vdd} 472.00n {vdd} 472.08n 0
 + 473.00n 0 473.08n {vdd} 476.00n {vdd} 476.08n 0
@@ -165,7 +165,7 @@ vb b_s 0 pwl(0 0
 + 489.20n 0 489.28n {vdd} 492.20n {vdd} 492.28n 0
 + 493.20n 0 493.28n {vdd} 496.20n {vdd} 496.28n 0
 + 497.00n 0 497.08n {vdd} 500.00n {vdd} 500.08n 0
-+ 500.80n 0 500.88n {vdd} 503.80n {vdd} 503.88n 0
++ 500.91n 0 500.99n {vdd} 503.91n {vdd} 503.99n 0
 + 505.00n 0 505.08n {vdd} 508.00n {vdd} 508.08n 0
 + 509.00n 0 509.08n {vdd} 512.00n {vdd} 512.08n 0
 + 513.00n 0 513.08n {vdd} 516.00n {vdd} 516.08n 0
@@ -175,7 +175,7 @@ vb b_s 0 pwl(0 0
 + 528.80n 0 528.88n {vdd} 531.80n {vdd} 531.88n 0
 + 532.80n 0 532.88n {vdd} 535.80n {vdd} 535.88n 0
 + 537.00n 0 537.08n {vdd} 540.00n {vdd} 540.08n 0
-+ 541.05n 0 541.13n {vdd} 544.05n {vdd} 544.13n 0
++ 541.03n 0 541.11n {vdd} 544.03n {vdd} 544.11n 0
 + 545.00n 0 545.08n {vdd} 548.00n {vdd} 548.08n 0
 + 549.00n 0 549.08n {vdd} 552.00n {vdd} 552.08n 0
 + 553.00n 0 553.08n {vdd} 556.00n {vdd} 556.08n 0
@@ -185,7 +185,7 @@ vb b_s 0 pwl(0 0
 + 568.80n 0 568.88n {vdd} 571.80n {vdd} 571.88n 0
 + 572.80n 0 572.88n {vdd} 575.80n {vdd} 575.88n 0
 + 577.00n 0 577.08n {vdd} 580.00n {vdd} 580.08n 0
-+ 580.95n 0 581.03n {vdd} 583.95n {vdd} 584.03n 0
++ 580.97n 0 581.05n {vdd} 583.97n {vdd} 584.05n 0
 + 585.00n 0 585.08n {vdd} 588.00n {vdd} 588.08n 0
 + 589.00n 0 589.08n {vdd} 592.00n {vdd} 592.08n 0
 + 593.00n 0 593.08n {vdd} 596.00n {vdd} 596.08n 0
@@ -195,7 +195,7 @@ vb b_s 0 pwl(0 0
 + 608.80n 0 608.88n {vdd} 611.80n {vdd} 611.88n 0
 + 612.80n 0 612.88n {vdd} 615.80n {vdd} 615.88n 0
 + 617.00n 0 617.08n {vdd} 620.00n {vdd} 620.08n 0
-+ 621.10n 0 621.18n {vdd} 624.10n {vdd} 624.18n 0
++ 621.06n 0 621.14n {vdd} 624.06n {vdd} 624.14n 0
 + 625.00n 0 625.08n {vdd} 628.00n {vdd} 628.08n 0
 + 629.00n 0 629.08n {vdd} 632.00n {vdd} 632.08n 0
 + 633.00n 0 633.08n {vdd} 636.00n {vdd} 636.08n 0
@@ -205,7 +205,7 @@ vb b_s 0 pwl(0 0
 + 648.80n 0 648.88n {vdd} 651.80n {vdd} 651.88n 0
 + 652.80n 0 652.88n {vdd} 655.80n {vdd} 655.88n 0
 + 657.00n 0 657.08n {vdd} 660.00n {vdd} 660.08n 0
-+ 660.90n 0 660.98n {vdd} 663.90n {vdd} 663.98n 0
++ 660.94n 0 661.02n {vdd} 663.94n {vdd} 664.02n 0
 + 665.00n 0 665.08n {vdd} 668.00n {vdd} 668.08n 0
 + 669.00n 0 669.08n {vdd} 672.00n {vdd} 672.08n 0
 + 673.00n 0 673.08n {vdd} 676.00n {vdd} 676.08n 0
@@ -215,7 +215,7 @@ vb b_s 0 pwl(0 0
 + 688.80n 0 688.88n {vdd} 691.80n {vdd} 691.88n 0
 + 692.80n 0 692.88n {vdd} 695.80n {vdd} 695.88n 0
 + 697.00n 0 697.08n {vdd} 700.00n {vdd} 700.08n 0
-+ 701.20n 0 701.28n {vdd} 704.20n {vdd} 704.28n 0
++ 701.09n 0 701.17n {vdd} 704.09n {vdd} 704.17n 0
 + 705.00n 0 705.08n {vdd} 708.00n {vdd} 708.08n 0
 + 709.00n 0 709.08n {vdd} 712.00n {vdd} 712.08n 0
 + 713.00n 0 713.08n {vdd} 716.00n {vdd} 716.08n 0
@@ -225,7 +225,7 @@ vb b_s 0 pwl(0 0
 + 728.80n 0 728.88n {vdd} 731.80n {vdd} 731.88n 0
 + 732.80n 0 732.88n {vdd} 735.80n {vdd} 735.88n 0
 + 737.00n 0 737.08n {vdd} 740.00n {vdd} 740.08n 0
-+ 740.80n 0 740.88n {vdd} 743.80n {vdd} 743.88n 0
++ 740.91n 0 740.99n {vdd} 743.91n {vdd} 743.99n 0
 + 745.00n 0 745.08n {vdd} 748.00n {vdd} 748.08n 0
 + 749.00n 0 749.08n {vdd} 752.00n {vdd} 752.08n 0
 + 753.00n 0 753.08n {vdd} 756.00n {vdd} 756.08n 0)

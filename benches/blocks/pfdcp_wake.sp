@@ -1,4 +1,6 @@
 * gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7)
+* first_up_minus_dn_ps is UP - DN of the first cycle less the offset delay B7 to B7D of that
+* cycle, so that it reads the applied skew when the right edges pair
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0
@@ -35,7 +37,7 @@ xl6 q6 vddf 0 qload
 xl7 q7 vddf 0 qload
 .ic v(xdut.dn)={vdd} v(xdut.qbb)=0 v(xdut.hq)={vdd}
 .option method=gear reltol=1e-4
-.save v(a7) v(b7) v(ck1) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
+.save v(a7) v(b7) v(xdut.b7d) v(ck1) v(intrst) v(vint) v(vref) v(ckc) v(xdut.up) v(xdut.dn) v(xdut.vg) v(xdut.dump) i(vdda) v(q1) v(q4) v(q7)
 * A 5 ps step cap read the first UP - DN within 0.04 ps of a 2 ps cap at tt, for 40 % of the CPU.
 .tran 5p 40n
 .control
@@ -44,13 +46,18 @@ let half = 0.5 * v(a7)[length(v(a7)) - 1] + 0.3
 * pulse widths of UP and DN in the cycles after release (A7 rises at 13, 17, 21 ns)
 meas tran up1 trig v(xdut.up) val=0.6 rise=1 from=12n targ v(xdut.up) val=0.6 fall=1 from=12n
 meas tran dn1 trig v(xdut.dn) val=0.6 rise=1 from=12n targ v(xdut.dn) val=0.6 fall=1 from=12n
+* B7 reaches the PFD through the pump's offset delay (B7D): the PFD's own skew is the applied
+* skew plus that delay, read here on the same edge
+meas tran toff1 trig v(b7) val=0.6 rise=1 from=12n targ v(xdut.b7d) val=0.6 rise=1 from=12n
 meas tran up3 trig v(xdut.up) val=0.6 rise=1 from=20n targ v(xdut.up) val=0.6 fall=1 from=20n
 meas tran dn3 trig v(xdut.dn) val=0.6 rise=1 from=20n targ v(xdut.dn) val=0.6 fall=1 from=20n
 let up_minus_dn_ps = (up3 - dn3) * 1e12
-let first_up_minus_dn_ps = (up1 - dn1) * 1e12
+let first_up_minus_dn_ps = (up1 - dn1 - toff1) * 1e12
+let offset_delay_ps = toff1 * 1e12
 let reset_ps = dn3 * 1e12
 echo "first_up_minus_dn_ps = $&first_up_minus_dn_ps"
 echo "up_minus_dn_ps = $&up_minus_dn_ps"
+echo "offset_delay_ps = $&offset_delay_ps"
 echo "reset_ps = $&reset_ps"
 * VINT steps up each cycle: UP charge drawn from VG
 meas tran vint12 find v(vint) at=12.9n
