@@ -1,6 +1,8 @@
 * gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7)
-* first_up_minus_dn_ps is UP - DN of the first cycle less the offset delay B7 to B7D of that
-* cycle, so that it reads the applied skew when the right edges pair
+* B7 reaches the PFD through the pump's offset delay (B7D), so a settled cycle's UP - DN is the
+* skew plus that delay and the PFD's own edge offsets. first_up_minus_dn_ps is UP - DN of the
+* first cycle less that of the third (settled) cycle, plus the applied 100 ps: it reads the
+* applied skew when the first cycle pairs the edges as a settled one does
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0
@@ -46,13 +48,12 @@ let half = 0.5 * v(a7)[length(v(a7)) - 1] + 0.3
 * pulse widths of UP and DN in the cycles after release (A7 rises at 13, 17, 21 ns)
 meas tran up1 trig v(xdut.up) val=0.6 rise=1 from=12n targ v(xdut.up) val=0.6 fall=1 from=12n
 meas tran dn1 trig v(xdut.dn) val=0.6 rise=1 from=12n targ v(xdut.dn) val=0.6 fall=1 from=12n
-* B7 reaches the PFD through the pump's offset delay (B7D): the PFD's own skew is the applied
-* skew plus that delay, read here on the same edge
+* the offset delay B7 to B7D on the first edge, reported
 meas tran toff1 trig v(b7) val=0.6 rise=1 from=12n targ v(xdut.b7d) val=0.6 rise=1 from=12n
 meas tran up3 trig v(xdut.up) val=0.6 rise=1 from=20n targ v(xdut.up) val=0.6 fall=1 from=20n
 meas tran dn3 trig v(xdut.dn) val=0.6 rise=1 from=20n targ v(xdut.dn) val=0.6 fall=1 from=20n
 let up_minus_dn_ps = (up3 - dn3) * 1e12
-let first_up_minus_dn_ps = (up1 - dn1 - toff1) * 1e12
+let first_up_minus_dn_ps = (up1 - dn1 - (up3 - dn3)) * 1e12 + 100
 let offset_delay_ps = toff1 * 1e12
 let reset_ps = dn3 * 1e12
 echo "first_up_minus_dn_ps = $&first_up_minus_dn_ps"

@@ -472,6 +472,46 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   tails to the next step at slow_cold (about 1 % of a 200 ps step), so more cycles a step are
   needed before the bench can judge 1 % there.
 
+## gt_pfdcp: the one-polarity pump, 2 % from one gain (design review S1)
+- Seen: the pump's UP and DN gains 3 to 8 % apart (gt_pfdcp: UP and DN gains 3 to 35 % apart,
+  above) bend the reading inside every code step. The fix of design review S1 makes every
+  residue that the loop uses an UP pulse on the sink.
+- Tried first (a working-tree netlist, not committed): the reset NAND waited for B7 through an
+  offset delay (B7D), and DN still started on B7, so that DN ran a fixed t_off + t_r and UP
+  t_off + t_r plus the residue. `signoff sim` of pumpgain at tt read +7.10, +6.69 and +7.98 %
+  (mid, high, low): as before. For a negative residue the source runs alone before A7 arrives,
+  and its pulse-time current is not the sink's (PS follows VG through the triode switches), so
+  the slope for negative residues is still the source's.
+- Built (f8e1c8c): B7 reaches every PFD input as B7D, through one of the line's own starved
+  stages (2u/0.13u inverters on a 7u/0.25u footer, 3u x 3u MIM load) on a replica of the line's
+  starve bias (half a unit of IB_CP into a diode stack at the line's current density). A DC
+  bleed, a PMOS mirror of PCP, runs into VG while the integrator is free and into DUMP under
+  HOLD (PD, CALS, INT_RST). The residue then moves VINT through the sink alone as long as it
+  lies above -t_off, and DN carries only the reset overlap. The offset delay reads 134, 186 and
+  102 ps at tt, slow_cold and fast_hot (the wake deck with a measure of B7 to B7D, design runs
+  at three corners): it follows the process as a gate delay, not the line's code step, whose
+  sum stays within 8 % over the corners. The bleed's mean charge is fixed by its mirror ratio,
+  so the static offset moves with t_off (about +-50 ps over the corners; untrimmed, and the
+  skew rows subtract it).
+- Figures (`signoff sim` of pumpgain at tt, steps now +-30, +-60 and +-90 ps, inside the
+  loop's residues): with the bleed at 0.14 of a PCP unit, the zero-skew charge was -48.8 ps a
+  cycle and the mismatch -1.78, -2.50, -1.75 % (mid, high, low); at 0.10 of a unit (f8e1c8c)
+  the zero-skew charge is +1.41 ps and the mismatch -2.31, -1.95, -1.88 %, against +5.93,
+  +4.86, +7.10 % before. pump_match is still unmet at tt.
+- Cause of the 2 % left: the charge is now a smooth curve in the residue, steeper at short
+  sink-alone times. The source still switches onto VG for the reset overlap, just after the
+  sink has run alone, and VG has sagged by then in proportion to the sink's charge; PS follows
+  VG through the triode switches, so the overlap charge grows with the residue. The old
+  failure's cause thus remains, about a sixth as large.
+- The decision bench (benches/blocks/pfdcp_decide.sp, now measuring against the bleed's ramp)
+  at slow_cold on f8e1c8c: VINT at the decision off its settled value by 0.143 LSB at worst
+  (0.064 before) and settled 129 ps after CKC in the worst cycle (190 ps before it, before),
+  because the pulse now ends t_off later. The decision then sees part of the last step, which
+  changes the loop's noise shaping but not its mean.
+- Open: pump_match at tt, slow_cold and fast_hot; the source's overlap charge must stop
+  depending on VG's sag (a DUMP that follows VG, or the overlap moved off the source), and the
+  offset delay would track better as a difference of two line stages.
+
 ## gt_dline: the select-latch enable read the skew
 - Seen: the first whole-core runs with the select latches (tdc bench at tt, schematic) kept
   every frame on two adjacent codes but read -5.65 ps at -150 ps and +9.76 ps at +150 ps. Saved
