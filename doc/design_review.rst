@@ -151,7 +151,9 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - benches/blocks/pfdcp_gain.sp, gtmeas.pump, tests/test_pump.py, project row pump_match
        (at most 1 % at every corner)
      - open: pump_match unmet (+7.10, +8.49, +4.84 % on the re-centring gain bench of
-       91ef324; the earlier -34.7 and +16.9 % came from levels far off their names)
+       91ef324; the earlier -34.7 and +16.9 % came from levels far off their names); with the
+       pump of S1 (f8e1c8c) the source carries only the reset overlap and the mismatch at tt is
+       -2.31 %
    * - R4
      - medium
      - (a) The wake bench takes its levels from the loop's own offset, minus the mean of the
@@ -191,23 +193,25 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
      - see S6
    * - S1
      - high
-     - No fix yet, because it needs a new pump (a later step). The pump's UP/DN gain ratio r
-       bends the reading inside every code step by (r - 1) / (2 (r + 1)) of a step (about
-       94 ps), and the bend is zero at every code point, so calibration cannot remove it. At tt
-       the loop balances at -149.40, +2.78 and +150.77 ps on the direct steps, and the
-       zero-skew point sits 2.1 ps above the line through the other two. A behavioural loop
-       estimate in the review with r = 1.08 gives an INL of 1.24 ps against the best line
-       (1.69 ps end points) before any share error. The planned fix makes the charge per cycle
-       linear in the residue with one gain for both signs. Either one polarity is used, with a
-       fixed offset at the PFD of about 1.5 code steps from starved cells that track the line
-       and a matching DC bleed from VG, or both polarities come from the same device type. The
-       model is to carry r at the loop's own VINT levels.
+     - Fixed in part (f8e1c8c): B7 reaches every PFD input as B7D, through one of the line's
+       own starved stages on a replica of its starve bias (t_off 134, 186, 102 ps at tt,
+       slow_cold, fast_hot), and a DC bleed of 0.10 of a PCP unit runs into VG while the
+       integrator is free (to DUMP under HOLD). Every residue above -t_off then moves VINT
+       through the sink, and DN carries only the reset overlap. The static offset follows
+       t_off, untrimmed and reported. A first try that kept DN starting on B7 and only held the
+       reset for B7D left the mismatch at 7 %, because the source still ran alone for negative
+       residues (doc/failures.md). The bow of r was (r - 1) / (2 (r + 1)) of a code step (about
+       94 ps), zero at every code point, so calibration could not remove it; at tt the loop
+       balanced at -149.40, +2.78 and +150.77 ps on the direct steps.
      - project row loop_balance (balance at 0, +-150 ps and the half-code points linear within
        0.3 ps at tt and fast_hot); pump_match at the loop's levels; the model's inl and agree
        rows
-     - open: loop_balance, pump_match. Built: the gain bench re-centres VINT before every step
-       (91ef324), so pump_match judges the levels it names: +7.10, +8.49, +4.84 % at tt,
-       slow_cold, fast_hot; the model's INL at tt is 1.46 ps on those gains (doc/runs.md)
+     - open: pump_match -2.31 % at tt (from +7.10 %; the source's overlap charge follows VG's
+       sag), the model's inl 0.82 ps at tt with one reversal (from 1.46 ps and two), skew rows
+       at tt -1.65 and +2.96 ps, agree rows at tt +14.09, +10.61, +8.13 ps (about 8 ps further
+       than on the old pump), decide timing at slow_cold 0.143 LSB and -129 ps (signoff sim and
+       design runs on f8e1c8c, doc/runs.md); loop_balance not built; slow_cold and fast_hot from
+       the CI run of bc9f4d2 (README.md)
    * - S2
      - high
      - The cal deck runs each of its 24 settings from the setting's own operating point in one

@@ -46,11 +46,11 @@ ps of one frame's reading, rms.
 
 ## benches/blocks/pfdcp_decide.sp
 
-gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Run it with tools/gtsim; it is a design bench, not in CI.
+gt_pfdcp with gt_flash, fed by gt_bias: how far VINT is from its settled value when the flash decides. CK1 comes as the line's CLK1 receiver gives it (0.1 ns after CLK1, 2.9 ns high), A7 2.15 ns after CLK1 (the line's latency at slow_cold and code 7, plus the largest skew) and B7 after A7 by the cycle's skew, all through 200 ohm. After four cycles in INT_RST the skews are -200, +200, -200, +200, -100, +100, +50, -50, -200 and +200 ps. The selects S1..S7 change 0.15 ns after each later edge, one code a cycle against the skew as the loop moves them, so the code injection adds to the pump's step (up to 3 LSB a cycle). The deck runs twice: once with CKC clocking the flash, and once with the flash held in reset, which gives VINT free of kickback. Each cycle's decision is the CKC edge of the cycle after it. Figures (worst of the ten cycles): decision_error_lsb is VINT at that CKC edge minus the free VINT 50 ps before the next cycle's first edge, in LSB; ckc_after_ck1_ps and q_after_ck1_ps time CKC and Q4 from CK1; vint_settle_ps is the time from the later edge after which the free VINT stays within 0.1 LSB, and settle_margin_ps how long before CKC that is. Since f8e1c8c the pump's DC bleed ramps VINT down between pulses, so the settled value is the line through the free VINT at the reference time and 400 ps before it, and both the decision error and the settling time are read against that line. Run it with tools/gtsim; it is a design bench, not in CI.
 
 ## benches/blocks/pfdcp_gain.sp
 
-gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. The deck is written by tools/pfdcp_gain_deck.py. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, with s = +50, -50, +100, -100, +200, -200 ps at three VINT levels: VREF, about +4 LSB and about -4 LSB. Before every step INT_RST re-centres VINT for one cycle (it rises 0.45 ns after an A7 edge and falls 0.45 ns after the next, inside a both-high window), one zero-skew cycle follows, and for the high and low levels two +-200 ps steps and a zero-skew cycle walk VINT there; the step is then followed by three zero-skew cycles. gtmeas.pump leaves out every cycle whose sample, or the sample before it, is taken in INT_RST or across an INT_RST edge, and the walks, tagged 0. A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. The re-centring keeps each level within the drift of at most eight cycles of zero-skew charge; before it, the levels were walked once for all six steps, and at slow_cold and fast_hot the zero-skew charge of 6 to 8 mV a cycle put the high and low levels 170 to 550 mV from their intended +-4 LSB (doc/failures.md).
+gt_pfdcp block bench (sign-off bench pumpgain, row pump_match): the pump's UP and DN gains and its charge at zero skew. gt_bias feeds IB_CP and IB_OTA from its own supply, IB_DL ends in a copy of the delay line's diode, and the flash is the load on a third supply. A7 rises every 4 ns, 3 ns high, 80 ps edges through 200 ohm, with the core's wire loads on A7, B7, VINT, VREF and CKC. The deck is written by tools/pfdcp_gain_deck.py. INT_RST is released at 81.5 ns, after the bias has started, and six zero-skew cycles follow. B7 is then moved by s = t(B7) - t(A7) for one cycle at a time, with s = +30, -30, +60, -60, +90, -90 ps (since f8e1c8c; +-50, +-100 and +-200 ps before), inside the loop's residues of about one code step, where the pump of design review S1 works through the sink for both signs, at three VINT levels: VREF, about +4 LSB and about -4 LSB. Before every step INT_RST re-centres VINT for one cycle (it rises 0.45 ns after an A7 edge and falls 0.45 ns after the next, inside a both-high window), one zero-skew cycle follows, and for the high and low levels two +-200 ps steps and a zero-skew cycle walk VINT there; the step is then followed by three zero-skew cycles. gtmeas.pump leaves out every cycle whose sample, or the sample before it, is taken in INT_RST or across an INT_RST edge, and the walks, tagged 0. A tag source names each cycle's level. gtmeas.pump reads pfdcp_gain.txt and takes the voltage across Cint (VINT - VG) 2.8 ns after each A7 edge, so the reference's slow moves stay out. A step's charge is the change over its own cycle and its three zero-skew cycles, because the dump node and the bias recover over a few cycles. At each level the UP gain is the slope of that charge against s over the three positive steps and the DN gain over the three negative ones, each with its own intercept. Figures: up_gain_mv_per_ps and down_gain_mv_per_ps (mid level), up_gain_LEVEL_mv_per_ps, down_gain_LEVEL_mv_per_ps and gain_mismatch_LEVEL_pct for mid, high and low, gain_mismatch_pct (the level value of largest magnitude, signed, judged by pump_match at +-1 %), zero_step_mv (the Cint step of a zero-skew cycle before the first level) and zero_charge_ps (that step over the mean mid-level gain), and pfdcp_power_uw. The re-centring keeps each level within the drift of at most eight cycles of zero-skew charge; before it, the levels were walked once for all six steps, and at slow_cold and fast_hot the zero-skew charge of 6 to 8 mV a cycle put the high and low levels 170 to 550 mV from their intended +-4 LSB (doc/failures.md).
 
 The deck writes pfdcp_gain.txt (ngspice wrdata with a header) with the columns v(vdda), v(a7),
 v(b7), v(intrst), v(tag) and vcint, the voltage across Cint. Every cycle starts on a rising
@@ -89,7 +89,7 @@ gt_pfdcp block bench: PFD and CKC timing at +-100 ps skew and at zero skew. A7, 
 
 ## benches/blocks/pfdcp_wake.sp
 
-gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7). A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7. INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns). The DN latch starts set (.ic). The flash is the load and gives VREF; it has its own supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA come from gt_bias on a third supply (started from the operating point), with IB_DL into a copy of the delay line's diode.
+gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7). A7, B7: 250 MHz, 3 ns high (stretched), 80 ps edges through 200 ohm, B7 100 ps after A7. INT_RST is released at 10.95 ns, while A7 is high and B7 still low: a PFD without the both-high release would pair B7's edge of that cycle with A7's next one (DN for 3.9 ns). The DN latch starts set (.ic). B7 reaches the PFD through the pump's offset delay (B7D, since f8e1c8c), so a settled cycle's UP - DN is the skew plus that delay and the PFD's own edge offsets: first_up_minus_dn_ps (row pfd_wake_pairing) is the first cycle's UP - DN less the third cycle's, plus the applied 100 ps, which reads 100 ps when the first cycle pairs the edges as a settled one does; offset_delay_ps (B7 to B7D on the first edge) and up_minus_dn_ps (the third cycle) are printed beside it. The flash is the load and gives VREF; it has its own supply so the supply current read here is gt_pfdcp's alone. IB_CP and IB_OTA come from gt_bias on a third supply (started from the operating point), with IB_DL into a copy of the delay line's diode.
 
 ## benches/cal.sp
 

@@ -100,28 +100,34 @@ not counted as met.
 | bias start | at most 200 ns | 34.96 to 67.05 ns | not run | |
 | phase margin | at least 60 deg | 64.08 to 70.39 deg | not run | |
 | oscillator lap, Pa(0) | | | 1281 to 3271 ps (gt_osc.toml, ac93c2e) | |
-| INL after calibration, tt nominal | at most 1.5 ps | | | 1.46 ps (model bench, signoff sim on 91ef324) |
-| INL of the raw count, tt nominal | reported | | | 1.51 ps (same run) |
-| reversals over -200 to +200 ps, tt nominal | none | | | 2, at -149 and +47 ps (same run) |
+| INL after calibration, tt nominal | at most 1.5 ps | | | 0.82 ps (model bench, signoff sim on f8e1c8c; 1.46 ps on the old pump, 91ef324) |
+| INL of the raw count, tt nominal | reported | | | 0.74 ps (same run) |
+| reversals over -200 to +200 ps, tt nominal | none | | | 1, at +146 ps (same run) |
 | model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +6.04, +1.52, 0.00 ps (tdc bench in the CI run of c3e1254; model from the same run's block runs) |
 | model minus transistors at -150, 0, +150 ps, every corner | within 3 ps | | | -1.66 .. +8.90, -1.26 .. +5.56, -1.66 .. 0.00 ps (same run) |
 | noise of one frame's reading, tt, rms | | estimate from .noise: 0.44 ps (`make noise` on fd9a48c) | not run | |
 
 The INL rows come from a design run at tt alone, because one sample of the model bench costs
 about 33 CPU-minutes. The agreement rows come from CI, where the tdc bench runs the model from
-its own block runs at each corner; they miss at -150 ps at tt and slow_cold and at zero skew at
-slow_cold, by 3 to 4 RAW counts of one frame, which is not yet analysed (signoff/pending).
+its own block runs at each corner; on the pump of f8e1c8c they miss at all three skews at tt
+(+14.09, +10.61, +8.13 ps), and the other corners are in README.md (signoff/pending).
 
 ![INL against skew, tt nominal, model](inl.png)
 
-The INL plot comes from the model bench on 91ef324 at tt, nominal (`signoff sim
+The INL plot comes from the model bench on f8e1c8c at tt, nominal (`signoff sim
 sweeps/gigtick_model.toml model --corner tt --samples 0`, then `make inl-plot`): the model
 with parameters from that run's block runs on the schematics, with gt_osc extracted, against
-the best straight line. It reads 1.46 ps after calibration and 1.51 ps on the raw count. The
-bow between the code points, about 94 ps apart, is the pump's UP/DN gain mismatch (+7.1 % at
-the worst level at tt): a ratio r between the two gains bends the reading inside every code
-step by (r - 1) / (2 (r + 1)) of the step, which calibration does not see. The two reversals,
-at -149 and +47 ps, where the reading steps back by 0.23 and 0.14 ps, lie at code points.
+the best straight line. It reads 0.82 ps after calibration and 0.74 ps on the raw count. From
+f8e1c8c the pump moves VINT through its sink alone for every residue the loop uses (B7 reaches
+the phase detector through a fixed offset delay, and a DC bleed into the integrator returns
+the offset's charge), so the two signs of the residue share one gain to 2.3 % at tt. Before
+it, with UP and DN on the two current sources, the 7.1 % mismatch bent the reading inside
+every code step by (r - 1) / (2 (r + 1)) of the step (r the ratio of the gains, code points
+about 94 ps apart), which calibration does not see: 1.46 ps on 91ef324. The one reversal left,
+at +146 ps, where the reading steps back by 0.38 ps, lies at a code point, where the level
+dependence of the pump's zero-skew charge acts as a leak on the integrator. The model's
+agreement with the transistors on this pump is worse than on the old one: at tt it reads 8 to
+14 ps above them at all three skews of the tdc bench (signoff/pending).
 
 ## Noise
 
@@ -135,7 +141,9 @@ at the worst comparator's input) are shaped by the loop, and the delay line's ed
 and 0.52 ps rms a cycle in paths a and b) averages over the frame (0.11 ps). Noise slower than
 1 kHz is not in the estimate. The pump's part includes flicker noise, which does not average
 as white noise does, so the mean of n frames improves on one frame by less than the square root
-of n. The other corners were not run.
+of n. The other corners were not run. The estimate is of the pump before f8e1c8c; the present
+pump's sink runs about an offset delay longer each cycle and its bleed adds a DC current into
+the integrator, and neither is in the estimate.
 
 The logic's own figures come from its Icarus bench and the flow:
 

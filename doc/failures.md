@@ -508,6 +508,16 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
   (0.064 before) and settled 129 ps after CKC in the worst cycle (190 ps before it, before),
   because the pulse now ends t_off later. The decision then sees part of the last step, which
   changes the loop's noise shaping but not its mean.
+- The wake row (pfd_wake_pairing) read the first cycle's UP - DN, which now carries the
+  offset delay. With B7 to B7D (at 0.6 V) subtracted it read 106.73, 114.63 and 101.23 ps at
+  tt, slow_cold and fast_hot (design runs of `signoff sim`), over 110 at slow_cold, because
+  the PFD's two inputs no longer have the same edges. The deck now takes the first cycle's
+  UP - DN less the third's (settled) plus the applied 100 ps: 96.98, 97.59 and 96.10 ps on
+  bc9f4d2, so the row again reads whether the first cycle pairs as a settled one does.
+- In the loop at tt (tdc bench on f8e1c8c) the model reads 8 to 14 ps above the transistors at
+  all three skews, about 8 ps further than on the old pump (doc/runs.md, the pump of design
+  review S1 at tt); about 2.5 ps of it is the code injection, whose steps now reach VG during
+  the reset overlap.
 - Open: pump_match at tt, slow_cold and fast_hot; the source's overlap charge must stop
   depending on VG's sag (a DUMP that follows VG, or the overlap moved off the source), and the
   offset delay would track better as a difference of two line stages.

@@ -780,3 +780,35 @@ The tdc bench ran the model at every corner for the first time:
 At tt the model on the re-centring bench's pump reads 2.0 ps further from the transistors at
 -150 ps than it did on the old bench's (+4.03 ps on c35687f). b469a8d takes agree_p150 off the
 pending list.
+
+## The pump of design review S1 at tt
+
+f8e1c8c sends B7 into the PFD through one of the line's own starved stages (B7D) and runs a DC
+bleed into VG, so that every residue above -t_off moves VINT through the sink
+(doc/failures.md, the one-polarity pump). Runs on that state, schematic blocks with gt_osc
+extracted where the core runs:
+
+| run | what | CPU | figures |
+|---|---|---|---|
+| design runs of the wake deck with a measure of B7 to B7D, one per corner | offset delay t_off | under 1 min each | 134, 186, 102 ps at tt, slow_cold, fast_hot; DN (the reset overlap) 168, 260, 124 ps |
+| `signoff sim` of pumpgain at tt, bleed 0.14 of a PCP unit (working tree, not committed) | gains | 9 min wall | mismatch -1.78, -2.50, -1.75 % (mid, high, low); zero-skew charge -48.8 ps |
+| `signoff sim` of pumpgain at tt on f8e1c8c (bleed 0.10 of a unit) | gains | 9 min wall | mismatch -2.31, -1.95, -1.88 %; zero-skew charge +1.41 ps; gt_pfdcp 324 uW |
+| `signoff sim` of pfdwake at tt, slow_cold, fast_hot on bc9f4d2 (the wake deck compares the first cycle's UP - DN with the third's) | first pairing | 1.1 min each | 96.98, 97.59, 96.10 ps (limit 90..110) |
+| tools/gtsim of benches/blocks/pfdcp_decide.sp at slow_cold on f8e1c8c (measured against the bleed's ramp) | decision | about 7 min | 0.143 LSB off the settled VINT at worst (0.064 on the old pump); settled 129 ps after CKC in the worst cycle (190 ps before it on the old pump) |
+| `signoff sim` of tdc at tt on f8e1c8c | whole core, one frame a skew, four at zero | about 38 min wall, beside the model bench | err_m150 -1.65, err_p150 +2.96, offset -10.13 ps, power 1.255 mW, code spans 1; agree_m150 +14.09, agree_0 +10.61, agree_p150 +8.13 ps |
+| `signoff sim sweeps/gigtick_model.toml model --corner tt --samples 0` on f8e1c8c | model sweep | 34.0 CPU-min (cal 18.44, pump 9.36, flash 5.18, sweep 1.04) | inl_cal_ps 0.824 (at +145 ps), inl_raw_ps 0.743 (at -148 ps), 1 reversal (146.90 then 146.52 ps at +146 and +147 ps); gain_mismatch_pct -2.31, leak_ff -1.20 |
+
+At tt the model's INL falls from 1.46 ps on the old pump (91ef324) to 0.82 ps, and the
+reversals from two to one: the bow of design review S1 is gone from the model, and what is
+left is the pump's 2 % curve and the leak. The transistor loop holds its skew rows at tt
+(-1.65 and +2.96 ps against 4), but the model now reads 8 to 14 ps above the transistors at all
+three skews, about 8 ps further than on the old pump: a static charge of the loop that the
+gain bench does not see.
+
+One part of it was read at block level: a copy of the wake deck at tt with S4 toggling 0.15 ns
+after each later edge, as the line's latches apply the selects, against the same deck with S4
+held (design runs, four runs of under a minute). Over each rise-and-fall pair the code
+injection leaves -0.86 mV on the old pump (44dc6ac) and +0.78 mV on the new one.
+The steps now reach VG while the reset overlap, t_off later than before, still runs. That is
+about 2.5 ps of the 8 ps at a skew where the selects toggle every cycle. The rest is not
+analysed.
