@@ -517,10 +517,13 @@ tools/gtsim or `signoff sim` on the schematic unless said otherwise.
 - In the loop at tt (tdc bench on f8e1c8c) the model reads 8 to 14 ps above the transistors at
   all three skews, about 8 ps further than on the old pump (doc/runs.md, the pump of design
   review S1 at tt); about 2.5 ps of it is the code injection, whose steps now reach VG during
-  the reset overlap.
+  the reset overlap, and the offset stage's delay moves by about 0.17 ps for each ps of B7's
+  edge time, which differs between the gain bench's 80 ps source and gt_dline's output driver.
 - Open: pump_match at tt, slow_cold and fast_hot; the source's overlap charge must stop
-  depending on VG's sag (a DUMP that follows VG, or the overlap moved off the source), and the
-  offset delay would track better as a difference of two line stages.
+  depending on VG's sag (a DUMP that follows VG, or the overlap moved off the source); A7 and
+  B7 buffered alike before the PFD and the offset stage, so that the gain bench's offset is the
+  loop's; the injection steps moved after the reset overlap; and the offset delay would track
+  better as a difference of two line stages.
 
 ## gt_dline: the select-latch enable read the skew
 - Seen: the first whole-core runs with the select latches (tdc bench at tt, schematic) kept

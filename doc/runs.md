@@ -810,5 +810,20 @@ after each later edge, as the line's latches apply the selects, against the same
 held (design runs, four runs of under a minute). Over each rise-and-fall pair the code
 injection leaves -0.86 mV on the old pump (44dc6ac) and +0.78 mV on the new one.
 The steps now reach VG while the reset overlap, t_off later than before, still runs. That is
-about 2.5 ps of the 8 ps at a skew where the selects toggle every cycle. The rest is not
-analysed.
+about 2.5 ps of the 8 ps at a skew where the selects toggle every cycle.
+
+A second part is the offset stage's edge sensitivity. The same wake deck at tt with B7's
+source edge at 40, 80, 160 and 240 ps (A7 at 80 ps; design runs on the netlist of f8e1c8c)
+gives UP - DN less the skew at the pins (0.6 V crossings) of 137, 143, 157 and 171 ps: the
+starved inverter's delay grows by about 0.17 ps for each ps of B7's edge, because its PMOS
+holds the output up until the slow input has nearly turned it off. The gain bench drives B7
+with 80 ps edges through 200 ohm; in the core B7 comes from gt_dline's 2.4u/1.2u output
+inverter into about 17 fF (wire, gt_osc, the line's own enable and the offset stage), a
+different edge, so the offset that the model takes from the gain bench is not the one the
+loop sees. 20 to 40 ps of edge difference gives 3 to 7 ps; B7's edge in the core was not
+read. The planned fix buffers A7 and B7 alike with unstarved inverters in gt_pfdcp, so that
+the starved stage and the PFD see the pump's own edges.
+
+In the frames at zero skew the transistors read RAW 163 in three frames and 162 in one (mean
+code 3.40), against the model's 168 (codes 3 and 4 in turn); at -150 ps 88 against 95, at
++150 ps 238 against 242. The rest of the offset is not analysed.
