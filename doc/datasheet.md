@@ -14,7 +14,8 @@ line in sixteen settings, and counters time each setting against your reference 
 difference between two settings with and without one cell gives that cell's delay.
 
 Comparator offsets are shaped by the loop and need no calibration. The static offset at zero
-skew is not trimmed, so you subtract a zero-skew reading of your own.
+skew is not trimmed, so you subtract a zero-skew reading of your own. It reaches about a code
+step: -85.24 ps at fast_hot and +97.42 ps at slow_cold (schematic, CI run of bc9f4d2).
 
 ## Pins
 
@@ -85,32 +86,32 @@ blocks with gt_osc extracted from its layout. The specification judges the delay
 shares on the extracted delay line, which the benches do not use yet, so those figures are
 not counted as met.
 
-| figure | limit | schematic (CI runs of ac93c2e, 1d09fba and c3e1254, equal) | extracted | model |
+| figure | limit | schematic (CI run of bc9f4d2; shares, sums, bias, phase margin as in the runs of ac93c2e, 1d09fba and c3e1254) | extracted | model |
 |---|---|---|---|---|
-| reading at -150 ps, tt | within 4 ps | -3.72 ps | not run | see the agreement rows |
-| reading at +150 ps, tt | within 4 ps | +0.98 ps | not run | see the agreement rows |
-| reading at -150 ps, every corner | within 6 ps | -3.72 to -0.04 ps | not run | see the agreement rows |
-| reading at +150 ps, every corner | within 6 ps | +0.98 to +3.62 ps | not run | see the agreement rows |
-| zero-skew offset (reported) | | +1.99 ps (tt), -17.32 to +20.11 ps | not run | see the agreement rows |
+| reading at -150 ps, tt | within 4 ps | -1.65 ps | not run | see the agreement rows |
+| reading at +150 ps, tt | within 4 ps | +2.96 ps | not run | see the agreement rows |
+| reading at -150 ps, every corner | within 6 ps | -7.31 (slow_cold) to +2.10 ps, unmet at slow_cold | not run | see the agreement rows |
+| reading at +150 ps, every corner | within 6 ps | +1.25 to +4.50 ps | not run | see the agreement rows |
+| zero-skew offset (reported) | | -10.13 ps (tt), -85.24 to +97.42 ps | not run | see the agreement rows |
 | sum of the seven delays | 260 to 420 ps | 278.3 to 373.1 ps | gt_dline alone at fast_hot 545.7 ps (gt_dline.toml, ac93c2e) | |
 | shares within 1 % | 63 values | 8 outside, worst -1.54 and +1.54 % | not run | |
-| active power, tt | at most 1.5 mW | 1.238 mW | not run | |
-| power-down current, fast_hot | at most 200 nA | 843 nA | not run | |
-| wake from PD, slow_cold | at most 200 ns | 146.05 ns | not run | |
+| active power, tt | at most 1.5 mW | 1.255 mW | not run | |
+| power-down current, fast_hot | at most 200 nA | 873 nA | not run | |
+| wake from PD, slow_cold | at most 200 ns | 174.06 ns | not run | |
 | bias start | at most 200 ns | 34.96 to 67.05 ns | not run | |
 | phase margin | at least 60 deg | 64.08 to 70.39 deg | not run | |
 | oscillator lap, Pa(0) | | | 1281 to 3271 ps (gt_osc.toml, ac93c2e) | |
 | INL after calibration, tt nominal | at most 1.5 ps | | | 0.82 ps (model bench, signoff sim on f8e1c8c; 1.46 ps on the old pump, 91ef324) |
 | INL of the raw count, tt nominal | reported | | | 0.74 ps (same run) |
 | reversals over -200 to +200 ps, tt nominal | none | | | 1, at +146 ps (same run) |
-| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +6.04, +1.52, 0.00 ps (tdc bench in the CI run of c3e1254; model from the same run's block runs) |
-| model minus transistors at -150, 0, +150 ps, every corner | within 3 ps | | | -1.66 .. +8.90, -1.26 .. +5.56, -1.66 .. 0.00 ps (same run) |
+| model minus transistors at -150, 0, +150 ps, tt | within 3 ps | | | +14.09, +10.61, +8.13 ps (tdc bench in the CI run of bc9f4d2; model from the same run's block runs) |
+| model minus transistors at -150, 0, +150 ps, every corner | within 3 ps | | | +8.58 .. +24.45, +7.89 .. +16.14, +6.68 .. +8.94 ps (same run) |
 | noise of one frame's reading, tt, rms | | estimate from .noise: 0.44 ps (`make noise` on fd9a48c) | not run | |
 
 The INL rows come from a design run at tt alone, because one sample of the model bench costs
 about 33 CPU-minutes. The agreement rows come from CI, where the tdc bench runs the model from
 its own block runs at each corner; on the pump of f8e1c8c they miss at all three skews at tt
-(+14.09, +10.61, +8.13 ps), and the other corners are in README.md (signoff/pending).
+(+14.09, +10.61, +8.13 ps) and at the other corners too (signoff/pending).
 
 ![INL against skew, tt nominal, model](inl.png)
 
@@ -156,8 +157,8 @@ The logic's own figures come from its Icarus bench and the flow:
 | setup and hold slack, fast corner | at least 0 | +0.135 and +0.059 ns |
 | routing violations | none | 0 |
 
-The shares, the pump's UP/DN match, the power-down current, the model's agreement at -150 ps
-and at zero skew, and the logic's setup slack at the slow corner are not met yet. The setup miss is a chain of
+The shares, the reading at -150 ps at slow_cold, the pump's UP/DN match, the power-down current,
+the model's agreement at all three skews, and the logic's setup slack at the slow corner are not met yet. The setup miss is a chain of
 33 minimum buffers that the flow's timing repair grew on a path of 0.97 ns of gates
 (doc/runs.md, logic timing). The list of open items in signoff/pending gives each with its
 reason.
