@@ -210,8 +210,11 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        sag), the model's inl 0.82 ps at tt with one reversal (from 1.46 ps and two), skew rows
        at tt -1.65 and +2.96 ps, agree rows at tt +14.09, +10.61, +8.13 ps (about 8 ps further
        than on the old pump), decide timing at slow_cold 0.143 LSB and -129 ps (signoff sim and
-       design runs on f8e1c8c, doc/runs.md); loop_balance not built; slow_cold and fast_hot from
-       the CI run of bc9f4d2 (README.md)
+       design runs on f8e1c8c, doc/runs.md); loop_balance not built. The CI run of bc9f4d2
+       reads pump_match -1.86 % at slow_cold and +8.28 % at fast_hot, the agree rows +6.68 to
+       +24.45 ps at every corner, skew_m150 -7.31 ps at slow_cold (unmet, limit 6), and a
+       static offset of -85.24 to +97.42 ps over the corners, because t_off follows the
+       process while the bleed's charge is fixed (doc/runs.md)
    * - S2
      - high
      - The cal deck runs each of its 24 settings from the setting's own operating point in one
