@@ -58,15 +58,15 @@ doc/runs.md.
 
 ## Results
 
-The figures below come from the whole `.ci/run` of commit c3e1254 on a fresh clone with an
-empty HOME on 8 cores (`signoff run` of signoff/gigtick.toml; every transistor figure equals
-that of the runs of ac93c2e and 1d09fba, except pump_match and the agree rows, which follow
-the re-centring gain bench). gt_osc is simulated from its extracted layout (capacitance only)
-in every bench, and the other blocks run on their schematics. The whole-core runs start from
-the operating point, the logic drives the core through 200 ohm, and each cal setting runs
-from its own operating point (doc/runs.md). That run's verdict was SIGNOFF FAIL, because
-agree_p150, met at every corner, was still on the pending list; b469a8d takes it off, and its
-whole `.ci/run` gives the verdicts under CI cost. Rows outside CI name their own runs.
+The figures below come from the whole `.ci/run` of commit a783648 on a fresh clone with an
+empty HOME on 8 cores (`signoff run` of signoff/gigtick.toml), the second run on the pump of
+design review S1 (f8e1c8c); every figure equals that of the run of bc9f4d2, which stopped on
+skew_m150 before it was listed. gt_osc is simulated from its extracted layout (capacitance
+only) in every bench, and the other blocks run on their schematics. The whole-core runs start
+from the operating point, the logic drives the core through 200 ohm, and each cal setting runs
+from its own operating point (doc/runs.md). Verdicts of that run: gigtick SIGNOFF OPEN (every
+failure on the pending list, both planted faults caught), gt_dline SIGNOFF OPEN, gt_osc SIGNOFF
+PASS. Later commits change records only. Rows outside CI name their own runs.
 
 The specification judges share1..7 and delay_sum on the extracted delay line, but
 signoff/gigtick.toml still simulates gt_dline on its schematic (see Drawn blocks). Those rows
@@ -77,28 +77,28 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -3.72 ps | tt | schematic, gt_osc extracted | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +0.98 ps | tt | schematic, gt_osc extracted | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -3.72 (tt) .. -0.04 ps | all three | schematic, gt_osc extracted | met |
-| skew_p150: at +150 ps, every corner | +-6 ps | +0.98 .. +3.62 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
-| offset: zero-skew reading (reported) | none | 1.99 ps at tt; -17.32 .. +20.11 ps | all three | schematic, gt_osc extracted | reported |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -1.65 ps | tt | schematic, gt_osc extracted | met |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +2.96 ps | tt | schematic, gt_osc extracted | met |
+| skew_m150: at -150 ps, every corner | +-6 ps | -7.31 (slow_cold) .. +2.10 ps | all three | schematic, gt_osc extracted | unmet at slow_cold, pending |
+| skew_p150: at +150 ps, every corner | +-6 ps | +1.25 .. +4.50 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
+| offset: zero-skew reading (reported) | none | -10.13 ps at tt; -85.24 .. +97.42 ps | all three | schematic, gt_osc extracted | reported |
 | code_span_m150, code_span_zero, code_span_p150 (project rows): codes of a frame | at most 1 | 1 in every frame | all three | schematic, gt_osc extracted | met |
-| power: VDDA power converting | <= 1.5 mW | 1.238 mW | tt | schematic, gt_osc extracted | met |
+| power: VDDA power converting | <= 1.5 mW | 1.255 mW | tt | schematic, gt_osc extracted | met |
 | share1..7: oscillator share / direct share - 1 | +-1 % | -1.54 .. +1.54 %, 8 of 63 outside (resolved to 0.2 point) | all three, 3 mismatch samples | gt_dline schematic (judged extracted), gt_osc extracted | unmet, pending |
 | delay_sum: sum of the seven delays | 260..420 ps | 278.3 .. 373.1 ps | all three | gt_dline schematic (judged extracted), gt_osc extracted | within the limit on the schematic, not met until the extracted line is used (pending layout_dline) |
 | delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 274.3 .. 383.2 ps | all three, 3 samples | gt_dline schematic, gt_osc extracted | met on the schematic |
-| wake: PD release to first settled code | <= 200 ns | 146.05 ns | slow_cold | schematic, gt_osc extracted | met |
-| pd_current: VDDA current in PD, clocks running | <= 200 nA | 843 nA | fast_hot | schematic, gt_osc extracted | pending |
+| wake: PD release to first settled code | <= 200 ns | 174.06 ns | slow_cold | schematic, gt_osc extracted | met |
+| pd_current: VDDA current in PD, clocks running | <= 200 nA | 873 nA | fast_hot | schematic, gt_osc extracted | pending |
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
-| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, +100 ps | 90..110 ps | 98.31 .. 102.40 ps | all three | schematic | met |
-| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | +7.10 (tt), +8.49 (slow_cold), +4.84 % (fast_hot) on the re-centring gain bench (signoff sim of pumpgain on 91ef324) | all three | schematic | unmet, pending |
+| pfd_wake_pairing (project row): first UP - DN after a wrong-state wake, less the settled cycle's offset, +100 ps | 90..110 ps | 96.10 .. 97.59 ps | all three | schematic | met |
+| pump_match (project row): UP/DN pump gain mismatch, worst VINT level | +-1 % | -2.31 (tt), -1.86 (slow_cold), +8.28 % (fast_hot) on the pump of design review S1 (+7.10, +8.49, +4.84 % on the old pump, 91ef324) | all three | schematic | unmet, pending |
 | logic_bench: failed checks of the logic bench around the model | 0 | 0 | once | Icarus, model/gt_model.sv | met in signoff sim of rtl on ba42488 |
 | logic_reset: outputs unknown after reset | 0 | 0 | once | Icarus | met in signoff sim of rtl on ba42488 |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: routed slack, 5 % derate | >= 0 ns | -1.410, +0.174, +0.135, +0.059 ns | once | ORFS, sg13g2_stdcell | setup at slow unmet, pending; the others met in signoff sim of flow on 73875c2 |
 | flow_route: violations after detailed routing | 0 | 0 | once | ORFS | met in signoff sim of flow on 73875c2 |
-| inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 1.46 ps, 2 reversals (model bench on 91ef324) | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
-| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | -150 ps: +6.04 (tt), +8.90 (slow_cold), -1.66 (fast_hot); 0 ps: +1.52, +5.56, -1.26; +150 ps: 0.00, 0.00, -1.66 ps | all three | model from the tdc bench's own block runs against its transistor runs | agree_p150 met; agree_m150 unmet at tt and slow_cold, agree_zero at slow_cold; pending |
+| inl, monotonic: the model's sweep | <= 1.5 ps, 0 | 0.82 ps, 1 reversal (model bench on f8e1c8c; 1.46 ps and 2 on the old pump) | tt nominal only | model, block runs on the schematics | outside CI (make model-run), pending |
+| agree_m150, agree_zero, agree_p150: model minus transistors | +-3 ps | -150 ps: +14.09 (tt), +24.45 (slow_cold), +8.58 (fast_hot); 0 ps: +10.61, +16.14, +7.89; +150 ps: +8.13, +8.94, +6.68 ps | all three | model from the tdc bench's own block runs against its transistor runs | unmet at every corner, pending (on the old pump +6.04 .. -1.66 ps, agree_p150 met) |
 
 gt_osc is drawn and was SIGNOFF PASS in the CI run before this step (zero DRC errors, LVS match,
 extraction, osc bench at three corners, planted layout fault caught by LVS; 2470 um2). gt_dline
@@ -136,7 +136,7 @@ machine shared with other runs), against the share planned for it.
 | rtl (logic bench and reset test in Icarus) and the fault window_reset_missing | 1 + 1 | 2.2 | 4.4 | not planned | new in this step |
 | flow (ORFS on the logic, two threads) | 1 | 20.0 | 20.0 | not planned | new in this step |
 | model (outside CI, make model-run) | 0 (18 for the locked rows) | 33.2 at tt (signoff sim on 91ef324; 36.3 on b7afc71) | 0 | 54 | over: a cal-type run, a pump run and a flash run a sample; runs outside CI |
-| all | | | 652.3 in the CI run of c3e1254, for gigtick alone | 150 | over (pending row ci_budget) |
+| all | | | 587.1 in the CI run of a783648 (all three configurations) | 150 | over (pending row ci_budget) |
 
 The whole `.ci/run` of ac93c2e took 3934 s wall (65 min) and 435.5 CPU-minutes (26077 s user,
 55 s system) on 8 cores, against 30 minutes and 150 CPU-minutes. The fresh-clone `.ci/run` of
@@ -148,6 +148,11 @@ The `.ci/run` of c3e1254 took 5623 s wall (93 min) and 652.3 CPU-minutes and sto
 signoff/gigtick.toml (verdict above). Its extra cost over 1d09fba includes the tdc bench's
 model block runs at three corners (new since c35687f) and the re-centring gain bench; the rest
 of the difference was not broken down.
+
+The fresh-clone `.ci/run` of a783648 took 5022 s wall (83 min) and 587.1 CPU-minutes (35116 s
+user, 109 s system) and ran all three configurations; the one of bc9f4d2 took 4471 s (74 min)
+and 528.5 CPU-minutes and stopped after signoff/gigtick.toml. The extra over bc9f4d2 is mostly
+gt_dline.toml and gt_osc.toml, which bc9f4d2 did not reach; the rest was not broken down.
 
 The budget cannot be kept while CI runs every locked row. A cal-type run that resolves its
 shares needs at least 11 CPU-minutes at tt and 16 at slow_cold (doc/runs.md, where a cal-type

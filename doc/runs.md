@@ -856,3 +856,13 @@ charge. pump_match at fast_hot reads +8.28 %: with t_off at 102 ps the bench's -
 leaves 12 ps of sink-alone time, and the fit there was not analysed further. The other rows
 (shares, sums, bias start, stability, code spans, pd_current 873 nA, the logic and flow rows)
 read as before or within their earlier ranges. a783648 puts skew_m150 on the pending list.
+
+## The CI run of a783648
+
+The fresh-clone `.ci/run` of a783648 (8 cores, empty HOME), with skew_m150 on the pending
+list, took 5022 s wall (83 min) and 587.1 CPU-minutes (35116 s user, 109 s system) and returned
+0. `make test` passed (237 tests). Verdicts: gigtick SIGNOFF OPEN (every failure pending, both
+planted faults caught), gt_dline SIGNOFF OPEN (DRC, LVS, extraction and its planted fault pass;
+dline_sum on the extracted block gave no value at tt and slow_cold, as before), gt_osc SIGNOFF
+PASS. Every figure of signoff/gigtick.toml equals that of the run of bc9f4d2 (values.csv of the
+two runs compared line by line).
