@@ -237,12 +237,15 @@ except those of the drawn gt_osc and, in S3, of the extracted gt_dline.
        fast_hot and has no value at tt and slow_cold. The one bench on the extracted line
        (dline_direct) takes an ideal IB_DL, ideal controls and 2 fF loads. Until the redraw,
        README.md and signoff/pending say that share1..7 and delay_sum stand on the schematic,
-       and delay_sum is not counted as met. The planned fix folds the line into facing path-a
+       and delay_sum is not counted as met. In the whole core the drawn line loses edges at tt
+       and passes none at slow_cold, so the skew, power and wake rows fail with it, and the
+       README and datasheet say so. The planned fix folds the line into facing path-a
        and path-b rows with the select logic beside them, each path node under 3 fF of wire and
        A7 and B7 within 2 fF, trims the MIM loads by the remaining wire, sets gt_dline's layout
        key in gigtick.toml, and feeds the dline bench from gt_bias with the core's loads.
      - dline_sum and the cal rows (share1..7, delay_sum) on the extracted line at three
-       corners; benches/blocks/pfdcp_decide.sp with the extracted latency
+       corners; the tdc and wake rows with the extracted line in the core;
+       benches/blocks/pfdcp_decide.sp with the extracted latency
      - open: layout_dline, gt_dline:spec:dline_sum
    * - S4
      - high

@@ -77,17 +77,17 @@ one read at -150 ps and tt in the CI run of e32df43 would give -5.17 ps (design 
 
 | row | limit | figure | corners | from | state |
 |---|---|---|---|---|---|
-| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -1.65 ps | tt | schematic, gt_osc extracted | met |
-| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +2.96 ps | tt | schematic, gt_osc extracted | met |
-| skew_m150: at -150 ps, every corner | +-6 ps | -7.31 (slow_cold) .. +2.10 ps | all three | schematic, gt_osc extracted | unmet at slow_cold, pending |
-| skew_p150: at +150 ps, every corner | +-6 ps | +1.25 .. +4.50 ps (slow_cold) | all three | schematic, gt_osc extracted | met |
+| skew_m150_tt: reading - applied at -150 ps, tt | +-4 ps | -1.65 ps | tt | schematic, gt_osc extracted | met on the schematic line, fails with the drawn gt_dline (layout_dline) |
+| skew_p150_tt: reading - applied at +150 ps, tt | +-4 ps | +2.96 ps | tt | schematic, gt_osc extracted | met on the schematic line, fails with the drawn gt_dline (layout_dline) |
+| skew_m150: at -150 ps, every corner | +-6 ps | -7.31 (slow_cold) .. +2.10 ps | all three | schematic, gt_osc extracted | unmet at slow_cold on the schematic line (pending), fails with the drawn gt_dline (layout_dline) |
+| skew_p150: at +150 ps, every corner | +-6 ps | +1.25 .. +4.50 ps (slow_cold) | all three | schematic, gt_osc extracted | met on the schematic line, fails with the drawn gt_dline (layout_dline) |
 | offset: zero-skew reading (reported) | none | -10.13 ps at tt; -85.24 .. +97.42 ps | all three | schematic, gt_osc extracted | reported |
 | code_span_m150, code_span_zero, code_span_p150 (project rows): codes of a frame | at most 1 | 1 in every frame | all three | schematic, gt_osc extracted | met |
-| power: VDDA power converting | <= 1.5 mW | 1.255 mW | tt | schematic, gt_osc extracted | met |
+| power: VDDA power converting | <= 1.5 mW | 1.255 mW | tt | schematic, gt_osc extracted | met on the schematic line, fails with the drawn gt_dline (layout_dline) |
 | share1..7: oscillator share / direct share - 1 | +-1 % | -1.54 .. +1.54 %, 8 of 63 outside (resolved to 0.2 point) | all three, 3 mismatch samples | gt_dline schematic (judged extracted), gt_osc extracted | unmet, pending |
 | delay_sum: sum of the seven delays | 260..420 ps | 278.3 .. 373.1 ps | all three | gt_dline schematic (judged extracted), gt_osc extracted | within the limit on the schematic, not met until the extracted line is used (pending layout_dline) |
 | delay_sum_samples (project row): the sum in every mismatch sample | 260..420 ps | 274.3 .. 383.2 ps | all three, 3 samples | gt_dline schematic, gt_osc extracted | met on the schematic |
-| wake: PD release to first settled code | <= 200 ns | 174.06 ns | slow_cold | schematic, gt_osc extracted | met |
+| wake: PD release to first settled code | <= 200 ns | 174.06 ns | slow_cold | schematic, gt_osc extracted | met on the schematic line, fails with the drawn gt_dline (layout_dline) |
 | pd_current: VDDA current in PD, clocks running | <= 200 nA | 873 nA | fast_hot | schematic, gt_osc extracted | pending |
 | bias_start: reference within 2 % after PD release | <= 200 ns | 35.0 .. 67.0 ns | all three | schematic | met |
 | stability: phase margin, V/R and integrator | >= 60 deg | 64.08 .. 70.39 deg | all three | schematic | met |
@@ -175,7 +175,8 @@ followed by the eight stages, each with its select logic, between the two halves
 resistors and caps follow in the order a, b, b, a, and dummies end each row. No schematic
 device was changed. The bias lines run on metal4 tracks of their own over the nMOS row.
 
-The one-row layout does not work yet. The extracted gt_dline of f502e30 (design review S3) has
+The one-row layout does not work yet. With it in the core the loop loses edges at tt and
+passes none at slow_cold, so the skew, power and wake rows above fail with the drawn line. The extracted gt_dline of f502e30 (design review S3) has
 18.8 to 21.4 fF of wire on every pa_k and pb_k, against about 7 fF of designed MIM load, and
 its a and b outputs are not matched (A7 carries 73.2 fF, B7 26.1 fF). A stage therefore takes
 about twice its schematic delay, and the receivers' stretch outlasts the cycle at slow_cold

@@ -50,7 +50,7 @@ climb to its operating point.
 
 PD stops the analog blocks at once and gates CLK1, CLK2 and REFCLK inside the macro. The delay
 registers keep their values across power-down. After PD falls, the same wake sequence runs.
-The loop must settle on its codes within 200 ns, and the wake bench reads 146 ns at slow_cold.
+The loop must settle on its codes within 200 ns.
 
 ## Calibration
 
@@ -88,16 +88,16 @@ not counted as met.
 
 | figure | limit | schematic (CI run of bc9f4d2; shares, sums, bias, phase margin as in the runs of ac93c2e, 1d09fba and c3e1254) | extracted | model |
 |---|---|---|---|---|
-| reading at -150 ps, tt | within 4 ps | -1.65 ps | not run | see the agreement rows |
-| reading at +150 ps, tt | within 4 ps | +2.96 ps | not run | see the agreement rows |
-| reading at -150 ps, every corner | within 6 ps | -7.31 (slow_cold) to +2.10 ps, unmet at slow_cold | not run | see the agreement rows |
-| reading at +150 ps, every corner | within 6 ps | +1.25 to +4.50 ps | not run | see the agreement rows |
+| reading at -150 ps, tt | within 4 ps | -1.65 ps | fails: the drawn line's code steps do not add at 250 MHz | see the agreement rows |
+| reading at +150 ps, tt | within 4 ps | +2.96 ps | fails: the drawn line loses an A7 edge and the code sticks at 0 | see the agreement rows |
+| reading at -150 ps, every corner | within 6 ps | -7.31 (slow_cold) to +2.10 ps, unmet at slow_cold | fails: the steps do not add at tt, and no edge passes the drawn line at slow_cold | see the agreement rows |
+| reading at +150 ps, every corner | within 6 ps | +1.25 to +4.50 ps | fails: the drawn line loses edges at tt and fast_hot and passes none at slow_cold | see the agreement rows |
 | zero-skew offset (reported) | | -10.13 ps (tt), -85.24 to +97.42 ps | not run | see the agreement rows |
 | sum of the seven delays | 260 to 420 ps | 278.3 to 373.1 ps | gt_dline alone at fast_hot 545.7 ps (gt_dline.toml, ac93c2e) | |
 | shares within 1 % | 63 values | 8 outside, worst -1.54 and +1.54 % | not run | |
-| active power, tt | at most 1.5 mW | 1.255 mW | not run | |
+| active power, tt | at most 1.5 mW | 1.255 mW | fails: above the limit with the drawn line | |
 | power-down current, fast_hot | at most 200 nA | 873 nA | not run | |
-| wake from PD, slow_cold | at most 200 ns | 174.06 ns | not run | |
+| wake from PD, slow_cold | at most 200 ns | 174.06 ns | fails: no edge passes the drawn line, so no code settles | |
 | bias start | at most 200 ns | 34.96 to 67.05 ns | not run | |
 | phase margin | at least 60 deg | 64.08 to 70.39 deg | not run | |
 | oscillator lap, Pa(0) | | | 1281 to 3271 ps (gt_osc.toml, ac93c2e) | |
@@ -181,8 +181,9 @@ In power-down the logic on VDDD leaks about 1.1 uA at 1.2 V and 25 C and 5.6 uA 
 ## Layout
 
 gt_osc and gt_dline are drawn in Magic and pass DRC and LVS. The drawn gt_dline puts about
-20 fF of wire on every path node and is being redrawn in facing rows, so its extracted delay
-sum is out of range today.
+20 fF of wire on every path node and is being redrawn in facing rows. With the drawn line in
+the core, the loop loses edges at tt and passes none at slow_cold, so the converter fails its
+skew, power and wake rows.
 
 ![gt_osc layout](gt_osc_layout.png)
 
