@@ -1,9 +1,4 @@
-"""Noise estimate of the clocked loop, from .noise runs at fixed operating points.
-
-ngspice has no periodic noise analysis, so this is an estimate: each block's noise is taken
-at the operating point it holds while it matters (a pump while its switch is on, an inverter
-at its switching point, a comparator's preamp at balance), and the clocking is applied here
-as a window on each spectrum."""
+"""Noise estimate of the clocked loop."""
 
 from __future__ import annotations
 

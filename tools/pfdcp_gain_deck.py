@@ -64,13 +64,8 @@ def deck():
             last = k
     tag[-1] += ")"
 
-    plan_text = ", ".join(f"{name} {'walk ' + '/'.join(str(s) for s in walk) + ' ps' if walk else 'from VREF'}"
-                          for _t, name, walk in LEVELS)
-    return f"""* gt_pfdcp block bench: pump gain fit from single skew steps, fed by gt_bias
+    return f"""* gt_pfdcp pump gain bench
 * Written by tools/pfdcp_gain_deck.py; edit that script, not this file.
-* Each step: INT_RST re-centres VINT for one cycle, one zero-skew cycle, the level's walk, the
-* step and {TAIL} zero-skew cycles. Levels: {plan_text}.
-* Steps {", ".join(f"{s:+d}" for s in STEPS)} ps at each level.
 vdda vdda 0 {{vdd}}
 vddf vddf 0 {{vdd}}
 vddb vddb 0 {{vdd}}

@@ -1,8 +1,5 @@
-* gt_pfdcp block bench: pump gain fit from single skew steps, fed by gt_bias
+* gt_pfdcp pump gain bench
 * Written by tools/pfdcp_gain_deck.py; edit that script, not this file.
-* Each step: INT_RST re-centres VINT for one cycle, one zero-skew cycle, the level's walk, the
-* step and 3 zero-skew cycles. Levels: mid from VREF, high walk 200/200/0 ps, low walk -200/-200/0 ps.
-* Steps +30, -30, +60, -60, +90, -90 ps at each level.
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vddb vddb 0 {vdd}

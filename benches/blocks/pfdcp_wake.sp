@@ -1,8 +1,4 @@
-* gt_pfdcp block bench: wake with the PFD state set wrong, +100 ps skew (A7 leads B7)
-* B7 reaches the PFD through the pump's offset delay (B7D), so a settled cycle's UP - DN is the
-* skew plus that delay and the PFD's own edge offsets. first_up_minus_dn_ps is UP - DN of the
-* first cycle less that of the third (settled) cycle, plus the applied 100 ps: it reads the
-* applied skew when the first cycle pairs the edges as a settled one does
+* gt_pfdcp wake with the PFD state set wrong
 vdda vdda 0 {vdd}
 vddf vddf 0 {vdd}
 vpd pd 0 0

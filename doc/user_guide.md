@@ -153,3 +153,6 @@ asserted, with Q unknown until after the release. The rtl bench of signoff runs 
 | settled readings at -150 ps and +150 ps | -149.27 and -151.23 ps, +149.27 and +151.23 ps |
 | watchdog abort after the oscillator stopped | 1.21 ms |
 | CPU time of the bench | about 130 s |
+
+The transistor benches, what each one applies and what it prints, are described in
+benches.md.
